@@ -1,0 +1,12 @@
+iselna s-parameters from 1 to 60 GHz
+.include circuits/iselna.sp
+xdut rf_in rf_out vcc 0 iselna
+vcc vcc 0 {vdd}
+vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
+.option num_threads=1
+.control
+sp lin 237 1G 60G
+write sp.raw
+.endc
+.end

@@ -1,0 +1,39 @@
+* iselna_mirror
+.subckt iselna_mirror iref bias vcas vcc vss
+
+* REPLICA
+* Q1 has 20 emitters, so two Nx = 1 instances at 0.3 mA each run at its current density.
+xqr1 iref base emit vss npn13G2 Nx=1
+xqr2 iref base emit vss npn13G2 Nx=1
+
+* The emitter resistor copies the DC drop of Le's series loss (0.5 ohm at ten times the current).
+* It is 6.45 ohm rather than 5.0 ohm to make up for the base currents taken out of iref and for
+* the replica running 0.3 K hotter than Q1, which puts the core at 6.0 mA at tt.
+xre emit vss vss rppd w=31u l=0.5u
+
+* REPLICA BASE RESISTOR
+* Ten RB units in series, so heads and their TC ratio exactly and beta cancels against RB.
+xrr1 iref rn1 vss rppd w=0.5u l=3.6u
+xrr2 rn1 rn2 vss rppd w=0.5u l=3.6u
+xrr3 rn2 rn3 vss rppd w=0.5u l=3.6u
+xrr4 rn3 rn4 vss rppd w=0.5u l=3.6u
+xrr5 rn4 rn5 vss rppd w=0.5u l=3.6u
+xrr6 rn5 rn6 vss rppd w=0.5u l=3.6u
+xrr7 rn6 rn7 vss rppd w=0.5u l=3.6u
+xrr8 rn7 rn8 vss rppd w=0.5u l=3.6u
+xrr9 rn8 rn9 vss rppd w=0.5u l=3.6u
+xrr10 rn9 base vss rppd w=0.5u l=3.6u
+
+* RB INTO THE CIN-LB JUNCTION
+xrb iref bias vss rppd w=0.5u l=3.6u                 ; 2.0 kohm
+
+* START-UP BLEED
+* Taken from vcas rather than vcc, so supply ripple is filtered by the cascode divider and its
+* cmim. vcas follows vcc within nanoseconds, so the bleed conducts from the first step of a ramp.
+xrbleed vcas iref vss rppd w=0.5u l=384u              ; 197 kohm, about 3 uA
+
+* WIRE LOADS
+xwiref iref vss cparasitic c=5f
+xwbase base vss cparasitic c=4f
+xwemit emit vss cparasitic c=3f
+.ends iselna_mirror

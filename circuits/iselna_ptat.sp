@@ -1,0 +1,38 @@
+* iselna_ptat
+.subckt iselna_ptat iref vcc vss
+
+* CORE PAIR 1:8
+xqa na na vss vss npn13G2 Nx=1                   ; unit side, one instance
+xqb1 pg na ne vss npn13G2 Nx=1                   ; eight side, repeated so each draws its own mismatch
+xqb2 pg na ne vss npn13G2 Nx=1
+xqb3 pg na ne vss npn13G2 Nx=1
+xqb4 pg na ne vss npn13G2 Nx=1
+xqb5 pg na ne vss npn13G2 Nx=1
+xqb6 pg na ne vss npn13G2 Nx=1
+xqb7 pg na ne vss npn13G2 Nx=1
+xqb8 pg na ne vss npn13G2 Nx=1
+xrptat ne vss vss rppd w=2u l=21.3u               ; delta-Vbe of 56 mV at 20 uA, wide for matching
+
+* PMOS MIRROR AND OUTPUT
+* Junctions follow the kit layout rule: 0.34 um end diffusion, 0.38 um shared, sources outside for even ng.
+xm1 pg pg vcc vcc sg13_lv_pmos w=30u l=3u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u      ; W/L 10, Vdsat near 0.1 V
+xm2 na pg vcc vcc sg13_lv_pmos w=30u l=3u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u      ; matches xm1
+xmout iref pg vcc vcc sg13_lv_pmos w=900u l=3u ng=60 as=175.5p ad=171p ps=953.4u pd=922.8u ; 30 x xm1 by fingers
+
+* START-UP
+* xmsense carries a quarter of the leg current into a weak sink, so sn rises only once the core runs.
+* Until then the hv inverter holds st at vcc and xmkick pulls pg down, which also feeds na through xm2.
+xmsense sn pg vcc vcc sg13_lv_pmos w=7.5u l=3u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u ; xm1 / 4
+xmsink sn vcc vss vss sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; 0.5 to 1.6 uA standby
+xminvp st sn vcc vcc sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminvn st sn vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmkick pg st vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak, so pg never falls far
+
+* WIRE LOADS
+xwpg pg vss cparasitic c=10f
+xwna na vss cparasitic c=5f
+xwne ne vss cparasitic c=3f
+xwiref iref vss cparasitic c=10f
+xwsn sn vss cparasitic c=2f
+xwst st vss cparasitic c=2f
+.ends iselna_ptat
