@@ -1,20 +1,30 @@
 * iselna_cascode
 .subckt iselna_cascode b e c vcas vcc vss
-* Q1, 20 emitters in four instances: Ropt is 50 ohm at 6 mA
+
+* Q1 COMMON EMITTER
+* 20 emitters put Ropt at 50 ohm at 6 mA (make noise-params). Four instances
+* rather than one, so each draws its own mismatch.
 xq1a mid b e vss npn13G2 Nx=5
 xq1b mid b e vss npn13G2 Nx=5
 xq1c mid b e vss npn13G2 Nx=5
 xq1d mid b e vss npn13G2 Nx=5
-* Q2 common base, same emitter count as Q1
+
+* Q2 COMMON BASE
+* Same emitter count as Q1, so the pair can share one emitter-collector strap.
+* The base goes straight to vcas with no series resistor (a base resistor
+* shows at Q2's emitter as inductance and takes margin off mu).
 xq2a c vcas mid vss npn13G2 Nx=5
 xq2b c vcas mid vss npn13G2 Nx=5
 xq2c c vcas mid vss npn13G2 Nx=5
 xq2d c vcas mid vss npn13G2 Nx=5
-* cascode base divider, vcas = 0.98 vcc at 0.1 mA
-xrtop vcc vcas vss rppd w=2u l=2u
-xrbot vcas vss vss rppd w=0.5u l=28u
-xcvas vcas vss cap_cmim w=37u l=37u
-* wire loads
+
+* CASCODE BASE
+* vcas = 0.98 vcc leaves Q1 0.44 V of Vce at 1.35 V, -40 C. About 0.1 mA.
+xrtop vcc vcas vss rppd w=2u l=2u                   ; 300 ohm
+xrbot vcas vss vss rppd w=0.5u l=28u                ; 14.7 kohm
+xcvas vcas vss cap_cmim w=37u l=37u                 ; 2.05 pF
+
+* WIRE LOADS
 xw1 mid vss cparasitic c=4f
 xw2 c vss cparasitic c=6f
 xw3 b vss cparasitic c=4f

@@ -1,0 +1,37 @@
+CONFIG := signoff/iselna.toml
+SIM := signoff sim $(CONFIG)
+TT := --corner tt --samples 0
+
+.PHONY: sim check test signoff iip3 noise-params blocks tones plots
+
+# sp, noise and the 24 GHz tone at typical
+sim:
+	$(SIM) sp $(TT)
+	$(SIM) noise $(TT)
+	$(SIM) function $(TT)
+
+# the test command that CI runs
+check: test signoff
+
+test:
+	python3 -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+iip3:
+	$(SIM) iip3 $(TT)
+
+noise-params:
+	$(SIM) noise_params $(TT)
+
+blocks:
+	$(SIM) block_ptat $(TT)
+	$(SIM) block_mirror $(TT)
+	$(SIM) block_core $(TT)
+
+tones:
+	python3 benches/tones.py
+
+plots:
+	python3 doc/plots.py
