@@ -115,3 +115,27 @@ node gives the HBTs a current path from the first step of a supply ramp, and
 an sg13_hv start-up pulls the PMOS mirror gate until a sense device sees the
 loop current. The reference settles during the 10 us ramp at every corner, and
 its start-up branch draws 0.5 to 1.6 uA afterwards (block_ptat testbench).
+
+Corner crossings
+----------------
+
+Outside CI, the block testbenches ran at crossings that the locked corners do
+not reach, all on the schematic. Nothing stopped working and no row was missed.
+
+================================  =============================================
+case                              result
+================================  =============================================
+block_core, slow_cold at 1.65 V   6.06 mA, S21 17.4 dB, S11 -15.2 dB, mu 1.087
+block_core, fast_hot at 1.35 V    5.97 mA, S21 18.5 dB, S11 -13.7 dB, mu 1.090
+block_mirror, same two cases      Ic/T error of the mirror alone 2.2 and 1.5 %
+block_ptat, same two cases        426 and 790 uA, settled during the ramp
+ss HBT and MOS, bcs res and cap,  S21 17.6 / 16.7 dB, S11 -12.6 / -11.2 dB,
+1.35 V, -40 / 85 C                mu 1.092 / 1.092
+ff HBT and MOS, wcs res and cap,  S21 19.1 / 18.4 dB, S11 -15.0 / -15.6 dB,
+1.65 V, -40 / 85 C                mu 1.086 / 1.085
+================================  =============================================
+
+The last two rows are whole-amplifier S-parameter runs with plain ngspice and
+the kit's corner libraries mixed by hand, since signoff's corners tie the
+passives to the process. The block_core cases run on an ideal 600 uA bias
+current rather than the reference.
