@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from iselna.figures import report
 from iselna.rawfile import Plot, RawFileError, bench_raw, read_raw
 
 BOLTZMANN = 1.380649e-23
@@ -163,9 +164,7 @@ def main(argv: list[str] | None = None) -> int:
     except (RawFileError, NoiseError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for figure, value in figures:
-        print(f"{figure} = {value:.6g}")
-    return 0
+    return report(dict(figures))
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ import sys
 import numpy as np
 import skrf
 
+from iselna.figures import report
 from iselna.rawfile import RawFileError, bench_raw, read_raw
 
 Z0 = 50.0
@@ -169,13 +170,7 @@ def main(argv: list[str] | None = None) -> int:
     except (RawFileError, SParameterError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"error: {name} is not finite ({value})", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(figures)
 
 
 if __name__ == "__main__":

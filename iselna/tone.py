@@ -154,6 +154,7 @@ def main(argv: list[str] | None = None) -> int:
     import argparse
     import sys
 
+    from iselna.figures import report
     from iselna.rawfile import RawFileError, bench_raw, read_plot
 
     parser = argparse.ArgumentParser(prog="python3 -m iselna.tone")
@@ -170,9 +171,7 @@ def main(argv: list[str] | None = None) -> int:
     except (RawFileError, ToneError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(figures)
 
 
 if __name__ == "__main__":
