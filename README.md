@@ -46,7 +46,7 @@ Every figure below comes from the schematic (no block is drawn yet), from one wh
 | reference start-up after the ramp | 0 us | at most 20 us | every corner | met on the schematic |
 | model S21 against the transistors | none | at most 0.5 dB | | pending: no model yet |
 
-None of these rows has been rerun on an extracted netlist. signoff/pending lists that, the model and the layout, and CI prints it. The planted fault (tests/faults/vcas_cmim_on_vcc.patch) is caught by the mu row, at mu = -0.37 (fast_cold). A whole `.ci/run` on a fresh clone took 260 s on an 8-core machine, 244 s of it in the spec check.
+None of these rows has been rerun on an extracted netlist. signoff/pending lists that, the model and the layout, and CI prints it. The planted fault (tests/faults/vcas_cmim_on_vcc.patch) is caught by the mu row, at mu = -0.37 (fast_cold). A whole `.ci/run` on a fresh clone took 256 s on an 8-core machine, 238 s of it in the spec check.
 
 ## Use
 
