@@ -56,7 +56,11 @@ csource s3 b 1
 .control
 op
 echo emitter $&v(e)
-foreach r {resistances}
+{sweep}.endc
+.end
+"""
+
+SWEEP_LINES = """foreach r {resistances}
   foreach x {reactances}
     alter rsource r=$r
     let lvalue = $x / (2 * 3.14159265358979 * {frequency}) + 1e-15
@@ -67,19 +71,18 @@ foreach r {resistances}
     destroy all
   end
 end
-.endc
-.end
 """
 
 
-def simulate(name, circuit):
+def simulate(name, circuit, sweep=True):
+    """Operating point, then (with sweep) the noise at every source impedance."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     resistances = sorted({r for r, _ in SOURCES})
     reactances = sorted({x for _, x in SOURCES})
+    lines = SWEEP_LINES.format(frequency=FREQUENCY, resistances=" ".join(map(str, resistances)),
+                               reactances=" ".join(map(str, reactances))) if sweep else ""
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       circuit=circuit, frequency=FREQUENCY,
-                       resistances=" ".join(map(str, resistances)),
-                       reactances=" ".join(map(str, reactances)))
+                       circuit=circuit, sweep=lines)
     (folder / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=600)
@@ -87,9 +90,10 @@ def simulate(name, circuit):
     lines = [line.split() for line in result.stdout.splitlines()]
     emitter = [float(line[1]) for line in lines if line[:1] == ["emitter"]]
     points = [tuple(map(float, line[1:4])) for line in lines if line[:1] == ["point"]]
-    if result.returncode != 0 or len(emitter) != 1 or len(points) != len(SOURCES):
+    expected = len(SOURCES) if sweep else 0
+    if result.returncode != 0 or len(emitter) != 1 or len(points) != expected:
         raise RuntimeError(f"{name}: ngspice failed or printed {len(points)} of "
-                           f"{len(SOURCES)} points, see {folder / (name + '.log')}")
+                           f"{expected} points, see {folder / (name + '.log')}")
     return emitter[0], points
 
 
@@ -106,7 +110,7 @@ def main():
     for nx, count in SWEEP:
         devices = "\n".join(f"xq{k} c b e 0 npn13G2 Nx={nx}" for k in range(count))
         emitter, _ = simulate("probe", BARE.format(devices=devices, current=CURRENT,
-                                                   base=0, vce=VCE))
+                                                   base=0, vce=VCE), sweep=False)
         _, points = simulate(f"q1_{count}x{nx}", BARE.format(
             devices=devices, current=CURRENT, base=-emitter, vce=VCE))
         result = fit(points)
@@ -114,7 +118,7 @@ def main():
         print(f"{nx * count:>8} {f'{count} x Nx={nx}':>10} {result['nf_min_db']:>9.3f} "
               f"{z.real:>9.1f} {z.imag:>9.1f} {result['rn']:>7.1f}")
 
-    emitter, _ = simulate("probe", CORE.format(current=CURRENT, vdd=vdd, base=0))
+    emitter, _ = simulate("probe", CORE.format(current=CURRENT, vdd=vdd, base=0), sweep=False)
     _, points = simulate("core", CORE.format(current=CURRENT, vdd=vdd, base=-emitter))
     result = fit(points)
     print(f"nfmin_db = {result['nf_min_db']:.4g}")

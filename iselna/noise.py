@@ -158,13 +158,13 @@ def main(argv: list[str] | None = None) -> int:
     frequency = arguments.frequency_ghz * 1e9
     try:
         plot = spectrum_plot(bench_raw(arguments.rawfile, "noise.raw"))
-        figures = [("nf_db", nf_db(plot, frequency))]
+        figures = {"nf_db": nf_db(plot, frequency)}
         for figure, device in shares:
-            figures.append((figure, 100 * device_share(plot, device, frequency)))
+            figures[figure] = 100 * device_share(plot, device, frequency)
     except (RawFileError, NoiseError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    return report(dict(figures))
+    return report(figures)
 
 
 if __name__ == "__main__":
