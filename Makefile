@@ -2,7 +2,7 @@ CONFIG := signoff/iselna.toml
 SIM := signoff sim $(CONFIG)
 TT := --corner tt --samples 0
 
-.PHONY: sim check test signoff iip3 noise-params blocks tones plots
+.PHONY: sim check test signoff iip3 noise-params blocks tones plots layout
 
 # sp, noise and the 24 GHz tone at typical
 sim:
@@ -35,3 +35,8 @@ tones:
 
 plots:
 	python3 doc/plots.py
+
+# the drawn core, from the kit's PCells ($PYTHON_EXE has the klayout module)
+PYTHON_EXE ?= python3
+layout:
+	$(PYTHON_EXE) layout/iselna_layout.py

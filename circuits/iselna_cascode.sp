@@ -24,9 +24,4 @@ xrtop vcc vcas vss rppd w=2u l=2u                   ; 300 ohm
 xrbot vcas vss vss rppd w=0.5u l=28u                ; 14.7 kohm
 xcvas vcas vss cap_cmim w=37u l=37u                 ; 2.05 pF
 
-* WIRE LOADS
-xw1 mid vss cparasitic c=4f
-xw2 c vss cparasitic c=6f
-xw3 b vss cparasitic c=4f
-xw4 e vss cparasitic c=4f
 .ends iselna_cascode

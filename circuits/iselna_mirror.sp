@@ -32,8 +32,4 @@ xrb iref bias vss rppd w=0.5u l=3.6u                 ; 2.0 kohm
 * cmim. vcas follows vcc within nanoseconds, so the bleed conducts from the first step of a ramp.
 xrbleed vcas iref vss rppd w=0.5u l=384u              ; 197 kohm, about 3 uA
 
-* WIRE LOADS
-xwiref iref vss cparasitic c=5f
-xwbase base vss cparasitic c=4f
-xwemit emit vss cparasitic c=3f
 .ends iselna_mirror

@@ -28,11 +28,4 @@ xminvp st sn vcc vcc sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 xminvn st sn vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmkick pg st vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak, so pg never falls far
 
-* WIRE LOADS
-xwpg pg vss cparasitic c=10f
-xwna na vss cparasitic c=5f
-xwne ne vss cparasitic c=3f
-xwiref iref vss cparasitic c=10f
-xwsn sn vss cparasitic c=2f
-xwst st vss cparasitic c=2f
 .ends iselna_ptat
