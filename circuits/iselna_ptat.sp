@@ -15,8 +15,11 @@ xrptat ne vss vss rppd w=2u l=21.3u               ; delta-Vbe of 56 mV at 20 uA,
 
 * PMOS MIRROR AND OUTPUT
 * Junctions follow the kit layout rule: 0.34 um end diffusion, 0.38 um shared, sources outside for even ng.
-xm1 pg pg vcc vcc sg13_lv_pmos w=30u l=3u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u      ; W/L 10, Vdsat near 0.1 V
-xm2 na pg vcc vcc sg13_lv_pmos w=30u l=3u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u      ; matches xm1
+* xm1 and xm2 are each two 15u halves, drawn A B B A so both sides share the same gradient.
+xm1a pg pg vcc vcc sg13_lv_pmos w=15u l=3u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u   ; W/L 10 with xm1b, Vdsat near 0.1 V
+xm1b pg pg vcc vcc sg13_lv_pmos w=15u l=3u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xm2a na pg vcc vcc sg13_lv_pmos w=15u l=3u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u   ; matches xm1a
+xm2b na pg vcc vcc sg13_lv_pmos w=15u l=3u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 xmout iref pg vcc vcc sg13_lv_pmos w=900u l=3u ng=60 as=175.5p ad=171p ps=953.4u pd=922.8u ; 30 x xm1 by fingers
 
 * START-UP

@@ -83,8 +83,168 @@ def draw_mirror():
 
 # REFERENCE
 
+GATPOLY, CONT, NWELL, THICK_OXIDE = (5, 0), (6, 0), (31, 0), (44, 0)
+
+NPN_PITCH_X, NPN_PITCH_Y = 7.5, 8.0
+MOS_Y = 24.5  # bottom of the PMOS row's active area
+FINGER_PITCH = 3.38  # l = 3u fingers of the kit's pmos
+
+
+def gate_contact(sheet, left, right, bottom):
+    """Poly pad with a row of contacts and Metal1, starting at a finger's end."""
+    sheet.box(GATPOLY, left, bottom, right, bottom + 0.5)
+    count = int((right - left - 0.14 + 0.18) / 0.34)
+    start = (left + right) / 2 - (count * 0.34 - 0.18) / 2
+    for index in range(count):
+        x = start + index * 0.34
+        sheet.box(CONT, x, bottom + 0.17, x + 0.16, bottom + 0.33)
+    sheet.box(METAL1, left, bottom + 0.07, right, bottom + 0.43)
+
+
 def draw_ptat():
-    raise NotImplementedError
+    sheet = Sheet("iselna_ptat")
+
+    # CORE PAIR
+    # Rows at y 0, 8 and 16. The unit device xqa sits in the centre, diode-connected by its own straps.
+    for row in range(3):
+        y = row * NPN_PITCH_Y
+        for column in range(3):
+            x = column * NPN_PITCH_X
+            sheet.place("npn13G2", {"Nx": 1}, x, y)
+            sheet.box(METAL1, x - 0.3, y - 2.6, x + 0.3, y - 1.02)
+            if (row, column) == (1, 1):
+                sheet.box(METAL1, x - 0.925, y - 1.26, x - 0.55, y + 1.25)
+                sheet.box(METAL1, x + 0.55, y - 1.26, x + 0.925, y + 1.25)
+                continue
+            sheet.box(METAL1, x - 0.3, y + 1.01, x + 0.3, y + 2.8)
+            if column != 1:
+                sheet.via("Metal2", "Metal3", x, y)
+
+        # base bus to na on the left, collector bus to pg on the right
+        sheet.box(METAL1, -4.7, y - 2.6, 2 * NPN_PITCH_X + 0.975, y - 2.0)
+        sheet.via("Metal1", "Metal2", -4.3, y - 2.3)
+        sheet.box(METAL1, -0.925, y + 2.2, 19.75, y + 2.8)
+        sheet.via("Metal1", "Metal2", 19.35, y + 2.5)
+        if row != 1:
+            sheet.box(METAL2, -0.925, y - 0.3, 2 * NPN_PITCH_X + 0.925, y + 0.3)
+
+    # emitters of the eight side (ne) on Metal3 down the outer columns
+    sheet.box(METAL3, -0.4, -0.305, 0.4, 16.305)
+    sheet.box(METAL3, 14.6, -0.305, 15.4, 19.2)
+    sheet.box(METAL3, 14.6, 18.6, 22.35, 19.2)
+
+    # emitter of xqa to the ground rail
+    sheet.via("Metal2", "Metal3", 7.5, 8.0)
+    sheet.box(METAL3, 7.1, -4.9, 7.9, 8.0)
+    sheet.via("Metal1", "Metal3", 7.5, -4.9)
+
+    # PTAT RESISTOR
+    sheet.place("rppd", {"w": "2u", "l": "21.3u"}, 21.0, -3.0)
+    sheet.box(METAL1, 21.02, -4.4, 22.98, -3.13)
+    sheet.box(METAL1, 21.02, 18.43, 22.98, 19.25)
+    sheet.via("Metal1", "Metal3", 22.0, 18.9)
+
+    # GROUND RAIL
+    sheet.box(METAL1, -4.9, -5.4, 54.0, -4.4)
+    for x in (3.0, 12.0, 26.0, 43.0):
+        sheet.place("ptap1", {}, x - 0.39, -5.29)
+    sheet.label(METAL1, "vss", -4.6, -4.9)
+
+    # na AND pg COLUMNS
+    sheet.box(METAL2, -4.7, -2.6, -3.9, MOS_Y + 10.3)
+    sheet.box(METAL2, 18.95, -1.9, 19.75, MOS_Y + 15.74)
+
+    # PMOS MIRROR
+    # Units of 15u placed A B B A (xm1a, xm2a, xm2b, xm1b) and centred over the pair.
+    mirror_left = NPN_PITCH_X - (4 * 3.68 + 3 * 1.0) / 2
+    for index, drain_y in enumerate((5.0, 10.0, 10.0, 5.0)):
+        x = mirror_left + index * 4.68
+        sheet.place("pmos", {"w": "15u", "l": "3u", "ng": "1"}, x, MOS_Y)
+        sheet.box(METAL1, x + 0.07, MOS_Y - 0.8, x + 0.23, MOS_Y)
+        sheet.via("Metal1", "Metal2", x + 3.53, MOS_Y + drain_y, columns=1, rows=3)
+        gate_contact(sheet, x + 0.34, x + 3.34, MOS_Y + 15.18)
+    sheet.box(METAL2, mirror_left + 3.53 - 0.3, MOS_Y + 4.7, 19.75, MOS_Y + 5.3)
+    sheet.box(METAL2, -4.7, MOS_Y + 9.7, mirror_left + 2 * 4.68 + 3.83, MOS_Y + 10.3)
+    sheet.via("Metal1", "Metal2", 19.35, MOS_Y + 15.43)
+
+    # OUTPUT LEG
+    output_left = 30.5
+    sheet.place("pmos", {"w": "900u", "l": "3u", "ng": "60"}, output_left, MOS_Y)
+    for strip in range(61):
+        x = output_left + 0.15 + strip * FINGER_PITCH
+        if strip % 2:
+            sheet.via("Metal1", "Metal2", x, MOS_Y + 7.5, columns=1, rows=3)
+        else:
+            sheet.box(METAL1, x - 0.08, MOS_Y - 0.8, x + 0.08, MOS_Y)
+    for finger in range(60):
+        x = output_left + 0.34 + finger * FINGER_PITCH
+        gate_contact(sheet, x, x + 3.0, MOS_Y + 15.18)
+    output_right = output_left + 60 * FINGER_PITCH + 0.3
+    sheet.box(METAL2, output_left + 3.53 - 0.3, MOS_Y + 7.2, output_right + 1.4, MOS_Y + 7.8)
+    sheet.label(METAL2, "iref", output_right + 1.1, MOS_Y + 7.5)
+
+    # pg gate bar over the whole row
+    sheet.box(METAL1, mirror_left + 0.34, MOS_Y + 15.25, output_right - 0.3, MOS_Y + 15.61)
+
+    # START-UP, PMOS SIDE
+    inverter_left, sense_left = 21.5, 25.0
+    sheet.place("pmosHV", {"w": "1u", "l": "1u", "ng": "1"}, inverter_left, MOS_Y)
+    sheet.box(THICK_OXIDE, inverter_left - 0.62, MOS_Y - 0.62, inverter_left + 2.3, MOS_Y + 2.1)
+    sheet.box(METAL1, inverter_left + 0.07, MOS_Y - 0.8, inverter_left + 0.23, MOS_Y)
+    gate_contact(sheet, inverter_left + 0.34, inverter_left + 1.34, MOS_Y + 1.18)
+    sheet.via("Metal1", "Metal2", inverter_left + 0.84, MOS_Y + 1.43, columns=1, rows=1)
+    sheet.via("Metal1", "Metal2", inverter_left + 1.53, MOS_Y + 0.5, columns=1, rows=1)
+
+    sheet.place("pmos", {"w": "7.5u", "l": "3u", "ng": "1"}, sense_left, MOS_Y)
+    sheet.box(METAL1, sense_left + 0.07, MOS_Y - 0.8, sense_left + 0.23, MOS_Y)
+    sheet.via("Metal1", "Metal2", sense_left + 3.53, MOS_Y + 3.75, columns=1, rows=3)
+    gate_contact(sheet, sense_left + 0.34, sense_left + 3.34, MOS_Y + 7.68)
+    sheet.box(METAL1, sense_left + 0.84, MOS_Y + 7.75, sense_left + 2.84, MOS_Y + 15.61)
+
+    # WELL, TAPS AND SUPPLY RAIL
+    # Taps every 18 um keep each PMOS within 20 um of one (LU.a), and they sit 1.3 um inside
+    # the well edge for NBL.a. None goes under the thick oxide of xminvp.
+    sheet.box(NWELL, -5.8, MOS_Y - 2.9, output_right, MOS_Y + 16.0)
+    sheet.box(METAL1, -5.5, MOS_Y - 1.6, output_right, MOS_Y - 0.8)
+    for index in range(14):
+        sheet.place("ntap1", {}, -3.0 + index * 18.0, MOS_Y - 1.59)
+    sheet.label(METAL1, "vcc", -5.2, MOS_Y - 1.2)
+
+    # START-UP, NMOS SIDE
+    # Drains on the left strips, sources on the right strips down to the ground rail.
+    kick_left, inverter_n_left, sink_left, bottom = 25.0, 29.5, 33.0, -2.0
+    for left, height, length in ((kick_left, 0.5, 2.0), (inverter_n_left, 1.0, 1.0), (sink_left, 0.5, 20.0)):
+        width = length + 0.68
+        sheet.place("nmosHV", {"w": f"{height}u", "l": f"{length}u", "ng": "1"}, left, bottom)
+        sheet.box(THICK_OXIDE, left - 0.27, bottom - 0.52, left + width + 0.27, bottom + height + 1.02)
+        sheet.box(METAL1, left + width - 0.23, -4.4, left + width - 0.07, bottom)
+        gate_contact(sheet, left + 0.34, left + 0.34 + length, bottom + height + 0.18)
+        sheet.via("Metal1", "Metal2", left + 0.15, bottom + height / 2, columns=1, rows=1)
+        if left != sink_left:
+            sheet.via("Metal1", "Metal2", left + 0.34 + length / 2, bottom + height + 0.43, columns=1, rows=1)
+
+    # xmsink gate to vcc
+    sheet.box(METAL1, 42.5, bottom + 0.75, 43.5, MOS_Y - 1.6)
+
+    # pg to xmkick drain
+    sheet.box(METAL2, 18.95, -1.9, kick_left + 0.3, -1.6)
+
+    # st from xminvp drain to xminvn drain and xmkick gate
+    sheet.box(METAL2, inverter_left + 1.38, 4.7, inverter_left + 1.68, MOS_Y + 0.5)
+    sheet.box(METAL2, inverter_left + 1.38, 4.7, kick_left + 1.49, 5.0)
+    sheet.box(METAL2, kick_left + 1.19, -1.22, kick_left + 1.49, 5.0)
+    sheet.box(METAL2, kick_left + 1.19, -1.22, inverter_n_left + 0.3, -0.92)
+    sheet.box(METAL2, inverter_n_left, -1.65, inverter_n_left + 0.3, -0.92)
+
+    # sn from xmsense drain to xminvp gate, xminvn gate and xmsink drain
+    sheet.box(METAL2, inverter_left + 0.69, MOS_Y + 1.28, sense_left + 3.68, MOS_Y + 1.58)
+    sheet.box(METAL2, sense_left + 3.38, 2.7, sense_left + 3.68, MOS_Y + 3.75)
+    sheet.box(METAL2, sense_left + 3.38, 2.7, inverter_n_left + 0.99, 3.0)
+    sheet.box(METAL2, inverter_n_left + 0.69, -0.72, inverter_n_left + 0.99, 3.0)
+    sheet.box(METAL2, inverter_n_left + 0.69, -0.72, sink_left + 0.3, -0.42)
+    sheet.box(METAL2, sink_left, -1.9, sink_left + 0.3, -0.42)
+
+    return sheet
 
 
 # end of reference
