@@ -2,7 +2,7 @@ CONFIG := signoff/iselna.toml
 SIM := signoff sim $(CONFIG)
 TT := --corner tt --samples 0
 
-.PHONY: sim check test signoff iip3 noise-params blocks tones plots layout
+.PHONY: sim check test signoff iip3 noise-params blocks diagnostics tones plots layout
 
 # sp, noise and the 24 GHz tone at typical
 sim:
@@ -29,6 +29,11 @@ blocks:
 	$(SIM) block_ptat $(TT)
 	$(SIM) block_mirror $(TT)
 	$(SIM) block_core $(TT)
+
+# probes by instance name, which only the schematic keeps
+diagnostics:
+	$(SIM) noise_rb $(TT) --schematic
+	$(SIM) heating $(TT) --schematic
 
 tones:
 	python3 benches/tones.py

@@ -18,7 +18,6 @@ let supply_grid = vector(9)
 let temp_grid = vector(9)
 let ic_grid = vector(9)
 let vce1_grid = vector(9)
-let iref_grid = vector(9)
 let point = 0
 
 foreach supply 1.35 1.5 1.65
@@ -27,32 +26,28 @@ foreach supply 1.35 1.5 1.65
     reset
     option temp = $celsius
 
-    * Saves are repeated after every reset, which drops device vectors from the save list.
-    save time @q.xdut.xcore.xq1a.qnpn13g2[ic] @q.xdut.xcore.xq1b.qnpn13g2[ic]
-    save @q.xdut.xcore.xq1c.qnpn13g2[ic] @q.xdut.xcore.xq1d.qnpn13g2[ic]
-    save v(xdut.xcore.mid) v(xdut.e) @n.xdut.xptat.xmout.nsg13_lv_pmos[ids]
+    * Saves are repeated after every reset, which drops branch vectors from the save list.
+    * Extraction renumbers the HBTs, so Q1's collector current is I(Le) - I(Lb), from the
+    * inductors of the undrawn blocks.
+    save time v(xdut.xcore.mid) v(xdut.e) i(l.xdut.xdegen.l1) i(l.xdut.xmatch.l1)
 
     * The core settles within 0.1% by 11 us at the cold corners, since the thermal time
     * constant of the HBTs is a few ns and the reference settles during the ramp.
     tran 50n 12u 0 100n
 
     let last = length(time) - 1
-    let ic = @q.xdut.xcore.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xq1c.qnpn13g2[ic] + @q.xdut.xcore.xq1d.qnpn13g2[ic]
+    let ic = i(l.xdut.xdegen.l1) - i(l.xdut.xmatch.l1)
     let vce1 = v(xdut.xcore.mid) - v(xdut.e)
-    let iref = @n.xdut.xptat.xmout.nsg13_lv_pmos[ids]
     let ic_last = ic[last]
     let vce1_last = vce1[last]
-    let iref_last = iref[last]
     set ic_settled = "$&ic_last"
     set vce1_settled = "$&vce1_last"
-    set iref_settled = "$&iref_last"
 
     setplot const
     let supply_grid[point] = $supply
     let temp_grid[point] = $celsius
     let ic_grid[point] = $ic_settled
     let vce1_grid[point] = $vce1_settled
-    let iref_grid[point] = $iref_settled
     let point = point + 1
   end
 end
@@ -64,7 +59,7 @@ let ict_dev_pct = vecmax(deviation)
 let vce1_min_v = vecmin(vce1_grid)
 
 echo
-echo "  vdd V   temp C   Ic mA    Ic/T uA/K   dev %    Vce1 V   iref uA"
+echo "  vdd V   temp C   Ic mA    Ic/T uA/K   dev %    Vce1 V"
 let point = 0
 while point < 9
   let row_supply = supply_grid[point]
@@ -73,8 +68,7 @@ while point < 9
   let row_ict = ic_over_t[point] * 1e6
   let row_dev = deviation[point]
   let row_vce1 = vce1_grid[point]
-  let row_iref = iref_grid[point] * 1e6
-  echo "  $&row_supply   $&row_temp   $&row_ic   $&row_ict   $&row_dev   $&row_vce1   $&row_iref"
+  echo "  $&row_supply   $&row_temp   $&row_ic   $&row_ict   $&row_dev   $&row_vce1"
   let point = point + 1
 end
 echo

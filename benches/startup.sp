@@ -10,14 +10,16 @@ rsource rf_in 0 50
 rload rf_out 0 50
 
 .control
-save time v(vcc) i(vsupply) @n.xdut.xptat.xmout.nsg13_lv_pmos[ids]
+save time v(vcc) i(vsupply) i(l.xdut.xdegen.l1) i(l.xdut.xmatch.l1)
 save v(xdut.iref) v(xdut.xptat.pg) v(xdut.xptat.na) v(xdut.xptat.sn)
 tran 50n 40u 0 100n
 
 * REFERENCE OUTPUT CURRENT
-* Drain current of the reference's output PMOS, which is the current into the mirror's iref port.
+* Extraction renumbers the output PMOS and the replica, so no probe of iref survives. It is derived
+* from Q1's collector current, I(Le) - I(Lb), which the mirror holds at ten times iref (6.00 mA on
+* 600 uA at tt). The mirror settles in nanoseconds, so the settling time is the reference's own.
 * The raw file holds plain names (iref_out in A, v_* in V) so they need no quoting on a command line.
-let iref_out = @n.xdut.xptat.xmout.nsg13_lv_pmos[ids]
+let iref_out = (i(l.xdut.xdegen.l1) - i(l.xdut.xmatch.l1)) / 10
 let v_vcc = v(vcc)
 let v_pg = v(xdut.xptat.pg)
 let v_na = v(xdut.xptat.na)

@@ -1,9 +1,5 @@
 iselna rf path on an ideal bias current
-xmatch rf_in bias b iselna_match
-xcore b e c vcas vcc 0 iselna_cascode
-xdegen e 0 iselna_degen
-xload c rf_out vcc 0 iselna_load
-xmirror iref bias vcas vcc 0 iselna_mirror
+.include benches/blocks/amplifier.inc
 isrc vcc iref 600u
 vcc vcc 0 {vdd}
 vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
@@ -11,7 +7,8 @@ vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 .option num_threads=1
 .control
 op
-let icore = @q.xcore.xq2a.qnpn13g2[ic] + @q.xcore.xq2b.qnpn13g2[ic] + @q.xcore.xq2c.qnpn13g2[ic] + @q.xcore.xq2d.qnpn13g2[ic]
+* Q2's collector current is the load inductor's, since extraction renumbers the HBTs
+let icore = i(l.xload.l1)
 let vce1 = v(xcore.mid) - v(e)
 let isup = -i(vcc)
 print icore vce1 isup v(b) v(vcas) v(iref)

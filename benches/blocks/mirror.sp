@@ -7,11 +7,7 @@ Iselna bias mirror on an ideal PTAT current, loaded by the RF path
 bref vcc iref i=600u*(temper+273.15)/300.15
 
 * MIRROR AND RF PATH
-xmirror iref bias vcas vcc 0 iselna_mirror
-xmatch rf_in bias b iselna_match
-xcore b e c vcas vcc 0 iselna_cascode
-xdegen e 0 iselna_degen
-xload c rf_out vcc 0 iselna_load
+.include benches/blocks/amplifier.inc
 rsource rf_in 0 50
 rload rf_out 0 50
 vsupply vcc 0 {vdd}
@@ -19,20 +15,16 @@ vsupply vcc 0 {vdd}
 .control
 
 * CORNER
+* Q1's collector current is I(Le) - I(Lb), since extraction renumbers the HBTs.
 op
-let icore = @q.xcore.xq1a.qnpn13g2[ic] + @q.xcore.xq1b.qnpn13g2[ic] + @q.xcore.xq1c.qnpn13g2[ic] + @q.xcore.xq1d.qnpn13g2[ic]
-let ireplica = @q.xmirror.xqr1.qnpn13g2[ic] + @q.xmirror.xqr2.qnpn13g2[ic]
+let icore = i(l.xdegen.l1) - i(l.xmatch.l1)
 let iin = @bref[i]
 let icore_ma = icore * 1e3
 let mirror_ratio = icore / iin
-let ireplica_ua = ireplica * 1e6
 let vce1_v = v(xcore.mid) - v(e)
-let heating_k = v(xcore.xq1a.t) - v(xmirror.xqr1.t)
 echo "icore_ma = $&icore_ma"
 echo "mirror_ratio = $&mirror_ratio"
-echo "ireplica_ua = $&ireplica_ua"
 echo "vce1_v = $&vce1_v"
-echo "q1_minus_replica_k = $&heating_k"
 
 * SUPPLY AND TEMPERATURE GRID
 * Core Ic/T against its own value at 1.5 V and 27 C, with the reference ideal, so this is the
@@ -45,7 +37,7 @@ foreach celsius -40 27 85
   foreach supply 1.35 1.5 1.65
     alter vsupply dc = $supply
     op
-    let ict = (@q.xcore.xq1a.qnpn13g2[ic] + @q.xcore.xq1b.qnpn13g2[ic] + @q.xcore.xq1c.qnpn13g2[ic] + @q.xcore.xq1d.qnpn13g2[ic]) / ($celsius + 273.15)
+    let ict = (i(l.xdegen.l1) - i(l.xmatch.l1)) / ($celsius + 273.15)
     set ict_value = "$&ict"
     setplot const
     let ict_grid[point] = $ict_value

@@ -8,6 +8,7 @@ vref_supply vcc vcc_ref 0
 vcascode vcas 0 pwl(0 0 10u {0.98*vdd})
 
 * REFERENCE
+.include circuits/iselna.sp
 xref iref_out vcc_ref 0 iselna_ptat
 vref_out iref_out iref 0
 
@@ -24,9 +25,6 @@ btemp temp_c 0 v=temper
 .control
 save time v(vcc) v(vcc_ref) v(iref) v(temp_c) i(vref_supply) i(vref_out)
 save v(xref.pg) v(xref.na) v(xref.sn)
-save @q.xref.xqa.qnpn13g2[ie] @q.xref.xqb1.qnpn13g2[ie] @q.xref.xqb2.qnpn13g2[ie]
-save @q.xref.xqb3.qnpn13g2[ie] @q.xref.xqb4.qnpn13g2[ie] @q.xref.xqb5.qnpn13g2[ie]
-save @q.xref.xqb6.qnpn13g2[ie] @q.xref.xqb7.qnpn13g2[ie] @q.xref.xqb8.qnpn13g2[ie]
 tran 10n 40u 0 50n
 
 * SETTLED VALUES
@@ -53,12 +51,11 @@ else
   echo "reference settled at $&iref_ua uA, below half of $&design_ua uA"
 end
 
-* START-UP BRANCH CURRENT
-* Supply current of the reference less iref and the emitter currents of the core pair.
-let icore = -(@q.xref.xqa.qnpn13g2[ie] + @q.xref.xqb1.qnpn13g2[ie] + @q.xref.xqb2.qnpn13g2[ie] + @q.xref.xqb3.qnpn13g2[ie] + @q.xref.xqb4.qnpn13g2[ie] + @q.xref.xqb5.qnpn13g2[ie] + @q.xref.xqb6.qnpn13g2[ie] + @q.xref.xqb7.qnpn13g2[ie] + @q.xref.xqb8.qnpn13g2[ie])
-let ileg_ua = icore[last] * 0.5e6
-let startup_branch_ua = (i(vref_supply)[last] - iout[last] - icore[last]) * 1e6
-print ileg_ua startup_branch_ua
+* OWN SUPPLY CURRENT
+* The two legs of the core pair and the start-up branch, that is the reference's supply current
+* less iref. Extraction renumbers the devices, so the branch is not split out here.
+let own_supply_ua = (i(vref_supply)[last] - iout[last]) * 1e6
+print own_supply_ua
 
 * LV TERMINAL STRESS
 * Every sg13_lv device of the reference has source and bulk on vcc_ref, its gate on pg and its
