@@ -2,7 +2,7 @@ CONFIG := signoff/iselna.toml
 SIM := signoff sim $(CONFIG)
 TT := --corner tt --samples 0
 
-.PHONY: sim check test signoff iip3 noise-params blocks diagnostics tones plots layout
+.PHONY: sim check test signoff iip3 noise-params blocks diagnostics stability tones plots layout
 
 # sp, noise and the 24 GHz tone at typical
 sim:
@@ -29,6 +29,11 @@ blocks:
 	$(SIM) block_ptat $(TT)
 	$(SIM) block_mirror $(TT)
 	$(SIM) block_core $(TT)
+
+# mu from 1 to 100 GHz against inductance in the cascode cell's return
+stability:
+	$(SIM) stability --corner fast_cold --samples 0
+	$(SIM) stability --corner slow_hot --samples 0
 
 # probes by instance name, which only the schematic keeps
 diagnostics:

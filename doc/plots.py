@@ -41,7 +41,7 @@ def bias_plot():
     rows = []
     for line in (RUNS / "bias" / "tt" / "run.log").read_text().splitlines():
         fields = line.split()
-        if len(fields) == 7 and re.fullmatch(r"1\.\d+", fields[0]):
+        if len(fields) == 6 and re.fullmatch(r"1\.\d+", fields[0]):
             rows.append([float(field) for field in fields])
     if len(rows) != 9:
         raise SystemExit(f"expected 9 rows in the bias table, found {len(rows)}")

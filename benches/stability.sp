@@ -1,0 +1,52 @@
+Iselna stability against inductance in the return of the cascode cell
+
+.option num_threads=1
+
+* AMPLIFIER
+* Wired as circuits/iselna.sp, except that the cascode cell returns to ground through lreturn.
+* That inductance sits in series with the vcas cmim's return (and the divider and HBT substrate,
+* which carry no RF current of note), between it and the ground that Le returns to.
+.include circuits/iselna.sp
+xmatch rf_in bias b iselna_match
+xcore b e c vcas vcc return iselna_cascode
+lreturn return 0 1e-15
+xdegen e 0 iselna_degen
+xload c rf_out vcc 0 iselna_load
+xmirror iref bias vcas vcc 0 iselna_mirror
+xptat iref vcc 0 iselna_ptat
+vcc vcc 0 {vdd}
+vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
+
+.control
+
+* SWEEP OF THE RETURN INDUCTANCE
+* In ascending order, so lret_max_ph is the largest value below the first that breaks mu.
+let lret_max_ph = -1
+let broken = 0
+echo "  Lret pH   mu_min   at GHz"
+foreach picohenry 0 10 20 30 40 50 60 70 80 90 100
+  let henry = $picohenry * 1e-12 + 1e-15
+  alter lreturn = henry
+  sp lin 397 1G 100G
+  let delta = S_1_1*S_2_2 - S_1_2*S_2_1
+  let mu = (1 - mag(S_1_1)^2) / (mag(S_2_2 - delta*conj(S_1_1)) + mag(S_1_2*S_2_1))
+  let mu_least = vecmin(mu)
+  meas sp mu_freq min_at mu
+  let mu_ghz = mu_freq / 1e9
+  echo "  $picohenry   $&mu_least   $&mu_ghz"
+  set mu_text = "$&mu_least"
+  setplot const
+  if $mu_text > 1
+    if broken = 0
+      let lret_max_ph = $picohenry
+    end
+  else
+    let broken = 1
+  end
+end
+
+echo "lret_max_ph = $&lret_max_ph"
+.endc
+
+.end
