@@ -122,7 +122,7 @@ def draw_cascode():
     centre = (pairs[0] + pairs[1]) / 2
 
     # Q1 AND Q2
-    for index, x in enumerate(origins):
+    for x in origins:
         sheet.place("npn13G2", {"Nx": 5}, x, 0)
         sheet.place("npn13G2", {"Nx": 5}, x, ROW)
 
@@ -135,9 +135,9 @@ def draw_cascode():
     for first in origins[::2]:
         sheet.box(METAL2, first - 0.975, -2.9, first + PITCH + 8.375, -1.71)
     for x in pairs:
-        sheet.box(METAL2, x - 1.0, -3.9, x + 1.0, -2.9)
-    sheet.box(METAL2, pairs[0] - 1.0, -5.7, pairs[1] + 1.0, -3.9)
-    sheet.box(METAL2, centre - 1.25, SOUTH, centre + 1.25, -5.7)
+        sheet.box(METAL2, x - 1.0, -4.7, x + 1.0, -2.9)
+    sheet.box(METAL2, pairs[0] - 1.0, -6.5, pairs[1] + 1.0, -4.7)
+    sheet.box(METAL2, centre - 1.25, SOUTH, centre + 1.25, -6.5)
     sheet.label(METAL2, "b", centre, SOUTH + 0.4)
 
     # Q1 EMITTER TREE
@@ -146,41 +146,49 @@ def draw_cascode():
     for first in origins[::2]:
         sheet.box(TOPMETAL1, first - 1.3, -1.08, first + PITCH + 8.7, 1.065)
     for x in pairs:
-        sheet.box(TOPMETAL1, x - 1.0, -3.9, x + 1.0, -1.08)
-    sheet.box(TOPMETAL1, pairs[0] - 1.0, -5.7, pairs[1] + 1.0, -3.9)
-    sheet.box(TOPMETAL1, centre - 1.25, SOUTH, centre + 1.25, -5.7)
+        sheet.box(TOPMETAL1, x - 1.0, -2.9, x + 1.0, -1.08)
+    sheet.box(TOPMETAL1, pairs[0] - 1.0, -4.7, pairs[1] + 1.0, -2.9)
+    sheet.box(TOPMETAL1, centre - 1.25, SOUTH, centre + 1.25, -4.7)
     sheet.label(TOPMETAL1, "e", centre, SOUTH + 0.9)
 
     # MID STRAP
+    # Narrow straps cross Q2's base bar, to keep mid off vcas.
     for x in origins:
         sheet.box(METAL1, x - 0.925, 1.02, x + 8.325, 2.0)
         cut_array(sheet, VIA1, x - 0.925, 1.71, x + 8.325, 2.0)
-        sheet.box(METAL2, x - 0.925, 1.71, x + 8.325, ROW - 0.785)
-    sheet.box(METAL2, origins[0], 1.71, origins[3], 2.9)
+        for emitter in range(5):
+            middle = x + 1.85 * emitter
+            sheet.box(METAL2, middle - 0.4, 2.3, middle + 0.4, ROW - 0.785)
+    sheet.box(METAL2, origins[0] - 0.925, 1.71, origins[3] + 8.325, 2.3)
 
     # Q2 BASE FEEDS
     # Each base bar is fed at both ends from stacks in the gaps, below the vcas bus.
-    feeds = [origins[0] - 0.925 - 0.6 - 0.85] + [x + 8.325 + GAP / 2 for x in origins[:3]]
-    feeds.append(origins[3] + 8.325 + 0.6 + 0.85)
-    sheet.box(METAL1, feeds[0] - 0.85, 3.4, origins[0] - 0.975, ROW - 1.02)
+    feeds = [origins[0] - 2.75] + [x + 8.325 + GAP / 2 for x in origins[:3]] + [origins[3] + 10.15]
+    sheet.box(METAL1, feeds[0] - 1.75, 3.4, origins[0] - 0.975, ROW - 1.02)
     for x in origins[:3]:
         sheet.box(METAL1, x + 8.375, 3.4, x + PITCH - 0.975, ROW - 1.02)
-    sheet.box(METAL1, origins[3] + 8.375, 3.4, feeds[4] + 0.85, ROW - 1.02)
+    sheet.box(METAL1, origins[3] + 8.375, 3.4, feeds[4] + 1.75, ROW - 1.02)
     for x in feeds:
-        stack(sheet, METAL1, TOPMETAL1, x - 0.85, 3.4, x + 0.85, 5.15)
+        stack(sheet, METAL1, TOPMETAL1, x - 1.75, 3.4, x + 1.75, 5.15)
 
     # Q2 COLLECTOR
-    for x in origins[:3]:
-        sheet.box(METAL1, x + 8.325, ROW + 1.02, x + PITCH - 0.925, ROW + 1.46)
+    # Metal2 picks the current up along each collector bar (Metal1 carries only 1 mA/um) and
+    # sits 0.68 um above the emitter strap to keep c off mid.
+    for x in origins:
+        sheet.box(METAL1, x - 0.925, ROW + 1.02, x + 8.325, ROW + 1.79)
+        cut_array(sheet, VIA1, x - 0.925, ROW + 1.5, x + 8.325, ROW + 1.79)
+    sheet.box(METAL2, origins[0] - 0.925, ROW + 1.45, origins[3] + 8.325, ROW + 2.95)
     top = ROW + 3.78
-    sheet.box(METAL1, centre - 0.5, ROW + 1.02, centre + 0.5, top)
-    sheet.label(METAL1, "c", centre, top - 0.2)
+    sheet.box(METAL2, centre - 1.5, ROW + 2.95, centre + 1.5, top)
+    sheet.label(METAL2, "c", centre, top - 0.3)
 
     # VCAS DECOUPLING
-    left = feeds[0] - 0.85 - 0.6 - 37.6
+    # The bottom plate runs on at full width to the south edge, where vss is taken, so that
+    # the return from the plate stays at a few pH.
+    left = feeds[0] - 1.75 - 0.6 - 37.6
     bottom = SOUTH + 2.6
     sheet.place("cmim", {"w": "37u", "l": "37u"}, left, bottom)
-    sheet.box(TOPMETAL1, left + 36.0, 3.2, feeds[4] + 1.05, 5.5)
+    sheet.box(TOPMETAL1, left + 36.0, 3.2, feeds[4] + 1.95, 5.5)
     sheet.box(METAL5, left - 0.6, SOUTH, left + 37.6, bottom - 0.6)
     sheet.label(METAL5, "vss", left + 18.5, SOUTH + 0.5)
 
@@ -190,19 +198,20 @@ def draw_cascode():
     sheet.box(METAL1, left + 0.8, SOUTH + 0.69, left + 3.64, SOUTH + 1.29)
 
     # DIVIDER
-    x = left - 0.6 - 0.6 - 1.46 - 1.0 - 2.2
-    bottom_head = SOUTH + 1.1
-    sheet.place("rppd", {"w": "0.5u", "l": "28u"}, x, bottom_head)
-    sheet.place("rppd", {"w": "2u", "l": "2u"}, x, bottom_head + 29.22)
-    sheet.box(METAL1, x + 0.02, bottom_head - 0.43, left + 1.0, bottom_head - 0.13)
-    junction = bottom_head + 28.13
-    sheet.box(METAL1, x + 0.02, junction, x + 0.48, junction + 0.96)
-    vcas_x = left - 0.6 - 0.6 - 0.73
-    sheet.box(METAL1, x + 0.02, junction + 0.2, vcas_x, junction + 0.76)
-    sheet.via("Metal1", "TopMetal1", vcas_x, junction + 0.48, 2, 2)
-    sheet.box(TOPMETAL1, vcas_x - 1.05, junction + 0.48 - 1.05, left + 2.0, junction + 0.48 + 1.05)
-    sheet.label(METAL1, "vcas", x + 0.25, junction + 0.48)
-    sheet.label(METAL1, "vcc", x + 1.0, bottom_head + 29.22 + 2.28)
+    tap = left - 0.6 - 0.6 - 0.73
+    divider = tap - 3.9
+    lower = SOUTH + 1.1
+    upper = lower + 28 + 1.22  # end to end, EXTBlock abutting
+    sheet.place("rppd", {"w": "0.5u", "l": "28u"}, divider, lower)
+    sheet.place("rppd", {"w": "2u", "l": "2u"}, divider, upper)
+    sheet.box(METAL1, divider + 0.02, lower - 0.43, left + 1.0, lower - 0.13)
+    junction = lower + 28.13
+    sheet.box(METAL1, divider + 0.02, junction, divider + 0.48, upper - 0.13)
+    sheet.box(METAL1, divider + 0.02, junction + 0.2, tap, junction + 0.76)
+    sheet.via("Metal1", "TopMetal1", tap, junction + 0.48, 2, 2)
+    sheet.box(TOPMETAL1, tap - 1.05, junction - 0.57, left + 2.0, junction + 1.53)
+    sheet.label(METAL1, "vcas", divider + 0.25, junction + 0.48)
+    sheet.label(METAL1, "vcc", divider + 1.0, upper + 2.28)
     return sheet
 
 
