@@ -11,6 +11,7 @@ from iselna.rawfile import RawFileError, bench_raw, read_raw
 
 Z0 = 50.0
 F_GAIN = 24e9
+GAIN_EDGES = (23e9, 25e9)  # S21 printed beside the 24 GHz figure, to show the tank's tuning
 S11_BAND = (23e9, 25e9)
 MU_BAND = (1e9, 60e9)
 MIN_POINTS = 3
@@ -110,6 +111,10 @@ def s21_db(network: skrf.Network, frequency: float = F_GAIN) -> float:
     return _db_at(network, 1, 0, frequency)
 
 
+def s22_db(network: skrf.Network, frequency: float = F_GAIN) -> float:
+    return _db_at(network, 1, 1, frequency)
+
+
 def s11_max_db(network: skrf.Network, band: tuple[float, float] = S11_BAND) -> float:
     """Worst |S11| in dB over the band, edges included by interpolation."""
     low, high = band
@@ -150,8 +155,12 @@ def mu_min(network: skrf.Network, band: tuple[float, float] = MU_BAND) -> tuple[
 def amplifier_figures(network: skrf.Network) -> dict[str, float]:
     check_port_order(network)
     mu, mu_frequency = mu_min(network)
+    low, high = GAIN_EDGES
     return {
         "s21_db": s21_db(network),
+        "s21_23ghz_db": s21_db(network, low),
+        "s21_25ghz_db": s21_db(network, high),
+        "s22_db": s22_db(network),
         "s11_max_db": s11_max_db(network),
         "mu_min": mu,
         "mu_min_ghz": mu_frequency / 1e9,

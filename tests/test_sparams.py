@@ -34,7 +34,8 @@ def test_pi_pad_command_line(run_deck):
     result = run_module("sparams", str(folder / "pad.raw"))
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
-    assert list(printed) == ["s21_db", "s11_max_db", "mu_min", "mu_min_ghz"]
+    assert list(printed) == ["s21_db", "s21_23ghz_db", "s21_25ghz_db", "s22_db", "s11_max_db",
+                             "mu_min", "mu_min_ghz"]
     assert printed["s21_db"] == pytest.approx(-5.9998, abs=0.01)
 
 
@@ -81,6 +82,16 @@ def test_reciprocal_network_is_not_refused():
 def test_s21_interpolates_between_samples():
     frequency, s = synthetic([20e9, 23.5e9, 24.5e9, 30e9], s21=[1.0, 1.0, 3.0, 3.0])
     assert sparams.s21_db(sparams.make_network(frequency, s)) == pytest.approx(20 * np.log10(2))
+
+
+def test_tuning_figures_known_answer():
+    # A tank peaking low: S21 falls from 4 at 23 GHz to 1 at 25 GHz, and S22 is 0.5 at 24 GHz.
+    frequency, s = synthetic([1e9, 23e9, 24e9, 25e9, 60e9], s21=[4.0, 4.0, 2.0, 1.0, 1.0],
+                             s22=[0.1, 0.1, 0.5, 0.1, 0.1])
+    result = sparams.amplifier_figures(sparams.make_network(frequency, s))
+    assert result["s21_23ghz_db"] == pytest.approx(20 * np.log10(4))
+    assert result["s21_25ghz_db"] == pytest.approx(0.0, abs=1e-12)
+    assert result["s22_db"] == pytest.approx(20 * np.log10(0.5))
 
 
 def test_s21_refuses_to_extrapolate():
