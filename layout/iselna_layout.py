@@ -13,8 +13,12 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 OUT = Path("build/gds")  # relative, since signoff plants faults in a copy of the tree
 
 # LAYERS
+GATPOLY, CONT, NWELL, THICK_OXIDE = (5, 0), (6, 0), (31, 0), (44, 0)
 METAL1, METAL2, METAL3 = (8, 0), (10, 0), (30, 0)
 METAL4, METAL5, TOPMETAL1 = (50, 0), (67, 0), (126, 0)
+VIA1, VIA2, VIA3, VIA4, TOPVIA1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
+STACK = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1]
+CUTS = {METAL1: VIA1, METAL2: VIA2, METAL3: VIA3, METAL4: VIA4, METAL5: TOPVIA1}
 PIN_TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25),
             METAL5: (67, 25), TOPMETAL1: (126, 25)}
 
@@ -63,18 +67,6 @@ class Sheet:
         return path
 
 
-# CASCODE
-
-VIA1, VIA2, VIA3, VIA4, TOPVIA1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
-STACK = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1]
-CUTS = {METAL1: VIA1, METAL2: VIA2, METAL3: VIA3, METAL4: VIA4, METAL5: TOPVIA1}
-
-PITCH = 13.2        # device pitch in x, the npn13G2 guard rings shared
-ROW = 6.21          # Q2 row above Q1, rings shared as well
-GAP = PITCH - 9.25  # clear width between two devices at the Metal2 level
-SOUTH = -7.2        # edge facing the input match and the emitter inductor
-
-
 def snap(value):
     return round(value / 0.005) * 0.005
 
@@ -113,6 +105,14 @@ def stack(sheet, low, high, left, bottom, right, top):
         cuts = cut_array(sheet, CUTS[layer], left, bottom, right, top)
     if high == TOPMETAL1:
         sheet.box(TOPMETAL1, cuts[0] - 0.42, cuts[1] - 0.42, cuts[2] + 0.42, cuts[3] + 0.42)
+
+
+# CASCODE
+
+PITCH = 13.2        # device pitch in x, the npn13G2 guard rings shared
+ROW = 6.21          # Q2 row above Q1, rings shared as well
+GAP = PITCH - 9.25  # clear width between two devices at the Metal2 level
+SOUTH = -7.2        # edge facing the input match and the emitter inductor
 
 
 def draw_cascode():
@@ -220,18 +220,8 @@ def draw_cascode():
 
 # MIRROR
 
-VIA1 = (19, 0)
 UNIT = {"w": "0.5u", "l": "3.6u"}  # RB and every replica base unit
 UNIT_PITCH = 0.8
-
-
-def via1_row(sheet, left, right, y):
-    """One row of Via1 cuts at 0.41 um pitch, centred on y."""
-    count = int((right - left - 0.19) / 0.41) + 1
-    start = (left + right) / 2 - (count - 1) * 0.41 / 2
-    for index in range(count):
-        x = start + index * 0.41
-        sheet.box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 def draw_mirror():
@@ -239,7 +229,7 @@ def draw_mirror():
 
     # REPLICA PAIR
     # The pair sits at the west edge, which faces the cascode, so it shares Q1's temperature.
-    # At a 7.4 um pitch the pSD gap clears pSD.b, and either device has room for more emitters.
+    # At a 7.4 um pitch the pSD gap clears pSD.b.
     replica = [4.5, 11.9]
     sheet.place("npn13G2", {"Nx": 1}, replica[0], 0.0)  # xqr1
     sheet.place("npn13G2", {"Nx": 1}, replica[1], 0.0)  # xqr2
@@ -252,7 +242,7 @@ def draw_mirror():
     emit_head, vss_head = re_y + 0.78, re_y - 0.28
 
     sheet.box(METAL2, re_x, emit_head - 0.15, re_right, -2.0)
-    via1_row(sheet, re_x, re_right, emit_head)
+    cut_array(sheet, VIA1, re_x, emit_head - 0.145, re_right, emit_head + 0.145)
     for x in replica:
         sheet.box(METAL2, x - 0.925, -2.0, x + 0.925, 0.77)
 
@@ -260,7 +250,7 @@ def draw_mirror():
     for layer in (METAL1, METAL2):
         sheet.box(layer, 0.0, -9.2, re_right, vss_head + 0.15)
     for y in (vss_head, -7.0, -7.7, -8.4):
-        via1_row(sheet, re_x, re_right, y)
+        cut_array(sheet, VIA1, re_x, y - 0.145, re_right, y + 0.145)
     for x in (2.0, 10.0, 18.0, 26.0, 31.0):
         sheet.place("ptap1", {}, x, -9.6)
     sheet.label(METAL1, "vss", 0.3, -7.7)
@@ -322,8 +312,6 @@ def draw_mirror():
 
 
 # REFERENCE
-
-GATPOLY, CONT, NWELL, THICK_OXIDE = (5, 0), (6, 0), (31, 0), (44, 0)
 
 NPN_PITCH_X, NPN_PITCH_Y = 7.5, 8.0
 MOS_Y = 24.5  # bottom of the PMOS row's active area
