@@ -2,7 +2,7 @@ CONFIG := signoff/iselna.toml
 SIM := signoff sim $(CONFIG)
 TT := --corner tt --samples 0
 
-.PHONY: sim check test signoff iip3 noise-params blocks diagnostics stability tones plots layout
+.PHONY: sim check test signoff iip3 noise-params blocks diagnostics stability straps tones plots layout
 
 # sp, noise and the 24 GHz tone at typical
 sim:
@@ -34,6 +34,13 @@ blocks:
 stability:
 	$(SIM) stability --corner fast_cold --samples 0
 	$(SIM) stability --corner slow_hot --samples 0
+
+# sp and noise with hand estimates of Q1's strap R and L
+straps:
+	for corner in tt slow_hot; do \
+	  $(SIM) straps_sp --corner $$corner --samples 0; \
+	  $(SIM) straps_noise --corner $$corner --samples 0; \
+	done
 
 # probes by instance name, which only the schematic keeps
 diagnostics:

@@ -3,18 +3,10 @@ Iselna stability against inductance in the return of the cascode cell
 .option num_threads=1
 
 * AMPLIFIER
-* Wired as circuits/iselna.sp, except that the cascode cell returns to ground through lreturn.
-* That inductance sits in series with the vcas cmim's return (and the divider and HBT substrate,
-* which carry no RF current of note), between it and the ground that Le returns to.
-.include circuits/iselna.sp
-xmatch rf_in bias b iselna_match
-xcore b e c vcas vcc return iselna_cascode
-lreturn return 0 1e-15
-xdegen e 0 iselna_degen
-xload c rf_out vcc 0 iselna_load
-xmirror iref bias vcas vcc 0 iselna_mirror
-xptat iref vcc 0 iselna_ptat
-vcc vcc 0 {vdd}
+* The cascode cell returns to ground through lreturn, which is swept here in place of its estimate.
+* It sits in series with the vcas cmim's return (and the divider and HBT substrate, which carry
+* no RF current of note), between the cmim and the ground that Le returns to.
+.include benches/wiring.inc
 vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 
@@ -25,7 +17,7 @@ vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 let lret_max_ph = -1
 let broken = 0
 echo "  Lret pH   mu_min   at GHz"
-foreach picohenry 0 10 20 30 40 50 60 70 80 90 100
+foreach picohenry 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100
   let henry = $picohenry * 1e-12 + 1e-15
   alter lreturn = henry
   sp lin 397 1G 100G
