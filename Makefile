@@ -1,11 +1,13 @@
 CONFIG := signoff/iselna.toml
+DRAWN := signoff/iselna_cascode.toml signoff/iselna_mirror.toml signoff/iselna_ptat.toml
 SIM := signoff sim $(CONFIG)
+PYTHON_EXE ?= python3
 TT := --corner tt --samples 0
 
-.PHONY: sim check test signoff iip3 noise-params blocks diagnostics stability straps tones plots layout
+.PHONY: sim check test signoff iip3 noise-params blocks diagnostics stability straps tones plots layout layout-plot
 
 # sp, noise and the 24 GHz tone at typical
-sim:
+sim: layout
 	$(SIM) sp $(TT)
 	$(SIM) noise $(TT)
 	$(SIM) function $(TT)
@@ -16,27 +18,28 @@ check: test signoff
 test:
 	python3 -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration, the drawn blocks first; all run even when one fails
+signoff: layout
+	status=0; for config in $(DRAWN) $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
-iip3:
+iip3: layout
 	$(SIM) iip3 $(TT)
 
-noise-params:
+noise-params: layout
 	$(SIM) noise_params $(TT)
 
-blocks:
+blocks: layout
 	$(SIM) block_ptat $(TT)
 	$(SIM) block_mirror $(TT)
 	$(SIM) block_core $(TT)
 
 # mu from 1 to 100 GHz against inductance in the cascode cell's return
-stability:
+stability: layout
 	$(SIM) stability --corner fast_cold --samples 0
 	$(SIM) stability --corner slow_hot --samples 0
 
 # sp and noise with hand estimates of Q1's strap R and L
-straps:
+straps: layout
 	for corner in tt slow_hot; do \
 	  $(SIM) straps_sp --corner $$corner --samples 0; \
 	  $(SIM) straps_noise --corner $$corner --samples 0; \
@@ -54,6 +57,8 @@ plots:
 	python3 doc/plots.py
 
 # the drawn core, from the kit's PCells ($PYTHON_EXE has the klayout module)
-PYTHON_EXE ?= python3
 layout:
 	$(PYTHON_EXE) layout/iselna_layout.py
+
+layout-plot: layout
+	$(PYTHON_EXE) doc/layout_plot.py
