@@ -115,6 +115,15 @@ GAP = PITCH - 9.25  # clear width between two devices at the Metal2 level
 SOUTH = -7.2        # edge facing the input match and the emitter inductor
 
 
+def tree(sheet, layer, pairs, top, middle, bottom):
+    """Branches down from each pair's centre, a bar across both, and a trunk to the south edge."""
+    for x in pairs:
+        sheet.box(layer, x - 1.0, middle, x + 1.0, top)
+    sheet.box(layer, pairs[0] - 1.0, bottom, pairs[1] + 1.0, middle)
+    centre = (pairs[0] + pairs[1]) / 2
+    sheet.box(layer, centre - 1.25, SOUTH, centre + 1.25, bottom)
+
+
 def draw_cascode():
     sheet = Sheet("iselna_cascode")
     origins = [index * PITCH for index in range(4)]
@@ -134,10 +143,7 @@ def draw_cascode():
         cut_array(sheet, VIA1, x - 0.975, -2.0, x + 8.375, -1.71)
     for first in origins[::2]:
         sheet.box(METAL2, first - 0.975, -2.9, first + PITCH + 8.375, -1.71)
-    for x in pairs:
-        sheet.box(METAL2, x - 1.0, -4.7, x + 1.0, -2.9)
-    sheet.box(METAL2, pairs[0] - 1.0, -6.5, pairs[1] + 1.0, -4.7)
-    sheet.box(METAL2, centre - 1.25, SOUTH, centre + 1.25, -6.5)
+    tree(sheet, METAL2, pairs, -2.9, -4.7, -6.5)
     sheet.label(METAL2, "b", centre, SOUTH + 0.4)
 
     # Q1 EMITTER TREE
@@ -145,10 +151,7 @@ def draw_cascode():
         stack(sheet, METAL2, TOPMETAL1, x - 0.925, -0.785, x + 8.325, 0.77)
     for first in origins[::2]:
         sheet.box(TOPMETAL1, first - 1.3, -1.08, first + PITCH + 8.7, 1.065)
-    for x in pairs:
-        sheet.box(TOPMETAL1, x - 1.0, -2.9, x + 1.0, -1.08)
-    sheet.box(TOPMETAL1, pairs[0] - 1.0, -4.7, pairs[1] + 1.0, -2.9)
-    sheet.box(TOPMETAL1, centre - 1.25, SOUTH, centre + 1.25, -4.7)
+    tree(sheet, TOPMETAL1, pairs, -1.08, -2.9, -4.7)
     sheet.label(TOPMETAL1, "e", centre, SOUTH + 0.9)
 
     # MID STRAP
