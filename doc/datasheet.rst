@@ -6,9 +6,13 @@ inductive emitter degeneration is matched to 50 ohm for noise and power at the
 same time, and a PTAT reference biases it through a replica mirror. It runs
 from 1.35 to 1.65 V over -40 to 85 C and drives a 50 ohm mixer input.
 
-All figures here are from the schematic, simulated by ``signoff run
-signoff/iselna.toml`` at the five locked corners unless another run is named.
-No block is drawn yet, so no figure is from an extracted layout.
+The cascode pair, the bias mirror and the reference are drawn. Unless another
+run is named, every figure here comes from the whole ``signoff run
+signoff/iselna.toml`` of the last clean-clone CI run, at the five locked
+corners, with those three cells simulated from their extracted layouts and the
+undrawn passives (input match, emitter inductor, load) from their schematics.
+Extraction is capacitance only. The strap resistance and inductance that it
+leaves out are estimated by hand below.
 
 Ports
 -----
@@ -26,22 +30,44 @@ Performance
 -----------
 
 =================================  ===========  ==========  ===============
-quantity                           typical      worst       limit
+quantity (extracted)               typical      worst       limit
 =================================  ===========  ==========  ===============
-S21 at 24 GHz                      18.05 dB     15.15 dB    at least 11 dB
-noise figure at 24 GHz             1.43 dB      2.17 dB     at most 4.5 dB
-worst S11, 23 to 25 GHz            -14.39 dB    -10.96 dB   at most -7 dB
-least mu, 1 to 60 GHz              1.088        1.086       above 1
-IIP3                               -2.59 dBm                at least -10 dBm
-supply power, 1.5 V, 27 C          10.13 mW                 at most 13 mW
-core current, 1.5 V, 27 C          6.00 mA
+S21 at 24 GHz                      18.08 dB     15.85 dB    at least 11 dB
+noise figure at 24 GHz             1.45 dB      2.19 dB     at most 4.5 dB
+worst S11, 23 to 25 GHz            -11.96 dB    -10.02 dB   at most -7 dB
+least mu, 1 to 60 GHz              1.086        1.085       above 1
+IIP3                               -2.98 dBm                at least -10 dBm
+supply power, 1.5 V, 27 C          10.14 mW                 at most 13 mW
+core current, 1.5 V, 27 C          6.01 mA
 =================================  ===========  ==========  ===============
 
 The worst figures are at slow_hot (ss, 1.35 V, 85 C), where the sagged rail
-and the hot HBTs cost about 3 dB of gain. The mismatch row keeps S21 at 14.4 dB
-or more over 30 samples at each slow and fast corner.
+and the hot HBTs cost about 2 dB of gain. Over 30 mismatch samples at each
+slow and fast corner, S21 stays at 15.50 dB or more (slow_hot, 1.35 V).
+
+=========  =========  =========  =========  =========  ========  =======
+corner     S21 dB     S21 dB     S21 dB     S22 dB     NF dB     mu
+           23 GHz     24 GHz     25 GHz     24 GHz     24 GHz
+=========  =========  =========  =========  =========  ========  =======
+tt         17.71      18.08      17.79      -9.9       1.45      1.086
+slow_cold  16.95      16.70      15.82      -16.3      1.37      1.085
+slow_hot   16.24      15.85      14.85      -17.2      2.19      1.085
+fast_cold  18.32      19.20      19.67      -5.2       0.91      1.088
+fast_hot   17.95      18.79      19.17      -5.7       1.45      1.088
+=========  =========  =========  =========  =========  ========  =======
+
+The gain peaks at 24.0 GHz at tt, 23.0 GHz at slow_hot and 25.25 GHz at
+fast_cold. The output match is good at the slow corners and poor at the fast
+ones (S22 of -5.2 dB at fast_cold), because the corners move the tank more
+than the divider. The input impedance at 24 GHz is 30.5 + j2.0 ohm at tt,
+27.6 + j10.4 ohm at slow_hot and 34.4 - j8.6 ohm at fast_cold. It is not
+50 ohm, because the match was tuned for gain at slow_hot under an S11 bound of
+-10 dB rather than for the best S11.
 
 .. image:: sparams.png
+
+Supply power is 10.14 mW at tt and 1.5 V and 15.06 mW at fast_hot and 1.65 V
+(startup bench), where the PTAT current and the rail are both highest.
 
 Blocks
 ------
@@ -49,17 +75,88 @@ Blocks
 ================  =====================================================
 cell              contents
 ================  =====================================================
-iselna_match      Cin 2.05 pF cmim, Lb 330 pH (Q = 15), bias port between
+iselna_match      Cin 2.10 pF cmim, Lb 305 pH (Q = 15), bias port between
 iselna_cascode    Q1 and Q2 of four npn13G2 Nx=5 each, rppd divider and
                   2.05 pF cmim on vcas
-iselna_degen      Le 50 pH (Q = 15)
-iselna_load       Lc 280 pH (Q = 15), C1 172 fF and C2 156 fF, 5 ohm in
+iselna_degen      Le 49 pH (Q = 15)
+iselna_load       Lc 260 pH (Q = 15), C1 156 fF and C2 159 fF, 5 ohm in
                   series with C2, 1.08 kohm shunt at rf_out
 iselna_mirror     two Nx=1 replicas with 6.45 ohm emitter resistor,
                   ten RB units on their bases, RB of 2 kohm, 197 kohm bleed
 iselna_ptat       npn13G2 1:8, 2.8 kohm rppd, sg13_lv PMOS mirror with a
                   30:1 output leg, sg13_hv start-up
 ================  =====================================================
+
+The passives were retuned on the extracted cascode, which adds 12.7 fF at c
+and 15 fF at b (``signoff extract``). Without the retune the gain peaked at 22.75 GHz at tt and gave
+14.88 dB at slow_hot.
+
+Layout
+------
+
+One script, ``layout/iselna_layout.py`` (``make layout``), draws the three
+cells from the kit's SG13_dev PCells, one PCell for each schematic instance.
+Pads, inductors and ESD are not drawn, and neither is the top level. Each
+cell passes the kit's DRC and LVS in its own configuration.
+
+.. image:: layout.png
+
+==============  ========  ====================================================
+cell            area um2  placement and matching
+==============  ========  ====================================================
+iselna_cascode  4037      Q1's four Nx=5 in a row with Q2's four directly
+                          above on a shared mid strap; base and emitter trees
+                          symmetric for the four devices; vcas cmim beside
+                          Q2's bases with its bottom plate carried at full
+                          width to vss; divider beside the cmim
+iselna_mirror   1028      replica pair side by side at the west edge; RB and
+                          the ten base units in one row, one w, l and
+                          orientation; emitter rppd strapped along both heads;
+                          bent bleed along the top
+iselna_ptat     11053     1:8 pair as a 3 x 3 common centroid with the unit
+                          device in the centre; straight 2 um wide PTAT rppd;
+                          mirror halves A B B A; 60-finger output leg;
+                          start-up devices apart
+==============  ========  ====================================================
+
+The plot shows the cascode and the mirror on the top row and the reference
+below (``make layout-plot``, from build/gds).
+
+Floorplan notes
+~~~~~~~~~~~~~~~
+
+- The mirror cell must be placed against the cascode cell, with its west edge
+  (the replica pair) facing Q1's row. Q1's current rises 1.35 %/K above the
+  replica's (schematic runs of the first circuit's review), so each kelvin of
+  gradient between them moves the core current by that much. On the schematic the replica runs 0.27 K hotter than Q1 at tt
+  (``make diagnostics``), and the replica's emitter resistor trims that.
+- The ground return of the cascode cell must stay short. ``make stability``
+  sweeps an inductance in series with the cell's vss (the vcas cmim's return)
+  and keeps mu above 1 from 1 to 100 GHz up to 25 pH at fast_cold and 40 pH
+  at slow_hot. At fast_cold, 30 pH gives mu = 0.994 at 28 GHz. The drawn
+  plate-to-label path is 2.8 pH by hand, so the connection from the cell's vss
+  to the ground that Le returns to must stay below about 22 pH.
+
+Strap estimates
+~~~~~~~~~~~~~~~
+
+Extraction gives the npn13G2's wires no resistance and no wire any
+inductance. The straps of Q1 were estimated by hand from the drawn geometry,
+with the kit's typical sheet resistances (0.110 ohm/sq on Metal1, 0.088 on
+Metal2 to Metal5, 0.018 on TopMetal1), 9 ohm for each Via1 to Via4 cut and
+2.2 ohm for each TopVia1, and the partial self-inductance of flat bars.
+
+=====================================  =========  =======
+path                                   R (ohm)    L (pH)
+=====================================  =========  =======
+base strap, b label to four bases      0.52       4.4
+emitter strap, four emitters to e      0.21       4.3
+vcas cmim bottom plate to vss label    0.03       2.8
+=====================================  =========  =======
+
+With these in series at the cascode's ports (``make straps``), S21 is
+17.86 dB and NF 1.50 dB at tt, and 15.70 dB and 2.25 dB at slow_hot, against
+18.08, 1.45, 15.85 and 2.19 dB without them.
 
 Noise match
 -----------
@@ -69,22 +166,26 @@ roughly (fT/f) sqrt(2 rb/gm + 1/gm^2). At a fixed collector current, gm is
 fixed, while rb falls and the junction capacitances grow with the emitter
 length. Ropt therefore falls as emitters are added, and the current density
 sets fT and how far NFmin sits above its floor. We fixed the current at 6 mA
-and swept the emitter count (``make noise-params``). Ropt crosses 50 ohm at 20
-emitters with NFmin = 0.79 dB, and NFmin is flat within 0.01 dB from 18 to 32
-emitters, so the emitter count is the free knob for the real part of Zopt.
+and swept the emitter count of bare devices (``make noise-params``). Ropt
+crosses 50 ohm at 20 emitters with NFmin = 0.79 dB, and NFmin is flat within
+0.01 dB from 18 to 32 emitters, so the emitter count is the free knob for the
+real part of Zopt. The README gives the sweep's table.
 
-Xopt is about 58 ohm at 20 emitters, and the source must look inductive. Lb
-provides that reactance, while Cin is large and only trims it.
+The extracted core (Q1, Q2 and the divider) gives NFmin = 0.99 dB,
+Ropt = 42.6 ohm and Xopt = 48.7 ohm at tt in the same run, since the straps add
+capacitance at b and e. Xopt is inductive, and Lb provides that reactance,
+while Cin is large and only trims it.
 
 Base resistance in the match
 ----------------------------
 
 With degeneration, Re(Zin) = rb + re + wT Le. The 20 emitters give rb of about
-6 ohm, so Le of 50 pH supplies most of the 50 ohm. The same rb adds thermal
+6 ohm, so Le of 49 pH supplies most of the real part. The same rb adds thermal
 noise directly in series with the source, which is why NFmin rises as the
-device shrinks. The bias resistor RB (2 kohm) lands at the junction of Cin and
-Lb, where the source impedance is near 50 ohm. There it makes 6.8 % of the
-output noise power at tt (noise bench, ``rb_share_pct``), about 0.1 dB of
+device shrinks, and the base strap's 0.52 ohm adds to it. The bias resistor
+RB (2 kohm) lands at the junction of Cin and Lb, where the source impedance is
+near 50 ohm. There it makes 6.9 % of the output noise power at tt (``make
+diagnostics``, schematic, since extraction renumbers RB), about 0.1 dB of
 noise figure. At the base itself it would see a high, reactive source
 impedance. A hand estimate puts that at 0.4 to 0.6 dB, and the case was not
 simulated.
@@ -98,14 +199,14 @@ rppd, whose TC is only 170 ppm/K, and the mirror scales it by 30 and then by
 10 into the core. The replica carries ten times RB on its base and ten times
 the DC loss of Le on its emitter, so the base-current drops of Q1 and the
 replica cancel whatever the beta (300 to 2600 over the corners). Over 1.35 to
-1.65 V and -40 to 85 C, Ic/T stays within 2.95 % of its 27 C, 1.5 V value at
+1.65 V and -40 to 85 C, Ic/T stays within 2.97 % of its 27 C, 1.5 V value at
 every process corner (bias bench), against a 15 % limit.
 
 .. image:: bias.png
 
-At tt and 1.5 V the core runs 4.68 mA at -40 C and 7.12 mA at 85 C. The least Vce of
-Q1 is 0.440 V (slow process, 1.35 V, -40 C), inside the 0.4 to 2.0 V range for
-which the npn13G2 model was fitted.
+At tt and 1.5 V the core runs 4.69 mA at -40 C and 7.13 mA at 85 C. The least
+Vce of Q1 is 0.440 V (slow process, 1.35 V, -40 C), inside the 0.4 to 2.0 V
+range for which the npn13G2 model was fitted.
 
 Start-up
 --------
@@ -113,29 +214,34 @@ Start-up
 Nothing conducts until the reference starts. A 197 kohm bleed into the replica
 node gives the HBTs a current path from the first step of a supply ramp, and
 an sg13_hv start-up pulls the PMOS mirror gate until a sense device sees the
-loop current. The reference settles during the 10 us ramp at every corner, and
-its start-up branch draws 0.5 to 1.6 uA afterwards (block_ptat testbench).
+loop current. The reference settles during the 10 us ramp at every corner.
+Its output current is not probed directly, because extraction renumbers the
+output PMOS and the replica. The startup bench derives it from Q1's
+collector current, I(Le) - I(Lb), which the mirror holds at ten times it
+(601 uA at tt). The block testbench, which feeds the reference through its own
+supply and output sources, gives the reference's own supply current (its two
+legs and the start-up branch) as 41 uA at tt (schematic).
 
 Corner crossings
 ----------------
 
 Outside CI, the block testbenches ran at crossings that the locked corners do
-not reach, all on the schematic. Nothing stopped working and no row was missed.
+not reach, with the three drawn cells extracted (``signoff sim
+signoff/iselna.toml BENCH --corner CORNER --at vdd=V``). Nothing stopped
+working and no row was missed.
 
 ================================  =============================================
 case                              result
 ================================  =============================================
-block_core, slow_cold at 1.65 V   6.06 mA, S21 17.4 dB, S11 -15.2 dB, mu 1.087
-block_core, fast_hot at 1.35 V    5.97 mA, S21 18.5 dB, S11 -13.7 dB, mu 1.090
-block_mirror, same two cases      Ic/T error of the mirror alone 2.2 and 1.5 %
+block_core, slow_cold at 1.65 V   6.06 mA, S21 18.0 dB, S11 at 24 GHz -12.9 dB,
+                                  mu 1.085
+block_core, fast_hot at 1.35 V    5.98 mA, S21 17.8 dB, S11 at 24 GHz -11.8 dB,
+                                  mu 1.088
+block_mirror, same two cases      Ic/T error of the mirror alone 2.27 and
+                                  1.52 %
 block_ptat, same two cases        426 and 790 uA, settled during the ramp
-ss HBT and MOS, bcs res and cap,  S21 17.6 / 16.7 dB, S11 -12.6 / -11.2 dB,
-1.35 V, -40 / 85 C                mu 1.092 / 1.092
-ff HBT and MOS, wcs res and cap,  S21 19.1 / 18.4 dB, S11 -15.0 / -15.6 dB,
-1.65 V, -40 / 85 C                mu 1.086 / 1.085
 ================================  =============================================
 
-The last two rows are whole-amplifier S-parameter runs with plain ngspice and
-the kit's corner libraries mixed by hand, since signoff's corners tie the
-passives to the process. The block_core cases run on an ideal 600 uA bias
-current rather than the reference.
+The block_core and block_mirror cases run on an ideal bias current rather than
+the reference. The two hand-mixed corners of the schematic review (process
+against res and cap) were not rerun on the extracted cells.

@@ -1,11 +1,17 @@
 Design review
 =============
 
+Review of the plan
+------------------
+
 The plan was reviewed before any circuit work by reviewers who had only the
 requirements and the plan. They looked for faults they could show with a
 concrete case, by hand calculation from the kit's model cards. The table keeps
 each finding, the fix that went into the design, the run that covers it and
-its status in the schematic runs of ``signoff run signoff/iselna.toml``.
+its status. Unless a row says otherwise, the status comes from the whole
+``signoff run signoff/iselna.toml`` in CI, where the three drawn cells are
+simulated from their extracted layouts and the undrawn passives (match,
+degeneration, load) from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +30,8 @@ its status in the schematic runs of ``signoff run signoff/iselna.toml``.
      - PWL tones that are zero until the bias settles, sampled near 1 ps
        (0.5 ps for iip3) over the last 3 ns (22 ns), TMAX of 2 ns, 1 us ramp
      - function bench at every corner, tran_points printed beside gain_db
-     - 17,206 points at tt; iip3 461,190 points
+     - 17,206 points at tt; iip3 461,189 points, about 16 minutes on the
+       extracted reference
    * - R2
      - start-up figure that reads 0 us for a dead reference and negative for a
        live one
@@ -32,29 +39,31 @@ its status in the schematic runs of ``signoff run signoff/iselna.toml``.
      - last exit from the 5 % band less the ramp end, floored at 0, and no
        figure when the settled current is under half its design value
      - tests/test_startup.py (three traces), startup bench at every corner
-     - tests pass; 0 us at every corner
+     - tests pass; 0 us at every corner, also with the reference alone
+       extracted (signoff/iselna_ptat.toml)
    * - R3
      - Q1 of one Nx=8 device has Ropt near 140 ohm, so noise and power match
        are not simultaneous
      - risks the technique
      - Q1 sized from a sweep of NFmin and Ropt against emitter count at 6 mA
      - ``make noise-params`` at tt
-     - 20 emitters (four Nx=5) give Ropt 48.7 ohm; the built core gives
-       NFmin 0.97 dB, Ropt 50.2 ohm
+     - 20 emitters (four Nx=5) give Ropt 48.7 ohm on bare devices; the
+       extracted core gives NFmin 0.99 dB, Ropt 42.6 ohm, Xopt 48.7 ohm
    * - R4
      - lossless output network leaves mu near 1.0003 off band
      - risks the mu row
      - 1.08 kohm rppd shunt at rf_out, 5 ohm rppd in series with C2
      - sp bench (mu_min and its frequency) at every corner; planted fault
        moving the vcas cmim to vcc must fail mu
-     - mu_min 1.086 at worst (slow_hot, near 9 GHz); fault caught at
-       mu = -0.37 (fast_cold)
+     - mu_min 1.085 at worst (slow_hot, 11 GHz); the fault, now in the
+       schematic and the layout alike, is caught at mu = 0.977 (fast_cold)
    * - R5
      - RB at the base of Q1 adds 0.4 to 0.6 dB of noise figure
      - minor
      - RB lands at the junction of Cin and Lb
-     - noise bench prints rb_share_pct
-     - 6.8 % of the output noise power at tt, about 0.1 dB
+     - ``make diagnostics`` prints rb_share_pct on the schematic, since
+       extraction renumbers RB
+     - 6.9 % of the output noise power at tt, about 0.1 dB
    * - R6
      - no HBT conducts until the start-up does, and VBIC self-heating stalls
        at zero current when cold
@@ -70,7 +79,7 @@ its status in the schematic runs of ``signoff run signoff/iselna.toml``.
      - minor
      - vcas = 0.98 vcc
      - bias bench prints vce1_min_v over its grid
-     - 0.4395 V at slow process, 1.35 V, -40 C
+     - 0.440 V at slow process, 1.35 V, -40 C
    * - R8
      - a model with gm = Ic/VT reads S21 0.3 to 0.5 dB high at this current
        density
@@ -85,10 +94,93 @@ its status in the schematic runs of ``signoff run signoff/iselna.toml``.
      - minor
      - no resistor in Q2's base lead
      - sp bench mu at fast_cold
-     - mu_min 1.091 at fast_cold
+     - mu_min 1.088 at fast_cold
 
 Two facts changed from the plan during the first cut. Ropt crossed 50 ohm at 20
 emitters rather than 24, and the replica is two Nx=1 instances at Q1's density
 (0.6 mA) rather than one at 0.3 mA, so each replica instance draws its own
-mismatch. Supply power is 10.13 mW at tt against the plan's 9.9 mW budget and
+mismatch. Supply power is 10.14 mW at tt against the plan's 9.9 mW budget and
 the 13 mW limit.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed on the schematic when it landed, by reading the
+netlists and benches and by targeted simulations at tt, slow_hot, slow_cold and
+fast_cold. The findings below were fixed with the drawn core. Figures are from
+the extracted netlists of the three drawn cells unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 18 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R10
+     - output tank tuned low (gain peak at 22.85 GHz at tt, 21.75 GHz at
+       slow_hot), so each 10 fF at c costs about 0.8 dB at slow_hot
+     - risks s21 and s21_mismatch once drawn
+     - Lc, C1, C2, Lb, Cin and Le retuned on the extracted cascode (260 pH,
+       156 fF, 159 fF, 305 pH, 2.10 pF, 49 pH)
+     - sp bench on the extracted netlist at every corner, with S21 at 23 and
+       25 GHz and S22 at 24 GHz printed
+     - tt gain peak at 24.0 GHz (0.25 GHz steps); S21 18.08 dB at tt and
+       15.85 dB at slow_hot, against 17.81 and 14.88 dB before the retune
+   * - R11
+     - mu hangs on the inductance in the vcas cmim's return (at fast_cold,
+       50 pH gave mu 1.012 and 70 pH gave 0.72 on the schematic)
+     - risks mu on silicon, unseen by the 1 to 60 GHz row
+     - cmim drawn beside Q2's bases, its bottom plate carried at full width to
+       the vss label at the south edge (2.8 pH by hand)
+     - ``make stability``: mu from 1 to 100 GHz with 0 to 100 pH in the
+       cascode cell's return, at fast_cold and slow_hot
+     - mu stays above 1 up to 25 pH at fast_cold (0.994 at 28 GHz with 30 pH)
+       and up to 40 pH at slow_hot; the limit is in the datasheet
+   * - R12
+     - extraction gives the HBTs' straps no R or L, yet 5 ohm of base wiring
+       adds 0.47 dB of NF at slow_hot
+     - risks nf and s21 on silicon
+     - Q1's bases and emitters strapped by symmetric trees (Metal2 and
+       TopMetal1); hand estimates 0.52 ohm and 4.4 pH (base), 0.21 ohm and
+       4.3 pH (emitter)
+     - ``make straps``: sp and noise at tt and slow_hot with the estimates
+     - S21 17.86 dB and NF 1.50 dB at tt, 15.70 dB and 2.25 dB at slow_hot,
+       against 18.08, 1.45, 15.85 and 2.19 dB without them
+   * - R13
+     - IIP3 reads about 1 dB optimistic at -30 dBm per tone, and the IM3 floor
+       is close to IM3
+     - stretch figure only
+     - none yet; the measurement is reworked with the model
+     - iip3 bench at tt
+     - open; -2.98 dBm at -30 dBm per tone on the extracted netlists
+   * - R14
+     - benches probe devices by instance name, which extraction renumbers, so
+       every run would void
+     - blocks every row once drawn
+     - Q1's current from I(Le) - I(Lb), the reference output derived from it
+       (ten times through the mirror); RB's noise share and self-heating moved
+       to ``make diagnostics`` on the schematic
+     - every bench on the extracted netlists in CI
+     - every row measured in CI on the extracted netlists
+   * - R15
+     - Q2's Vcb is 8 to 24 mV, so input P1dB is near -14.6 dBm and vcas passes
+       supply ripple to Q2's base
+     - datasheet gap
+     - none yet; P1dB, supply rejection and power over corners go into the
+       datasheet with the model
+     - P1dB and supply-ripple runs at tt and slow_cold
+     - open
+   * - R16
+     - Q1's current rises 1.35 %/K above the replica's, and the replica sits in
+       another cell
+     - risks bias accuracy on silicon
+     - the mirror cell is placed against the cascode cell with its replica
+       pair at the edge that faces Q1's row (floorplan note in the datasheet)
+     - datasheet; ``make diagnostics`` gives the schematic's temperature
+       difference
+     - the replica runs 0.27 K hotter than Q1 at tt (schematic), which the
+       emitter resistor already trims

@@ -56,3 +56,35 @@ Raw reader refused noise files
    ngspice names some noise contributions with spaces ("_body 1/f noise") and
    gives each PSP device two contributions both named "_flicker". The reader
    now splits variable lines on tabs and numbers repeated names (name#2).
+
+Bleed resistor drawn eight times too long
+   The bent bleed rppd was first given the schematic's 384 um as its PCell
+   length. With seven bends the PCell draws eight stripes of that length, about
+   3 mm and 1.6 Mohm, and LVS refused it. The PCell's l is the length of one
+   stripe, so the bleed is drawn with l = 46.97 um, which extracts as 384 um
+   with its bends.
+
+Replica pair too close
+   The two replica HBTs at a 7.0 um pitch failed pSD.b by 10 nm. They sit at a
+   7.4 um pitch.
+
+Reference PMOS row without enough well taps
+   The first PMOS row of the reference failed LU.a (no tap within 20 um) and
+   NBL.a (tap too close to the well edge). There are now fourteen ntap1 at an
+   18 um pitch, each 1.3 um inside the well edge.
+
+Benches voided on the extracted netlist
+   The bias, start-up and function benches probed HBT and PMOS currents by
+   instance name, and RB's noise by its instance. Extraction renumbers
+   parallel devices, so those probes no longer exist. Q1's collector current is
+   now I(Le) - I(Lb) from the undrawn inductors, the reference output is
+   derived from it, and the name probes moved to ``make diagnostics``, which
+   runs on the schematic.
+
+Tank tuned low once extracted
+   The extracted cascode adds 12.7 fF at c and 15 fF at b. S21 fell to
+   17.81 dB at tt and 14.88 dB at slow_hot, with the gain peak at 22.75 GHz at
+   tt and 21.75 GHz at slow_hot, and S11 rose to -10.2 dB at slow_hot. Lc, C1,
+   C2, Lb, Cin and Le were retuned on the extracted netlist at tt, slow_hot and
+   fast_cold, for the most S21 at slow_hot with the tt peak at 24 to 25 GHz and
+   S11 at or below -10 dB.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the runs of the last whole `signoff run` (schematic)."""
+"""Datasheet plots from the runs of the last whole `signoff run signoff/iselna.toml`."""
 
 import re
 import sys

@@ -27,26 +27,36 @@ Iselna is a 24 GHz low-noise amplifier IP for the receive front end of a short-r
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one whole `signoff run signoff/iselna.toml` of this tree at the five locked corners, with 30 fixed-seed mismatch samples at each slow and fast corner for the mismatch row. The worst corner is given for each row; build/signoff/iselna/spec/table.md and values.csv hold every corner after a run.
+The three drawn cells (cascode, bias mirror, reference) are simulated from their extracted layouts, and the undrawn passives (input match, emitter inductor, load) from their schematics. Every figure below comes from the whole `signoff run signoff/iselna.toml` of the last clean-clone CI run, at the five locked corners, with 30 fixed-seed mismatch samples at each slow and fast corner for the mismatch row. signoff's own table labels these rows "met on the schematic", because the undrawn blocks stay schematic. The worst corner is given for each row; build/signoff/iselna/spec/table.md and values.csv hold every corner after a run.
 
 | row | figure | limit | worst at | status |
 |---|---|---|---|---|
-| S21 at 24 GHz | 15.15 dB | at least 11 dB | slow_hot | met on the schematic |
-| noise figure at 24 GHz | 2.17 dB | at most 4.5 dB | slow_hot | met on the schematic |
-| worst S11, 23 to 25 GHz | -10.96 dB | at most -7 dB | slow_hot | met on the schematic |
-| S21, every mismatch sample | 14.43 dB | at least 11 dB | slow_hot, 1.35 V, sample 24 | met on the schematic |
-| Ic/T deviation over supply and temperature | 2.95 % | at most 15 % | slow_cold, slow_hot | met on the schematic |
-| least mu, 1 to 60 GHz | 1.086 | above 1 | slow_hot | met on the schematic |
-| supply power | 10.13 mW | at most 13 mW | tt | met on the schematic |
-| largest sg13_lv terminal voltage at 1.65 V | 0.970 V | at most 1.32 V | fast_hot | met on the schematic |
-| IIP3 (stretch) | -2.59 dBm | at least -10 dBm | tt | met on the schematic |
-| noise figure at typical (stretch) | 1.43 dB | at most 3.5 dB | tt | met on the schematic |
-| tone gain from the supply ramp, typical | 18.02 dB | at least 11 dB | tt | met on the schematic |
-| tone gain from the supply ramp, every corner | 15.11 dB | at least 11 dB | slow_hot | met on the schematic |
-| reference start-up after the ramp | 0 us | at most 20 us | every corner | met on the schematic |
+| S21 at 24 GHz | 15.85 dB | at least 11 dB | slow_hot | met, extracted |
+| noise figure at 24 GHz | 2.19 dB | at most 4.5 dB | slow_hot | met, extracted |
+| worst S11, 23 to 25 GHz | -10.02 dB | at most -7 dB | slow_hot | met, extracted |
+| S21, every mismatch sample | 15.50 dB | at least 11 dB | slow_hot, 1.35 V, sample 13 | met, extracted |
+| Ic/T deviation over supply and temperature | 2.97 % | at most 15 % | slow_cold, slow_hot | met, extracted |
+| least mu, 1 to 60 GHz | 1.085 | above 1 | slow_hot | met, extracted |
+| supply power | 10.14 mW | at most 13 mW | tt | met, extracted |
+| largest sg13_lv terminal voltage at 1.65 V | 0.970 V | at most 1.32 V | fast_hot | met, extracted |
+| IIP3 (stretch) | -2.98 dBm | at least -10 dBm | tt | met, extracted |
+| noise figure at typical (stretch) | 1.45 dB | at most 3.5 dB | tt | met, extracted |
+| tone gain from the supply ramp, typical | 18.05 dB | at least 11 dB | tt | met, extracted |
+| tone gain from the supply ramp, every corner | 15.81 dB | at least 11 dB | slow_hot | met, extracted |
+| reference start-up after the ramp | 0 us | at most 20 us | every corner | met, extracted |
 | model S21 against the transistors | none | at most 0.5 dB | | pending: no model yet |
 
-None of these rows has been rerun on an extracted netlist. signoff/pending lists that, the model and the layout, and CI prints it. The planted fault (tests/faults/vcas_cmim_on_vcc.patch) is caught by the mu row, at mu = -0.37 (fast_cold). A whole `.ci/run` on a fresh clone took 256 s on an 8-core machine, 238 s of it in the spec check.
+The sp bench also prints figures that have no row. At tt, S21 is 17.71 dB at 23 GHz and 17.79 dB at 25 GHz, and S22 is -9.9 dB at 24 GHz. S22 is -5.2 dB at fast_cold and -17.2 dB at slow_hot. The input impedance at 24 GHz is 30.5 + j2.0 ohm at tt, not 50 ohm.
+
+Each drawn cell also has a configuration of its own (signoff/iselna_cascode.toml, iselna_mirror.toml, iselna_ptat.toml, of kind analog), which runs DRC, LVS and extraction and holds its one row with that cell alone extracted. All three read SIGNOFF PASS in the same CI run.
+
+| cell | area | its own row, worst corner |
+|---|---|---|
+| iselna_cascode | 4037 um2 | S21 15.84 dB (slow_hot) |
+| iselna_mirror | 1028 um2 | Ic/T deviation 2.97 % (slow_cold, slow_hot) |
+| iselna_ptat | 11053 um2 | start-up 0 us (every corner) |
+
+The model and its planted fault are not built; signoff/pending lists them, and CI prints it. The planted circuit fault (tests/faults/vcas_cmim_on_vcc.patch, the cascode's decoupling cmim tied to vcc in the schematic and the layout alike) is caught by the mu row at mu = 0.977 (fast_cold). The planted layout fault (tests/faults/replica_three_emitters.patch, a replica HBT drawn with Nx = 2) is caught by the mirror's LVS. A whole `.ci/run` on a fresh clone took 1036 s on an 8-core machine, 957 s of it in the spec check of signoff/iselna.toml, where the two-tone iip3 transient is the longest run (about 16 minutes).
 
 ## Use
 
@@ -54,11 +64,23 @@ Set-up installs the Python packages that the benches and tests import:
 
     python3 -m pip install numpy scipy scikit-rf matplotlib pytest
 
-`make sim` simulates S-parameters, noise and the 24 GHz tone at typical. `make check` is the test command: it runs the pytest suite, then `signoff run signoff/iselna.toml` on the whole design.
+The layout script needs the `klayout` Python module, which `$PYTHON_EXE` names (the design machines' EDA Python has it; CI installs it from PyPI into python3 where `$PYTHON_EXE` is not given). `make layout` draws the three cells into build/gds/. `make sim` simulates S-parameters, noise and the 24 GHz tone at typical. `make check` is the test command: it runs the pytest suite, draws the layout, then runs `signoff run` on each configuration in signoff/ (the three drawn cells, then the whole design).
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. A design is signed off only when the last line of `signoff run` reads `SIGNOFF PASS`. While a row, a cell or a fault stands in signoff/pending, the last line reads `SIGNOFF OPEN`.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. A design is signed off only when the last line of `signoff run` reads `SIGNOFF PASS`. While a row, a cell or a fault stands in signoff/pending, the last line reads `SIGNOFF OPEN`.
 
-Other targets: `make iip3` (two-tone intercept at typical), `make noise-params` (the Q1 sizing sweep below), `make blocks` (block testbenches at typical), `make tones` (regenerates the PWL tone sources) and `make plots` (the datasheet plots, from the last whole run).
+Other targets:
+
+| target | what it runs |
+|---|---|
+| `make iip3` | two-tone intercept at typical |
+| `make noise-params` | the Q1 sizing sweep below, and the built core's noise parameters |
+| `make blocks` | block testbenches at typical |
+| `make stability` | mu from 1 to 100 GHz against inductance in the cascode cell's return, at fast_cold and slow_hot |
+| `make straps` | sp and noise at tt and slow_hot with hand estimates of Q1's strap resistance and inductance |
+| `make diagnostics` | RB's share of the output noise and Q1's temperature against the replica's, on the schematic |
+| `make tones` | regenerates the PWL tone sources |
+| `make plots` | the datasheet plots, from the last whole run |
+| `make layout-plot` | doc/layout.png, from build/gds |
 
 ## Q1 sizing
 
@@ -76,7 +98,7 @@ Q1 was sized from the noise parameters of bare npn13G2 devices at 6 mA, Vce = 0.
 | 24 | 4 x Nx=6 | 0.787 | 40.2 | 50.3 | 9.8 |
 | 32 | 4 x Nx=8 | 0.794 | 28.7 | 39.6 | 8.0 |
 
-Ropt crosses 50 ohm at 20 emitters, so Q1 is four Nx=5 instances. The built cascode core (Q1, Q2 and the vcas divider) gives NFmin = 0.97 dB, Ropt = 50.2 ohm and Xopt = 49.4 ohm in the same run.
+Ropt crosses 50 ohm at 20 emitters, so Q1 is four Nx=5 instances. The built cascode core (Q1, Q2 and the vcas divider), extracted from its layout, gives NFmin = 0.99 dB, Ropt = 42.6 ohm and Xopt = 48.7 ohm in the same run (50.2 ohm of Ropt on the schematic), since the drawn straps add capacitance at b and e.
 
 ## Layout of the tree
 
@@ -86,5 +108,6 @@ Ropt crosses 50 ohm at 20 emitters, so Q1 is four Nx=5 instances. The built casc
 | benches/ | ngspice testbenches, the tone generator and the noise-parameter sweep; blocks/ holds the block testbenches |
 | iselna/ | raw-file reader and the S-parameter, noise, tone and start-up measurements |
 | tests/ | pytest suite; cases/ holds its own decks, faults/ the planted faults |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the klayout.db script that draws the three cells |
+| signoff/ | the configurations, the shared bench list, the locked limits and the pending list |
 | doc/ | datasheet, design review table, failure notes and plots |
