@@ -46,7 +46,7 @@ straps: layout
 	done
 
 # probes by instance name, which only the schematic keeps
-diagnostics:
+diagnostics: layout
 	$(SIM) noise_rb $(TT) --schematic
 	$(SIM) heating $(TT) --schematic
 

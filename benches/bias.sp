@@ -26,7 +26,7 @@ foreach supply 1.35 1.5 1.65
     reset
     option temp = $celsius
 
-    * Saves are repeated after every reset, which drops branch vectors from the save list.
+    * Saves are repeated after every reset, which can drop vectors from the save list.
     * Extraction renumbers the HBTs, so Q1's collector current is I(Le) - I(Lb), from the
     * inductors of the undrawn blocks.
     save time v(xdut.xcore.mid) v(xdut.e) i(l.xdut.xdegen.l1) i(l.xdut.xmatch.l1)
