@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix. All were met in schematic
-simulation at tt unless a corner is named.
+Each note gives what failed, its cause and the fix. The notes up to the raw
+reader were met in schematic simulation at tt unless a corner is named. The
+later ones were met while drawing the core (DRC and LVS in the cells' own
+configurations) and on the extracted netlists of the drawn cells.
 
 Reference never started at slow_cold
    The first start-up was an sg13_hv NMOS follower into the base node of the
