@@ -30,7 +30,7 @@ degeneration, load) from their schematics.
      - PWL tones that are zero until the bias settles, sampled near 1 ps
        (0.5 ps for iip3) over the last 3 ns (22 ns), TMAX of 2 ns, 1 us ramp
      - function bench at every corner, tran_points printed beside gain_db
-     - 17,206 points at tt; iip3 461,189 points, about 16 minutes on the
+     - 17,206 points at tt; iip3 461,189 points, 13 to 16 minutes on the
        extracted reference
    * - R2
      - start-up figure that reads 0 us for a dead reference and negative for a

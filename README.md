@@ -56,7 +56,7 @@ Each drawn cell also has a configuration of its own (signoff/iselna_cascode.toml
 | iselna_mirror | 1028 um2 | Ic/T deviation 2.97 % (slow_cold, slow_hot) |
 | iselna_ptat | 11053 um2 | start-up 0 us (every corner) |
 
-The model and its planted fault are not built; signoff/pending lists them, and CI prints it. The planted circuit fault (tests/faults/vcas_cmim_on_vcc.patch, the cascode's decoupling cmim tied to vcc in the schematic and the layout alike) is caught by the mu row at mu = 0.977 (fast_cold). The planted layout fault (tests/faults/replica_three_emitters.patch, a replica HBT drawn with Nx = 2) is caught by the mirror's LVS. A whole `.ci/run` on a fresh clone took 1036 s on an 8-core machine, 957 s of it in the spec check of signoff/iselna.toml, where the two-tone iip3 transient is the longest run (about 16 minutes).
+The model and its planted fault are not built; signoff/pending lists them, and CI prints it. The planted circuit fault (tests/faults/vcas_cmim_on_vcc.patch, the cascode's decoupling cmim tied to vcc in the schematic and the layout alike) is caught by the mu row at mu = 0.977 (fast_cold). The planted layout fault (tests/faults/replica_three_emitters.patch, a replica HBT drawn with Nx = 2) is caught by the mirror's LVS. A whole `.ci/run` on a fresh clone took 878 s on an 8-core machine, 814 s of it in the spec check of signoff/iselna.toml, where the two-tone iip3 transient is the longest run (13 to 16 minutes in the two clean-clone runs made).
 
 ## Use
 
