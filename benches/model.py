@@ -1,0 +1,432 @@
+#!/usr/bin/env python3
+"""Fits the amplifier model at one corner and compares it with the transistors."""
+
+import dataclasses
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from iselna import model  # noqa: E402
+from iselna.figures import report  # noqa: E402
+from iselna.noise import NoiseError, fit_noise_parameters, noise_factor  # noqa: E402
+from iselna.rawfile import RawFileError, read_raw  # noqa: E402
+from iselna.sparams import SParameterError, network_from_raw  # noqa: E402
+
+SWEEP = "lin 49 18G 30G"
+SUPPLIES = (1.35, 1.5, 1.65)
+NOISE_SWEEP = "lin 7 18G 30G"
+CURRENT_STEPS = (0.6, 1.0, 1.4)  # of the amplifier's own emitter current
+SOURCES = [(r, x) for r in (25, 50, 100) for x in (-40, 0, 40, 80)]  # ohm at 24 GHz
+KIT_TERMINALS = {"cap_cmim": 2, "cparasitic": 2, "rppd": 3}
+
+HEAD = """{title}
+.include {header}
+.include {netlist}
+{body}
+.option num_threads=1
+.control
+{control}
+.endc
+.end
+"""
+
+# WHOLE AMPLIFIER
+
+AMPLIFIER_SP = """{top}
+xdut rf_in rf_out vcc 0 iselna
+vcc vcc 0 {vdd}
+vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
+"""
+
+AMPLIFIER_SP_CONTROL = """op
+echo bias $&i(l.xdut.xdegen.l1) $&i(l.xdut.xmatch.l1) $&v(xdut.b) $&v(xdut.e) $&v(xdut.c) $&v(xdut.vcas) $&v(xdut.bias) $&v(xdut.iref)
+sp {sweep}
+write amplifier_sp.raw
+"""
+
+AMPLIFIER_NOISE = """{top}
+xdut rf_in rf_out vcc 0 iselna
+vcc vcc 0 {vdd}
+vs src 0 dc 0 ac 1
+rs src rf_in 50 noisy=0
+rl rf_out 0 50 noisy=0
+"""
+
+AMPLIFIER_NOISE_CONTROL = """noise v(rf_out) vs {sweep}
+setplot noise1
+write amplifier_noise.raw
+"""
+
+# CASCODE BLOCK
+# The emitter current is set by a source in a first run; the second holds
+# the same bias with voltage sources at b, e and c and drives each in turn.
+
+CASCODE_OP = """xcore b e c vcas vcc 0 iselna_cascode
+vcc vcc 0 {vdd}
+vbase b 0 {vb}
+vcollector c 0 {vc}
+ibias e vneg {ie}
+vneg vneg 0 -2
+"""
+
+CASCODE_Y = """xcore b e c vcas vcc 0 iselna_cascode
+vcc vcc 0 {vdd}
+vb b 0 dc {vb} ac 1
+ve e 0 dc {ve} ac 0
+vc c 0 dc {vc} ac 0
+"""
+
+CASCODE_Y_CONTROL = """op
+echo current $&i(ve)
+ac {sweep}
+write cascode_y.raw i(vb) i(ve) i(vc)
+set appendwrite
+alter @vb[acmag] = 0
+alter @ve[acmag] = 1
+ac {sweep}
+write cascode_y.raw i(vb) i(ve) i(vc)
+alter @ve[acmag] = 0
+alter @vc[acmag] = 1
+ac {sweep}
+write cascode_y.raw i(vb) i(ve) i(vc)
+"""
+
+CASCODE_NOISE = """xcore b e c vcas vcc 0 iselna_cascode
+vcc vcc 0 {vdd}
+vbase bb 0 {vb}
+lchoke bb b 1u
+vemitter e 0 {ve}
+vcollector cc 0 {vc}
+lload cc c 1u
+cload c co 1
+rload co 0 50 noisy=0
+vsource s 0 dc 0 ac 1
+rsource s s2 50 noisy=0
+lsource s2 s3 1e-15
+cseries s3 b 1
+"""
+
+# Each source is R in series with L, or with C for a negative reactance.
+CASCODE_NOISE_CONTROL = """op
+{points}"""
+
+NOISE_POINT = """alter rsource r={r}
+alter lsource = {inductance}
+alter cseries = {capacitance}
+noise v(c) vsource {sweep}
+setplot noise1
+wrdata noise_{index}.txt inoise_spectrum
+destroy all
+"""
+
+# BIAS FEED
+# Mirror and reference as in the amplifier, seen from the Cin-Lb junction.
+
+FEED = """xmirror iref bias vcas vcc 0 iselna_mirror
+xptat iref vcc 0 iselna_ptat
+vcc vcc 0 {vdd}
+vcas vcas 0 {vcas}
+vbias bias 0 dc {vbias} ac 1
+"""
+
+FEED_CONTROL = """ac {sweep}
+write feed.raw i(vbias)
+"""
+
+# PASSIVE ELEMENTS
+# Every kit capacitor and resistor of the undrawn blocks alone, one port each.
+
+ELEMENTS_CONTROL = """ac {sweep}
+write elements.raw {currents}
+"""
+
+
+class ModelBenchError(Exception):
+    """A simulation of the model bench failed or printed too little."""
+
+
+def run(folder, name, title, body, control):
+    deck = HEAD.format(title=title, header=os.environ["SIGNOFF_HEADER"],
+                       netlist=os.environ["SIGNOFF_NETLIST"], body=body, control=control)
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=900)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    output = result.stdout + result.stderr
+    failed = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.I)]
+    if result.returncode != 0 or failed:
+        raise ModelBenchError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
+    return result.stdout
+
+
+def echoed(stdout, key, count):
+    rows = [line.split()[1:] for line in stdout.splitlines() if line.split()[:1] == [key]]
+    if len(rows) != 1 or len(rows[0]) != count:
+        raise ModelBenchError(f"expected one '{key}' line of {count} numbers")
+    return [float(value) for value in rows[0]]
+
+
+def top_subcircuit():
+    lines, inside = [], False
+    for line in (ROOT / "circuits" / "iselna.sp").read_text().splitlines():
+        if line.lower().startswith(".subckt iselna "):
+            inside = True
+        if inside:
+            lines.append(line)
+        if inside and line.lower().startswith(".ends"):
+            return "\n".join(lines)
+    raise ModelBenchError("circuits/iselna.sp holds no .subckt iselna")
+
+
+# NETLIST
+
+def subcircuit_elements(netlist, name):
+    """Instance lines of one subcircuit, continuations joined, by lower-case instance name."""
+    text = re.sub(r"\n\+", " ", netlist)
+    match = re.search(rf"^\.subckt\s+{name}\b.*?$(.*?)^\.ends", text, re.I | re.M | re.S)
+    if not match:
+        raise ModelBenchError(f"the netlist holds no subcircuit {name}")
+    elements = {}
+    for line in match.group(1).splitlines():
+        line = line.split(";")[0].strip()
+        if line and line[0] not in "*.":
+            elements[line.split()[0].lower()] = line.split()
+    return elements
+
+
+def spice_number(text):
+    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+             "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*",
+                         text.lower())
+    if not match:
+        raise ModelBenchError(f"cannot read {text!r} as a number")
+    return float(match.group(1)) * units.get(match.group(2), 1.0)
+
+
+# Model passives and the circuit elements that give them.
+INDUCTORS = {"lb": ("iselna_match", "l1"), "le": ("iselna_degen", "l1"),
+             "lc": ("iselna_load", "l1")}
+CAPACITORS = {"cin": ("iselna_match", "xcin"), "c_bias": ("iselna_match", "xw1"),
+              "c_base": ("iselna_match", "xw2"), "c1": ("iselna_load", "xc1"),
+              "c2": ("iselna_load", "xc2"), "c_collector": ("iselna_load", "xw1"),
+              "c_out": ("iselna_load", "xw2")}
+RESISTORS = {"r2": ("iselna_load", "xr2"), "r_shunt": ("iselna_load", "xrsh")}
+
+
+def passive_values(folder, netlist):
+    """Inductors from the netlist, kit capacitors and resistors from one AC run each."""
+    blocks = {name: subcircuit_elements(netlist, name)
+              for name in ("iselna_match", "iselna_degen", "iselna_load")}
+    values = {}
+    for role, (block, element) in INDUCTORS.items():
+        line = blocks[block].get(element)
+        if not line or len(line) < 4:
+            raise ModelBenchError(f"{block} holds no inductor {element}")
+        values[role] = spice_number(line[3])
+
+    kit = {**CAPACITORS, **RESISTORS}
+    body, currents, models = [], [], []
+    for index, (role, (block, element)) in enumerate(kit.items()):
+        line = blocks[block].get(element)
+        model_name = next((word for word in (line or []) if word in KIT_TERMINALS), None)
+        if model_name is None:
+            raise ModelBenchError(f"{block} holds no kit element {element}")
+        models.append(model_name)
+        nodes = [f"t{index}"] + ["0"] * (KIT_TERMINALS[model_name] - 1)
+        parameters = line[line.index(model_name) + 1:]
+        body.append(f"x{index} {' '.join(nodes)} {model_name} {' '.join(parameters)}")
+        body.append(f"v{index} t{index} 0 dc 0.1 ac 1")
+        currents.append(f"i(v{index})")
+    control = "op\necho current " + " ".join(f"$&i(v{k})" for k in range(len(kit))) + "\n"
+    control += ELEMENTS_CONTROL.format(sweep="lin 1 24G 24G", currents=" ".join(currents))
+    stdout = run(folder, "elements", "passive elements", "\n".join(body), control)
+    direct = echoed(stdout, "current", len(kit))
+    plot = read_raw(folder / "elements.raw")[-1]
+    omega = 2 * np.pi * 24e9
+    for index, role in enumerate(kit):
+        if role in RESISTORS:
+            values[role] = -0.1 / direct[index]
+        else:
+            impedance = -1 / complex(plot[f"i(v{index})"][0])
+            values[role] = -1 / (omega * impedance.imag)
+            if models[index] == "cap_cmim":
+                values[role + "_r"] = impedance.real
+    return values
+
+
+# SIMULATIONS
+
+def amplifier(folder, vdd):
+    """Operating point, S-parameters and noise of the whole amplifier's transistors."""
+    top = top_subcircuit()
+    stdout = run(folder, "amplifier_sp", "whole amplifier, s-parameters",
+                 AMPLIFIER_SP.format(top=top, vdd=vdd),
+                 AMPLIFIER_SP_CONTROL.format(sweep=SWEEP))
+    names = ("i_le", "i_lb", "vb", "ve", "vc", "vcas", "vbias", "viref")
+    bias = dict(zip(names, echoed(stdout, "bias", len(names))), vdd=vdd)
+    run(folder, "amplifier_noise", "whole amplifier, noise",
+        AMPLIFIER_NOISE.format(top=top, vdd=vdd), AMPLIFIER_NOISE_CONTROL.format(sweep=SWEEP))
+    network = network_from_raw(folder / "amplifier_sp.raw")
+    plots = [plot for plot in read_raw(folder / "amplifier_noise.raw")
+             if plot.has("inoise_spectrum")]
+    if len(plots) != 1:
+        raise ModelBenchError("amplifier_noise.raw holds no single noise plot")
+    frequency = np.real(plots[0]["frequency"])
+    nf = 10 * np.log10(noise_factor(np.real(plots[0]["inoise_spectrum"])))
+    return bias, network, frequency, nf
+
+
+def cascode_y(folder, vdd, bias, step):
+    """Three-port Y (b, e, c) of the cascode block at a share of the amplifier's current."""
+    name = f"cascode_{vdd:.2f}_{step:.2f}"
+    vc = vdd - (bias["vdd"] - bias["vc"])
+    stdout = run(folder, name + "_op", "cascode block, emitter bias",
+                 CASCODE_OP.format(vdd=vdd, vb=bias["vb"], vc=vc, ie=step * bias["i_le"]),
+                 "op\necho emitter $&v(e)\n")
+    (ve,) = echoed(stdout, "emitter", 1)
+    stdout = run(folder, name, "cascode block, three-port y",
+                 CASCODE_Y.format(vdd=vdd, vb=bias["vb"], ve=ve, vc=vc),
+                 CASCODE_Y_CONTROL.format(sweep=SWEEP))
+    (current,) = echoed(stdout, "current", 1)
+    plots = [plot for plot in read_raw(folder / "cascode_y.raw") if plot.has("i(vb)")]
+    (folder / "cascode_y.raw").rename(folder / f"{name}.raw")
+    if len(plots) != 3:
+        raise ModelBenchError(f"{name}: expected three AC plots, found {len(plots)}")
+    frequency = np.real(plots[0]["frequency"])
+    y = np.empty((len(frequency), 3, 3), dtype=complex)
+    for column, plot in enumerate(plots):
+        for row, source in enumerate(("vb", "ve", "vc")):
+            y[:, row, column] = -plot[f"i({source})"]
+    return {"frequency": frequency, "y": y, "ie": current, "ve": ve}
+
+
+
+def cascode_noise(folder, vdd, bias, ve):
+    """Noise parameters of the cascode block, emitter grounded, from 18 to 30 GHz."""
+    omega = 2 * np.pi * 24e9
+    elements, points = [], []
+    for index, (resistance, reactance) in enumerate(SOURCES):
+        inductance = max(reactance, 0) / omega + 1e-15
+        capacitance = 1.0 if reactance >= 0 else -1 / (omega * reactance)
+        elements.append((resistance, inductance, capacitance))
+        points.append(NOISE_POINT.format(r=resistance, inductance=inductance,
+                                         capacitance=capacitance, sweep=NOISE_SWEEP,
+                                         index=index))
+    run(folder, "cascode_noise", "cascode block, noise parameters",
+        CASCODE_NOISE.format(vdd=vdd, vb=bias["vb"], ve=ve, vc=bias["vc"]),
+        CASCODE_NOISE_CONTROL.format(points="".join(points)))
+
+    columns = []
+    for index in range(len(SOURCES)):
+        path = folder / f"noise_{index}.txt"
+        if not path.exists():
+            raise ModelBenchError(f"{path.name} was not written")
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape[1] != 2 or not np.all(np.isfinite(data)):
+            raise ModelBenchError(f"{path.name} is not two columns of numbers")
+        columns.append(data)
+    frequency = columns[0][:, 0]
+    parameters = []
+    for k, f in enumerate(frequency):
+        omega_k = 2 * np.pi * f
+        impedance = np.array([r + 1j * omega_k * l + 1 / (1j * omega_k * c)
+                              for r, l, c in elements])
+        vin = [column[k, 1] for column in columns]
+        parameters.append(fit_noise_parameters(1 / impedance,
+                                               noise_factor(vin, rs=impedance.real)))
+    return frequency, parameters
+
+
+def bias_feed(folder, vdd, bias):
+    """Admittance of the mirror and reference at the Cin-Lb junction."""
+    run(folder, "feed", "bias feed", FEED.format(vdd=vdd, vcas=bias["vcas"], vbias=bias["vbias"]),
+        FEED_CONTROL.format(sweep=SWEEP))
+    plots = [plot for plot in read_raw(folder / "feed.raw") if plot.has("i(vbias)")]
+    if len(plots) != 1:
+        raise ModelBenchError("feed.raw holds no single AC plot")
+    return np.real(plots[0]["frequency"]), -plots[0]["i(vbias)"]
+
+
+def fit(folder, vdd, temp, netlist):
+    values = passive_values(folder, netlist)
+    bias, network, noise_frequency, nf = amplifier(folder, vdd)
+    ib = bias["i_lb"]
+    ic = bias["i_le"] - ib
+
+    def devices(supply, step, start=None):
+        block = cascode_y(folder, supply, bias, step)
+        share = block["ie"] / bias["i_le"]
+        device, misfit = model.fit_cascode(block["frequency"], block["y"],
+                                           block["ie"] - ib * share, ib * share, temp, start)
+        return device, misfit, block["ve"]
+
+    middle, misfit, ve = devices(vdd, 1.0)
+    noise_f, measured = cascode_noise(folder, vdd, bias, ve)
+    middle, noise_misfit = model.fit_noise(middle, noise_f, measured)
+    by_current = [devices(vdd, step, middle)[0] if step != 1.0 else middle
+                  for step in CURRENT_STEPS]
+    by_supply = [(supply, devices(supply, 1.0, middle)[0] if supply != vdd else middle)
+                 for supply in SUPPLIES]
+    fitted = model.Fitted(temp=temp, vdd=vdd, by_current=by_current, by_supply=by_supply)
+
+    feed_f, feed_y = bias_feed(folder, vdd, bias)
+    g_feed, c_feed = model.fit_feed(feed_f, feed_y)
+    passives = model.Passives(g_feed=g_feed, c_feed=c_feed, **values)
+    return fitted, passives, bias, network, noise_frequency, nf, misfit, noise_misfit
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    fitted, passives, bias, network, noise_frequency, nf, misfit, noise_misfit = fit(
+        folder, vdd, temp, netlist)
+
+    ic = bias["i_le"] - bias["i_lb"]
+    device = fitted.device(ic, temp, vdd)
+    frequency = network.f
+    modelled, model_nf = model.amplifier(frequency, device, passives)
+    at = int(np.argmin(np.abs(frequency - model.F_CENTRE)))
+    noise_at = int(np.argmin(np.abs(noise_frequency - model.F_CENTRE)))
+    if abs(frequency[at] - model.F_CENTRE) > 1 or abs(noise_frequency[noise_at] - model.F_CENTRE) > 1:
+        raise ModelBenchError("24 GHz is not a point of the sweeps")
+
+    def db(network, row, column):
+        return float(20 * np.log10(np.abs(network.s[at, row, column])))
+
+    figures = {
+        "s21_model_db": db(modelled, 1, 0),
+        "s21_transistor_db": db(network, 1, 0),
+        "s11_model_db": db(modelled, 0, 0),
+        "s11_transistor_db": db(network, 0, 0),
+        "nf_model_db": float(model_nf[at]),
+        "nf_transistor_db": float(nf[noise_at]),
+        "gm_ratio": device.gm_ratio,
+        "fit_misfit_pct": 100 * misfit,
+        "noise_misfit_pct": 100 * noise_misfit,
+    }
+    figures["s21_err_db"] = abs(figures["s21_model_db"] - figures["s21_transistor_db"])
+    (folder / "model.json").write_text(json.dumps({
+        "corner": os.environ.get("SIGNOFF_CORNER", ""), "ic": ic, "bias": bias,
+        "fitted": fitted.to_json(), "passives": dataclasses.asdict(passives),
+        "figures": figures}, indent=1))
+    sys.exit(report(figures))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, OSError, ModelBenchError, model.ModelError, RawFileError, SParameterError, NoiseError,
+            subprocess.TimeoutExpired) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
