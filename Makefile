@@ -3,8 +3,10 @@ DRAWN := signoff/iselna_cascode.toml signoff/iselna_mirror.toml signoff/iselna_p
 SIM := signoff sim $(CONFIG)
 PYTHON_EXE ?= python3
 TT := --corner tt --samples 0
+CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+TOUCHSTONE := build/touchstone
 
-.PHONY: sim check test signoff iip3 noise-params blocks diagnostics stability straps tones plots layout layout-plot
+.PHONY: sim check test signoff iip3 noise-params blocks diagnostics stability straps touchstone tones plots layout layout-plot
 
 # sp, noise and the 24 GHz tone at typical
 sim: layout
@@ -49,6 +51,19 @@ straps: layout
 diagnostics: layout
 	$(SIM) noise_rb $(TT) --schematic
 	$(SIM) heating $(TT) --schematic
+
+# sp at every corner as Touchstone, the tt file kept in doc/. Each sim empties the bench's
+# folder, so every corner is converted before the next one runs.
+touchstone: layout
+	mkdir -p $(TOUCHSTONE)
+	for corner in $(CORNERS); do \
+	  $(SIM) sp --corner $$corner --samples 0 && \
+	  python3 -m iselna.touchstone --corner $$corner \
+	    build/signoff/iselna.sim.sp/spec/sp/$$corner/sp.raw $(TOUCHSTONE)/iselna_$$corner.s2p \
+	  || exit 1; \
+	done
+	cp $(TOUCHSTONE)/iselna_tt.s2p doc/iselna_tt.s2p
+	python3 doc/plots.py sparams_corners
 
 tones:
 	python3 benches/tones.py

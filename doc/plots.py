@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the runs of the last whole `signoff run signoff/iselna.toml`."""
+"""Datasheet plots from the runs of the last whole `signoff run signoff/iselna.toml`, and from the
+Touchstone files of `make touchstone` for sparams_corners.png."""
 
 import re
 import sys
@@ -12,9 +13,11 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from iselna import touchstone  # noqa: E402
 from iselna.sparams import mu_factor, network_from_raw  # noqa: E402
 
 RUNS = ROOT / "build/signoff/iselna/spec"
+TOUCHSTONE = ROOT / "build/touchstone"
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 
 
@@ -60,6 +63,47 @@ def bias_plot():
     figure.savefig(ROOT / "doc/bias.png", dpi=90)
 
 
+def sparams_corners_plot():
+    networks, commits = {}, set()
+    for corner in CORNERS:
+        network, commit = touchstone.read(TOUCHSTONE / f"iselna_{corner}.s2p", corner)
+        networks[corner] = network["18-30ghz"]
+        commits.add(commit)
+    if len(commits) != 1:
+        raise SystemExit(f"the Touchstone files come from different commits: {sorted(commits)}")
+
+    figure, (gain, match) = plt.subplots(1, 2, figsize=(8, 3.4))
+    for corner, network in networks.items():
+        ghz = network.f / 1e9
+        gain.plot(ghz, network.s_db[:, 1, 0], label=corner)
+        match.plot(ghz, network.s_db[:, 0, 0], label=corner)
+
+    # LIMITS
+    gain.plot([24], [11], marker="^", color="grey", linestyle="none", label="limit")
+    match.plot([23, 25], [-7, -7], color="grey", linewidth=1.5)
+    match.text(24, -6.2, "limit", color="grey", fontsize=7, horizontalalignment="center")
+
+    gain.set(xlabel="frequency (GHz)", ylabel="S21 (dB)", xlim=(18, 30), ylim=(0, 25))
+    match.set(xlabel="frequency (GHz)", ylabel="S11 (dB)", xlim=(18, 30), ylim=(-30, 0))
+    for axis in (gain, match):
+        axis.grid(linewidth=0.3)
+    gain.legend(fontsize=7, loc="lower center", ncol=2)
+    figure.suptitle("S21 and S11 at the five corners with the cascode, mirror and reference "
+                    f"extracted\nand the other blocks schematic (make touchstone at commit "
+                    f"{commits.pop()})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/sparams_corners.png", dpi=90)
+
+
+PLOTS = {"sparams": sparams_plot, "bias": bias_plot, "sparams_corners": sparams_corners_plot}
+
 if __name__ == "__main__":
-    sparams_plot()
-    bias_plot()
+    names = sys.argv[1:] or list(PLOTS)
+    unknown = [name for name in names if name not in PLOTS]
+    if unknown:
+        raise SystemExit(f"unknown plot {unknown}, choose from {list(PLOTS)}")
+    for name in names:
+        try:
+            PLOTS[name]()
+        except touchstone.TouchstoneError as error:
+            raise SystemExit(f"error: {error}") from None
