@@ -5,8 +5,9 @@ PYTHON_EXE ?= python3
 TT := --corner tt --samples 0
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 TOUCHSTONE := build/touchstone
+VALUES := build/signoff/iselna/spec/values.csv
 
-.PHONY: sim check test signoff iip3 noise-params blocks diagnostics stability straps touchstone tones plots layout layout-plot
+.PHONY: sim check test signoff iip3 noise-params blocks diagnostics stability straps touchstone tables tones plots layout layout-plot
 
 # sp, noise and the 24 GHz tone at typical
 sim: layout
@@ -64,6 +65,10 @@ touchstone: layout
 	done
 	cp $(TOUCHSTONE)/iselna_tt.s2p doc/iselna_tt.s2p
 	python3 doc/plots.py sparams_corners
+
+# the datasheet's corner table, from the values.csv of a whole run
+tables:
+	python3 doc/tables.py $(VALUES) doc/corners.rst
 
 tones:
 	python3 benches/tones.py
