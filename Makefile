@@ -5,9 +5,11 @@ PYTHON_EXE ?= python3
 TT := --corner tt --samples 0
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 TOUCHSTONE := build/touchstone
+MODELS := build/model
+MISMATCH_CORNERS := slow_cold slow_hot fast_cold fast_hot
 VALUES := build/signoff/iselna/spec/values.csv
 
-.PHONY: sim check test signoff iip3 noise-params blocks diagnostics stability straps touchstone tables tones plots layout layout-plot
+.PHONY: sim check test signoff iip3 noise-params blocks diagnostics stability straps touchstone tables model-fits records tones plots layout layout-plot
 
 # sp, noise and the 24 GHz tone at typical
 sim: layout
@@ -65,6 +67,28 @@ touchstone: layout
 	done
 	cp $(TOUCHSTONE)/iselna_tt.s2p doc/iselna_tt.s2p
 	python3 doc/plots.py sparams_corners
+
+# the model fitted at every corner, its parameters kept for the records
+model-fits: layout
+	mkdir -p $(MODELS)
+	for corner in $(CORNERS); do \
+	  $(SIM) model --corner $$corner --samples 0 && \
+	  cp build/signoff/iselna.sim.model/spec/model/$$corner/model.json $(MODELS)/$$corner.json \
+	  || exit 1; \
+	done
+
+# the model's long records: spectra, sweeps against Ic, temperature and supply, and S21 yield
+# from sensitivities fitted to the transistors' 30-sample mismatch run at 1.35 V
+records: model-fits
+	mkdir -p $(MODELS)/mismatch
+	for corner in $(MISMATCH_CORNERS); do \
+	  $(SIM) sp --corner $$corner --samples 30 --at vdd=1.35 && \
+	  python3 -m iselna.records collect $$corner > $(MODELS)/mismatch/$$corner.txt || exit 1; \
+	done
+	python3 -m iselna.records spectra > $(MODELS)/spectra.txt && cat $(MODELS)/spectra.txt
+	python3 -m iselna.records sweeps > $(MODELS)/sweeps.txt && cat $(MODELS)/sweeps.txt
+	python3 -m iselna.records yield > $(MODELS)/yield.txt && cat $(MODELS)/yield.txt
+	python3 doc/plots.py model_spectra model_sweeps model_yield
 
 # the datasheet's corner table, from the values.csv of a whole run
 tables:

@@ -416,10 +416,14 @@ def main():
         "noise_misfit_pct": 100 * noise_misfit,
     }
     figures["s21_err_db"] = abs(figures["s21_model_db"] - figures["s21_transistor_db"])
+    spectra = {"frequency": frequency.tolist(),
+               "s21_db": (20 * np.log10(np.abs(network.s[:, 1, 0]))).tolist(),
+               "s11_db": (20 * np.log10(np.abs(network.s[:, 0, 0]))).tolist(),
+               "nf_frequency": noise_frequency.tolist(), "nf_db": np.asarray(nf).tolist()}
     (folder / "model.json").write_text(json.dumps({
-        "corner": os.environ.get("SIGNOFF_CORNER", ""), "ic": ic, "bias": bias,
-        "fitted": fitted.to_json(), "passives": dataclasses.asdict(passives),
-        "figures": figures}, indent=1))
+        "corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "temp": temp, "ic": ic,
+        "bias": bias, "fitted": fitted.to_json(), "passives": dataclasses.asdict(passives),
+        "figures": figures, "transistors": spectra}, indent=1))
     sys.exit(report(figures))
 
 

@@ -5,7 +5,11 @@ vcc vcc 0 {vdd}
 vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 .option num_threads=1
+* Q1's collector current, for the yield record's sensitivity fit
 .control
+op
+let ic_ma = 1000 * (i(l.xdut.xdegen.l1) - i(l.xdut.xmatch.l1))
+print ic_ma
 sp lin 237 1G 60G
 write sp.raw
 .endc

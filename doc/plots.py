@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the runs of the last whole `signoff run signoff/iselna.toml`, and from the
-Touchstone files of `make touchstone` for sparams_corners.png."""
+"""Datasheet plots from the runs of the last whole `signoff run signoff/iselna.toml`, from the
+Touchstone files of `make touchstone` for sparams_corners.png, and from the model fits of
+`make records` for model_spectra.png and model_sweeps.png."""
 
 import re
 import sys
@@ -13,11 +14,12 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from iselna import touchstone  # noqa: E402
+from iselna import model, records, touchstone  # noqa: E402
 from iselna.sparams import mu_factor, network_from_raw  # noqa: E402
 
 RUNS = ROOT / "build/signoff/iselna/spec"
 TOUCHSTONE = ROOT / "build/touchstone"
+MODELS = ROOT / "build/model"
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 
 
@@ -95,7 +97,79 @@ def sparams_corners_plot():
     figure.savefig(ROOT / "doc/sparams_corners.png", dpi=90)
 
 
-PLOTS = {"sparams": sparams_plot, "bias": bias_plot, "sparams_corners": sparams_corners_plot}
+def model_spectra_plot():
+    corners = [records.load_corner(MODELS / f"{corner}.json") for corner in CORNERS]
+    figure, (gain, noise) = plt.subplots(1, 2, figsize=(8, 3.4))
+    for corner in corners:
+        network, nf_db = corner.amplifier(records.SPECTRUM)
+        measured = corner.transistors
+        ghz = records.SPECTRUM / 1e9
+        line, = gain.plot(ghz, network.s_db[:, 1, 0], label=corner.name)
+        gain.plot(np.array(measured["frequency"]) / 1e9, measured["s21_db"], linestyle="none",
+                  marker=".", markersize=3, color=line.get_color())
+        noise.plot(ghz, nf_db, color=line.get_color(), label=corner.name)
+        noise.plot(np.array(measured["nf_frequency"]) / 1e9, measured["nf_db"], linestyle="none",
+                   marker=".", markersize=3, color=line.get_color())
+    gain.set(xlabel="frequency (GHz)", ylabel="S21 (dB)", xlim=(18, 30), ylim=(5, 22))
+    noise.set(xlabel="frequency (GHz)", ylabel="noise figure (dB)", xlim=(18, 30), ylim=(0, 3))
+    for axis in (gain, noise):
+        axis.grid(linewidth=0.3)
+    gain.legend(fontsize=7, loc="lower center", ncol=2)
+    figure.suptitle("model (lines) against the extracted transistors (dots), make records",
+                    fontsize=9)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/model_spectra.png", dpi=90)
+
+
+def model_sweeps_plot():
+    corners = [records.load_corner(MODELS / f"{corner}.json") for corner in CORNERS]
+    figure, axes = plt.subplots(2, 3, figsize=(9, 4.6), sharey="row", sharex="col")
+    for corner in corners:
+        shares = np.linspace(0.6, 1.4, 17)
+        by_current = np.array([corner.at_24ghz(ic=share * corner.ic) for share in shares])
+        temps = np.linspace(-40, 85, 11)
+        ptat = [corner.ic * (t + model.KELVIN) / (corner.temp + model.KELVIN) for t in temps]
+        by_temp = np.array([corner.at_24ghz(ic=ic, temp=t) for ic, t in zip(ptat, temps)])
+        supplies = np.linspace(1.35, 1.65, 7)
+        by_supply = np.array([corner.at_24ghz(vdd=v) for v in supplies])
+        for column, (x, y) in enumerate([(1e3 * shares * corner.ic, by_current),
+                                         (temps, by_temp), (supplies, by_supply)]):
+            axes[0, column].plot(x, y[:, 0], label=corner.name)
+            axes[1, column].plot(x, y[:, 2], label=corner.name)
+    axes[0, 0].set(ylabel="S21 (dB)")
+    axes[1, 0].set(ylabel="noise figure (dB)", xlabel="Q1 collector current (mA)")
+    axes[1, 1].set(xlabel="temperature (C), Ic proportional to T")
+    axes[1, 2].set(xlabel="supply (V), Ic held")
+    for axis in axes.ravel():
+        axis.grid(linewidth=0.3)
+    axes[0, 0].legend(fontsize=7)
+    figure.suptitle("model at 24 GHz, fitted at each corner (make records)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/model_sweeps.png", dpi=90)
+
+
+def model_yield_plot():
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for name in records.MISMATCH_CORNERS:
+        current, s21 = records.read_mismatch(MODELS / "mismatch" / f"{name}.txt")
+        fit = records.sensitivity(current, s21)
+        samples = records.s21_samples(
+            lambda ic, fit=fit: fit["mean_db"] + fit["slope_db_per_a"] * (ic - fit["mean_a"]),
+            fit)
+        axis.hist(samples, bins=60, histtype="step", label=name)
+    axis.axvline(records.S21_LIMIT, color="grey", linewidth=1)
+    axis.set(xlabel="S21 at 24 GHz, 1.35 V (dB)", ylabel="samples", xlim=(10, 20),
+             title=f"{records.YIELD_SAMPLES} samples a corner from the mismatch-run fit",
+             )
+    axis.title.set_fontsize(9)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/model_yield.png", dpi=90)
+
+
+PLOTS = {"sparams": sparams_plot, "bias": bias_plot, "sparams_corners": sparams_corners_plot,
+         "model_spectra": model_spectra_plot, "model_sweeps": model_sweeps_plot,
+         "model_yield": model_yield_plot}
 
 if __name__ == "__main__":
     names = sys.argv[1:] or list(PLOTS)
@@ -105,5 +179,5 @@ if __name__ == "__main__":
     for name in names:
         try:
             PLOTS[name]()
-        except touchstone.TouchstoneError as error:
+        except (touchstone.TouchstoneError, records.RecordError) as error:
             raise SystemExit(f"error: {error}") from None

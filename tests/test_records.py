@@ -1,0 +1,109 @@
+import json
+
+import numpy as np
+import pytest
+
+from iselna import model, records
+from tests.test_model import fitted_set, passives
+
+
+def test_sensitivity_recovers_a_known_slope():
+    current = np.linspace(5.7e-3, 6.3e-3, 12)
+    s21 = 16.0 + 800.0 * (current - current.mean())  # 0.8 dB/mA
+    fit = records.sensitivity(current, s21)
+    assert fit["slope_db_per_a"] == pytest.approx(800.0)
+    assert fit["mean_db"] == pytest.approx(16.0)
+    assert fit["sd_residual_db"] == pytest.approx(0.0, abs=1e-9)
+    falling = records.sensitivity(current, 16.0 - 800.0 * (current - current.mean()))
+    assert falling["slope_db_per_a"] == pytest.approx(-800.0)
+
+
+def test_sensitivity_refuses_short_or_broken_samples():
+    current = np.linspace(5.7e-3, 6.3e-3, 12)
+    with pytest.raises(records.RecordError):
+        records.sensitivity(current[:5], current[:5])
+    with pytest.raises(records.RecordError):
+        records.sensitivity(current, np.append(np.ones(11), np.nan))
+    with pytest.raises(records.RecordError):
+        records.sensitivity(np.full(12, 6e-3), np.ones(12))
+
+
+def test_clopper_pearson_known_answers():
+    # every one of n passes: the lower bound is 0.025^(1/n)
+    low, high = records.clopper_pearson(20000, 20000)
+    assert low == pytest.approx(0.025 ** (1 / 20000))
+    assert high == 1.0
+    low, high = records.clopper_pearson(0, 10)
+    assert low == 0.0 and high == pytest.approx(1 - 0.025 ** (1 / 10))
+    low, high = records.clopper_pearson(50, 100)
+    assert low == pytest.approx(0.3983, abs=1e-4) and high == pytest.approx(0.6017, abs=1e-4)
+    with pytest.raises(records.RecordError):
+        records.clopper_pearson(11, 10)
+
+
+def test_yield_of_a_gaussian_against_its_limit():
+    # flat curve, S21 = 12 dB mean with 1 dB residual: P(S21 >= 11) = 84.13 %
+    fit = {"mean_a": 6e-3, "sd_a": 1e-5, "mean_db": 12.0, "sd_residual_db": 1.0,
+           "slope_db_per_a": 0.0}
+    result = records.s21_yield(lambda ic: 0.0, fit, count=200000)
+    assert result["yield_pct"] == pytest.approx(84.13, abs=0.3)
+    assert result["low_pct"] < result["yield_pct"] < result["high_pct"]
+
+    # the curve's slope carries the current's spread: 1 dB/mA with 1 mA sd, no residual
+    fit = dict(fit, sd_a=1e-3, sd_residual_db=0.0)
+    result = records.s21_yield(lambda ic: 1000.0 * ic, fit, count=200000)
+    assert result["yield_pct"] == pytest.approx(84.13, abs=0.3)
+
+
+def test_read_mismatch_samples(tmp_path):
+    path = tmp_path / "slow_hot.txt"
+    path.write_text("# ic_a s21_db\n6.0e-3 15.9\n6.1e-3 16.0\n")
+    current, s21 = records.read_mismatch(path)
+    assert current.tolist() == [6.0e-3, 6.1e-3] and s21.tolist() == [15.9, 16.0]
+    path.write_text("6.0e-3 15.9\n6.1e-3 garbled\n")
+    with pytest.raises(records.RecordError):
+        records.read_mismatch(path)
+    with pytest.raises(records.RecordError):
+        records.read_mismatch(tmp_path / "missing.txt")
+
+
+def test_corner_parameters_round_trip_and_garbled_fail(tmp_path):
+    data = {"corner": "tt", "vdd": 1.5, "temp": 27.0, "ic": 6e-3,
+            "fitted": fitted_set().to_json(), "passives": passives().__dict__,
+            "transistors": {"frequency": [24e9], "s21_db": [18.0], "s11_db": [-12.0],
+                            "nf_frequency": [24e9], "nf_db": [1.4]}}
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(data))
+    corner = records.load_corner(path)
+    s21, s11, nf = corner.at_24ghz()
+    network, nf_db = model.amplifier([24e9], fitted_set().device(6e-3), passives())
+    assert s21 == pytest.approx(20 * np.log10(abs(network.s[0, 1, 0])))
+    assert nf == pytest.approx(nf_db[0])
+
+    del data["passives"]["le"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(records.RecordError):
+        records.load_corner(path)
+    path.write_text("{not json")
+    with pytest.raises(records.RecordError):
+        records.load_corner(path)
+    with pytest.raises(records.RecordError):
+        records.load_corner(tmp_path / "missing.json")
+
+
+def test_collect_mismatch_samples(tmp_path):
+    for number in range(1, 13):
+        sample = tmp_path / f"slow_hot_vdd_1.35_sample_{number}"
+        sample.mkdir()
+        (sample / "run.log").write_text(f"ngspice\nic_ma = {6 + 0.01 * number:.3f}\n")
+        (sample / "post.log").write_text(f"s21_db = {15.8 + 0.01 * number:.3f}\nmu_min = 1.08\n")
+    rows = records.collect_mismatch(tmp_path, "slow_hot")
+    assert len(rows) == 12
+    assert rows[1] == (pytest.approx(6.02e-3), pytest.approx(15.82))
+    assert rows[10] == (pytest.approx(6.11e-3), pytest.approx(15.91))
+
+    (tmp_path / "slow_hot_vdd_1.35_sample_5" / "post.log").write_text("s21_db = nan?\n")
+    with pytest.raises(records.RecordError):
+        records.collect_mismatch(tmp_path, "slow_hot")
+    with pytest.raises(records.RecordError):
+        records.collect_mismatch(tmp_path, "fast_hot")
