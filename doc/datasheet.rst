@@ -45,6 +45,14 @@ The worst figures are at slow_hot (ss, 1.35 V, 85 C), where the sagged rail
 and the hot HBTs cost about 2 dB of gain. Over 30 mismatch samples at each
 slow and fast corner, S21 stays at 15.50 dB or more (slow_hot, 1.35 V).
 
+The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss with the wcs
+resistor, capacitor and HBT models, 1.35 V, -40 C and 85 C), and fast_cold and
+fast_hot (ff with the bcs models, 1.65 V, -40 C and 85 C). The table below is
+written by ``make tables`` from the values.csv of the whole run that the
+README names.
+
+.. include:: corners.rst
+
 =========  =========  =========  =========  =========  ========  =======
 corner     S21 dB     S21 dB     S21 dB     S22 dB     NF dB     mu
            23 GHz     24 GHz     25 GHz     24 GHz     24 GHz
@@ -68,6 +76,192 @@ than the divider. The input impedance at 24 GHz is 30.5 + j2.0 ohm at tt,
 
 Supply power is 10.14 mW at tt and 1.5 V and 15.06 mW at fast_hot and 1.65 V
 (startup bench), where the PTAT current and the rail are both highest.
+
+Model
+-----
+
+``iselna/model.py`` gives S21, S11 and the noise figure from 18 to 30 GHz as
+functions of Q1's collector current, temperature and supply. Q1 and Q2 are
+hybrid-pi devices. They share gm (with a delay), Cpi and the base current,
+since both have 20 emitters and carry the same current. Each has its own base
+resistance, and Q1 its Cmu. The extracted wiring adds capacitances from b and
+e to ground, from c to ground, to Q2's emitter, to b and to e, and an output
+conductance at c. The emitter resistance is folded into gm, so gm is the
+effective transconductance. Noise comes from the base and collector shot noise
+and the thermal noise of the base resistances, with two scale factors fitted
+to the cascode's simulated noise parameters. The undrawn blocks are lumped
+elements whose values are read from the netlist at the corner. Every inductor
+takes the loss that gives Q = 15 at 24 GHz. The mirror and reference, seen
+from the junction of Cin and Lb, are a resistance in parallel with a
+capacitance. The network is solved by nodal analysis, and scikit-rf converts
+it to S-parameters and writes the Touchstone files.
+
+The ``model`` bench fits the model at each corner and compares it with the
+transistors.
+
+- The whole amplifier, with the three drawn cells extracted, gives the bias
+  point, the S-parameters and the noise figure from 18 to 30 GHz.
+- The extracted cascode block, held at that bias by voltage sources, gives its
+  three-port Y (b, e and c to ground) at 0.6, 1.0 and 1.4 times the
+  amplifier's emitter current and at 1.35, 1.5 and 1.65 V. A least-squares fit
+  gives one set of device values at each of these biases. The model
+  interpolates them in current and supply, and moves gm with 1/T at a fixed
+  current.
+- The same block, with its emitter grounded, gives NFmin, Rn and Yopt from
+  twelve source impedances at seven frequencies, and the noise scale factors
+  are fitted to them.
+- The mirror and reference give their admittance at the bias port, and each
+  kit capacitor and resistor of the undrawn blocks gives its value from one
+  AC run.
+
+The bench prints ``s21_err_db``, the difference of the model's S21 from the
+transistors' at 24 GHz, with both S11 and both noise figures beside it. The
+fit leaves 0.2 to 0.4 % rms misfit on the block's Y and 1.7 to 2.8 % on the
+noise factors. The figures below come from ``make records`` (its
+``model-fits`` step), run on the extracted cells at the five corners.
+
+=========  ======  =========  =====  =========  =========  ======  ======  =======
+corner     Ic mA   S21 dB     error  S11 dB     S11 dB     NF dB   NF dB   gm over
+                   model      dB     model      trans.     model   trans.  Ic/VT
+=========  ======  =========  =====  =========  =========  ======  ======  =======
+tt         6.01    18.06      0.025  -12.26     -12.25     1.43    1.45    0.68
+slow_cold  4.16    16.69      0.010  -10.63     -10.65     1.35    1.37    0.66
+slow_hot   6.27    15.84      0.010  -10.00     -10.03     2.20    2.19    0.67
+fast_cold  5.33    19.17      0.033  -13.66     -13.56     0.88    0.91    0.70
+fast_hot   8.15    18.76      0.034  -14.06     -13.98     1.44    1.45    0.69
+=========  ======  =========  =====  =========  =========  ======  ======  =======
+
+The effective gm is 0.66 to 0.70 of Ic/VT. A model that took gm = Ic/VT would
+read S21 several tenths of a dB high, and the fitted value keeps the error
+under 0.04 dB at every corner against the 0.5 dB limit. Over 18 to 30 GHz the
+same fits stay within 0.12 dB of the transistors' S21 and within 0.09 dB of
+their noise figure, which the model reads low below 21 GHz.
+
+.. image:: model_spectra.png
+
+The model's sweeps at 24 GHz (``make records``) show how the amplifier moves
+with its bias. At a fixed current the supply changes S21 by at most 0.36 dB
+from 1.35 to 1.65 V (slow_hot), through the cascode's Cmu. With the current
+proportional to absolute temperature, S21 falls by 0.7 to 1.2 dB from -40 C to
+85 C and the noise figure rises by 0.5 to 0.9 dB. Fitted at slow_cold and carried to 85 C, the model gives 15.52 dB
+and 2.28 dB, against 15.84 dB and 2.20 dB fitted at slow_hot, so the
+temperature law holds to about 0.3 dB over the whole range.
+
+.. image:: model_sweeps.png
+
+Yield
+~~~~~
+
+The S21 yield at 1.35 V is estimated at each slow and fast corner from the
+30-sample mismatch run of the sp bench (``make records``, extracted cells).
+A straight line of S21 against Q1's collector current is fitted to the
+samples. 20000 samples then draw the current from the run's spread and a
+residual from what the current left unexplained. A second estimate takes the
+model's own S21 against current in place of the fitted line. The model's
+slope is the steeper at every corner, so that estimate is the more
+pessimistic of the two.
+
+=========  ===========  ===========  ======  ========  ===============  ==========
+corner     slope dB/mA  slope dB/mA  sd Ic   residual  yield, 95 %      worst of
+           fitted       model        %       dB        interval         20000 dB
+=========  ===========  ===========  ======  ========  ===============  ==========
+slow_cold  0.36         0.78         7.1     0.15      99.98 to 100 %   15.46
+slow_hot   0.13         0.49         5.9     0.16      99.98 to 100 %   14.89
+fast_cold  0.40         0.53         7.9     0.19      99.98 to 100 %   17.67
+fast_hot   0.24         0.34         7.1     0.18      99.98 to 100 %   17.42
+=========  ===========  ===========  ======  ========  ===============  ==========
+
+Every one of the 20000 samples passes at every corner with either slope, so
+the yield is 100 % with an exact (Clopper-Pearson) 95 % interval of 99.98 to
+100 %. The worst sample is the lower of the two estimates. The collector
+current spreads by 6 to 8 % (one sigma). With 30 samples a corner the spreads
+themselves are known only to about 13 % of their value, so the interval
+states the sampling of the model alone.
+
+.. image:: model_yield.png
+
+Noise match
+-----------
+
+The real part of the noise-optimum source impedance of a bipolar stage is
+roughly (fT/f) sqrt(2 rb/gm + 1/gm^2). At a fixed collector current, gm is
+fixed, while rb falls and the junction capacitances grow with the emitter
+length. Ropt therefore falls as emitters are added, and the current density
+sets fT and how far NFmin sits above its floor. We fixed the current at 6 mA
+and swept the emitter count of bare devices at Vce = 0.6 V, fitting the noise
+parameters at 24 GHz from twelve source impedances (``make noise-params``, tt,
+schematic).
+
+=========  ==========  ==========  ==========  ==========  ========
+emitters   devices     NFmin dB    Ropt ohm    Xopt ohm    Rn ohm
+=========  ==========  ==========  ==========  ==========  ========
+8          1 x Nx=8    0.911       125.4       106.1       23.6
+16         2 x Nx=8    0.805       63.2        69.2        13.5
+18         3 x Nx=6    0.795       55.6        63.1        12.2
+20         4 x Nx=5    0.789       48.7        58.0        11.2
+20         2 x Nx=10   0.793       49.6        58.6        11.4
+21         3 x Nx=7    0.789       46.8        56.2        10.9
+24         3 x Nx=8    0.788       40.2        50.5        9.9
+24         4 x Nx=6    0.787       40.2        50.3        9.8
+32         4 x Nx=8    0.794       28.7        39.6        8.0
+=========  ==========  ==========  ==========  ==========  ========
+
+Ropt falls almost as the inverse of the emitter count, while NFmin stays
+within 0.01 dB from 18 to 32 emitters. Ropt crosses 50 ohm at 20 emitters
+with NFmin = 0.79 dB, so Q1 is four Nx=5 instances. The emitter count is thus
+the free knob for the real part of Zopt at a given current density, and the
+current density sets how low NFmin can go.
+
+The extracted core (Q1, Q2 and the divider) gives NFmin = 0.99 dB,
+Ropt = 42.6 ohm and Xopt = 48.7 ohm at tt in the same run, since the straps add
+capacitance at b and e. Xopt is inductive, and Lb provides that reactance,
+while Cin is large and only trims it.
+
+Base resistance in the match
+----------------------------
+
+With degeneration, Re(Zin) = rb + re + wT Le. The 20 emitters give rb of about
+6 ohm, so Le of 49 pH supplies most of the real part. The same rb adds thermal
+noise directly in series with the source, which is why NFmin rises as the
+device shrinks, and the base strap's 0.52 ohm adds to it. The bias resistor
+RB (2 kohm) lands at the junction of Cin and Lb, where the source impedance is
+near 50 ohm. There it makes 6.9 % of the output noise power at tt (``make
+diagnostics``, schematic, since extraction renumbers RB), about 0.1 dB of
+noise figure. At the base itself it would see a high, reactive source
+impedance. A hand estimate puts that at 0.4 to 0.6 dB, and the case was not
+simulated.
+
+PTAT bias and gm over temperature
+---------------------------------
+
+gm = Ic / VT with VT = kT/q, so a collector current proportional to absolute
+temperature holds gm constant. The reference puts VT ln 8 across a 2.8 kohm
+rppd, whose TC is only 170 ppm/K, and the mirror scales it by 30 and then by
+10 into the core. The replica carries ten times RB on its base and ten times
+the DC loss of Le on its emitter, so the base-current drops of Q1 and the
+replica cancel whatever the beta (300 to 2600 over the corners). Over 1.35 to
+1.65 V and -40 to 85 C, Ic/T stays within 2.97 % of its 27 C, 1.5 V value at
+every process corner (bias bench), against a 15 % limit.
+
+.. image:: bias.png
+
+At tt and 1.5 V the core runs 4.69 mA at -40 C and 7.13 mA at 85 C. The least
+Vce of Q1 is 0.440 V (slow process, 1.35 V, -40 C), inside the 0.4 to 2.0 V
+range for which the npn13G2 model was fitted.
+
+Start-up
+--------
+
+Nothing conducts until the reference starts. A 197 kohm bleed into the replica
+node gives the HBTs a current path from the first step of a supply ramp, and
+an sg13_hv start-up pulls the PMOS mirror gate until a sense device sees the
+loop current. The reference settles during the 10 us ramp at every corner.
+Its output current is not probed directly, because extraction renumbers the
+output PMOS and the replica. The startup bench derives it from Q1's
+collector current, I(Le) - I(Lb), which the mirror holds at ten times it
+(601 uA at tt). The block testbench, which feeds the reference through its own
+supply and output sources, gives the reference's own supply current (its two
+legs and the start-up branch) as 41 uA at tt (schematic).
 
 Blocks
 ------
@@ -122,21 +316,6 @@ iselna_ptat     11053     1:8 pair as a 3 x 3 common centroid with the unit
 The plot shows the cascode and the mirror on the top row and the reference
 below (``make layout-plot``, from build/gds).
 
-Floorplan notes
-~~~~~~~~~~~~~~~
-
-- The mirror cell must be placed against the cascode cell, with its west edge
-  (the replica pair) facing Q1's row. Q1's current rises 1.35 %/K above the
-  replica's (schematic runs of the first circuit's review), so each kelvin of
-  gradient between them moves the core current by that much. On the schematic the replica runs 0.27 K hotter than Q1 at tt
-  (``make diagnostics``), and the replica's emitter resistor trims that.
-- The ground return of the cascode cell must stay short. ``make stability``
-  sweeps an inductance in series with the cell's vss (the vcas cmim's return)
-  and keeps mu above 1 from 1 to 100 GHz up to 25 pH at fast_cold and 40 pH
-  at slow_hot. At fast_cold, 30 pH gives mu = 0.994 at 28 GHz. The drawn
-  plate-to-label path is 2.8 pH by hand, so the connection from the cell's vss
-  to the ground that Le returns to must stay below about 22 pH.
-
 Strap estimates
 ~~~~~~~~~~~~~~~
 
@@ -157,70 +336,6 @@ vcas cmim bottom plate to vss label    0.03       2.8
 With these in series at the cascode's ports (``make straps``), S21 is
 17.86 dB and NF 1.50 dB at tt, and 15.70 dB and 2.25 dB at slow_hot, against
 18.08, 1.45, 15.85 and 2.19 dB without them.
-
-Noise match
------------
-
-The real part of the noise-optimum source impedance of a bipolar stage is
-roughly (fT/f) sqrt(2 rb/gm + 1/gm^2). At a fixed collector current, gm is
-fixed, while rb falls and the junction capacitances grow with the emitter
-length. Ropt therefore falls as emitters are added, and the current density
-sets fT and how far NFmin sits above its floor. We fixed the current at 6 mA
-and swept the emitter count of bare devices (``make noise-params``). Ropt
-crosses 50 ohm at 20 emitters with NFmin = 0.79 dB, and NFmin is flat within
-0.01 dB from 18 to 32 emitters, so the emitter count is the free knob for the
-real part of Zopt. The README gives the sweep's table.
-
-The extracted core (Q1, Q2 and the divider) gives NFmin = 0.99 dB,
-Ropt = 42.6 ohm and Xopt = 48.7 ohm at tt in the same run, since the straps add
-capacitance at b and e. Xopt is inductive, and Lb provides that reactance,
-while Cin is large and only trims it.
-
-Base resistance in the match
-----------------------------
-
-With degeneration, Re(Zin) = rb + re + wT Le. The 20 emitters give rb of about
-6 ohm, so Le of 49 pH supplies most of the real part. The same rb adds thermal
-noise directly in series with the source, which is why NFmin rises as the
-device shrinks, and the base strap's 0.52 ohm adds to it. The bias resistor
-RB (2 kohm) lands at the junction of Cin and Lb, where the source impedance is
-near 50 ohm. There it makes 6.9 % of the output noise power at tt (``make
-diagnostics``, schematic, since extraction renumbers RB), about 0.1 dB of
-noise figure. At the base itself it would see a high, reactive source
-impedance. A hand estimate puts that at 0.4 to 0.6 dB, and the case was not
-simulated.
-
-PTAT bias and gm over temperature
----------------------------------
-
-gm = Ic / VT with VT = kT/q, so a collector current proportional to absolute
-temperature holds gm constant. The reference puts VT ln 8 across a 2.8 kohm
-rppd, whose TC is only 170 ppm/K, and the mirror scales it by 30 and then by
-10 into the core. The replica carries ten times RB on its base and ten times
-the DC loss of Le on its emitter, so the base-current drops of Q1 and the
-replica cancel whatever the beta (300 to 2600 over the corners). Over 1.35 to
-1.65 V and -40 to 85 C, Ic/T stays within 2.97 % of its 27 C, 1.5 V value at
-every process corner (bias bench), against a 15 % limit.
-
-.. image:: bias.png
-
-At tt and 1.5 V the core runs 4.69 mA at -40 C and 7.13 mA at 85 C. The least
-Vce of Q1 is 0.440 V (slow process, 1.35 V, -40 C), inside the 0.4 to 2.0 V
-range for which the npn13G2 model was fitted.
-
-Start-up
---------
-
-Nothing conducts until the reference starts. A 197 kohm bleed into the replica
-node gives the HBTs a current path from the first step of a supply ramp, and
-an sg13_hv start-up pulls the PMOS mirror gate until a sense device sees the
-loop current. The reference settles during the 10 us ramp at every corner.
-Its output current is not probed directly, because extraction renumbers the
-output PMOS and the replica. The startup bench derives it from Q1's
-collector current, I(Le) - I(Lb), which the mirror holds at ten times it
-(601 uA at tt). The block testbench, which feeds the reference through its own
-supply and output sources, gives the reference's own supply current (its two
-legs and the start-up branch) as 41 uA at tt (schematic).
 
 Corner crossings
 ----------------
@@ -245,3 +360,21 @@ block_ptat, same two cases        426 and 790 uA, settled during the ramp
 The block_core and block_mirror cases run on an ideal bias current rather than
 the reference. The two hand-mixed corners of the schematic review (process
 against res and cap) were not rerun on the extracted cells.
+
+Application notes
+-----------------
+
+Placement
+~~~~~~~~~
+
+- The mirror cell must be placed against the cascode cell, with its west edge
+  (the replica pair) facing Q1's row. Q1's current rises 1.35 %/K above the
+  replica's (schematic runs of the first circuit's review), so each kelvin of
+  gradient between them moves the core current by that much. On the schematic the replica runs 0.27 K hotter than Q1 at tt
+  (``make diagnostics``), and the replica's emitter resistor trims that.
+- The ground return of the cascode cell must stay short. ``make stability``
+  sweeps an inductance in series with the cell's vss (the vcas cmim's return)
+  and keeps mu above 1 from 1 to 100 GHz up to 25 pH at fast_cold and 40 pH
+  at slow_hot. At fast_cold, 30 pH gives mu = 0.994 at 28 GHz. The drawn
+  plate-to-label path is 2.8 pH by hand, so the connection from the cell's vss
+  to the ground that Le returns to must stay below about 22 pH.

@@ -84,10 +84,13 @@ degeneration, load) from their schematics.
      - a model with gm = Ic/VT reads S21 0.3 to 0.5 dB high at this current
        density
      - risks the model row
-     - fit gm, Cpi, rb and Cmu from the cascode block's Y-parameters at each
-       corner
+     - gm (with the emitter resistance folded in), Cpi, both base
+       resistances, Cmu and the wiring capacitances are fitted to the
+       extracted cascode block's three-port Y at each corner, at three
+       currents and three supplies
      - model bench at every corner
-     - open: the model is not built (signoff/pending)
+     - met: the model's S21 is within 0.010 to 0.034 dB of the transistors;
+       the fitted gm is 0.66 to 0.70 of Ic/VT
    * - R9
      - a resistor in Q2's base lead appears as inductance at its emitter and
        takes margin off mu

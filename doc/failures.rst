@@ -90,3 +90,19 @@ Tank tuned low once extracted
    C2, Lb, Cin and Le were retuned on the extracted netlist at tt, slow_hot and
    fast_cold, for the most S21 at slow_hot with the tt peak at 24 to 25 GHz and
    S11 at or below -10 dB.
+
+Model S21 half a decibel high
+   The first fit of the hybrid-pi cascode to the extracted block's three-port
+   Y had no capacitance from Q2's collector to Q1's base or emitter and no
+   output conductance, and it weighted each entry by the geometric mean of the
+   diagonal, so the small reverse entries counted for nothing. The fit looked
+   good (0.4 % rms), yet S21 read 0.5 to 0.6 dB high and S22 2 to 2.6 dB above
+   the transistors' at tt, because the 0.7 fF of wiring from c to b feeds the
+   tank's swing back to the input.
+   Putting the simulated Y entry by entry in place of the fitted one showed
+   that this one entry alone carried the error. The model now has those two
+   wiring capacitances and Q2's output conductance, each entry is weighted by
+   its own size, and S21 is within 0.04 dB at every corner. An earlier fit
+   that kept an emitter resistance beside gm also traded the two against each
+   other from one current to the next, so the emitter resistance is folded
+   into gm.

@@ -44,7 +44,7 @@ The three drawn cells (cascode, bias mirror, reference) are simulated from their
 | tone gain from the supply ramp, typical | 18.05 dB | at least 11 dB | tt | met, extracted |
 | tone gain from the supply ramp, every corner | 15.81 dB | at least 11 dB | slow_hot | met, extracted |
 | reference start-up after the ramp | 0 us | at most 20 us | every corner | met, extracted |
-| model S21 against the transistors | none | at most 0.5 dB | | pending: no model yet |
+| model S21 against the transistors | 0.034 dB | at most 0.5 dB | fast_hot | met, extracted |
 
 The sp bench also prints figures that have no row. At tt, S21 is 17.71 dB at 23 GHz and 17.79 dB at 25 GHz, and S22 is -9.9 dB at 24 GHz. S22 is -5.2 dB at fast_cold and -17.2 dB at slow_hot. The input impedance at 24 GHz is 30.5 + j2.0 ohm at tt, not 50 ohm.
 
@@ -56,7 +56,7 @@ Each drawn cell also has a configuration of its own (signoff/iselna_cascode.toml
 | iselna_mirror | 1028 um2 | Ic/T deviation 2.97 % (slow_cold, slow_hot) |
 | iselna_ptat | 11053 um2 | start-up 0 us (every corner) |
 
-The model and its planted fault are not built; signoff/pending lists them, and CI prints it. The planted circuit fault (tests/faults/vcas_cmim_on_vcc.patch, the cascode's decoupling cmim tied to vcc in the schematic and the layout alike) is caught by the mu row at mu = 0.977 (fast_cold). The planted layout fault (tests/faults/replica_three_emitters.patch, a replica HBT drawn with Nx = 2) is caught by the mirror's LVS. A whole `.ci/run` on a fresh clone took 878 s on an 8-core machine, 814 s of it in the spec check of signoff/iselna.toml, where the two-tone iip3 transient is the longest run (13 to 16 minutes in the two clean-clone runs made).
+The model (iselna/model.py, doc/datasheet.rst) is fitted at each corner from the extracted cascode block and the bias blocks by the `model` bench, and its S21 is compared there with the whole amplifier's transistors. Three planted faults are caught. The cascode's decoupling cmim tied to vcc (tests/faults/vcas_cmim_on_vcc.patch, schematic and layout alike) fails the mu row at mu = 0.977 (fast_cold). The emitter inductor entered ten times too large (tests/faults/le_ten_times.patch) fails the s11 row at -2.33 dB (fast_cold). It moves the model's S21 and S11 with the transistors' (the model bench in a patched copy at fast_cold: model 6.88 dB and -2.59 dB, transistors 7.00 dB and -2.49 dB, against 19.17 dB and -13.66 dB intact). A replica HBT drawn with Nx = 2 (tests/faults/replica_three_emitters.patch) fails the mirror's LVS.
 
 ## Use
 
@@ -73,7 +73,11 @@ Other targets:
 | target | what it runs |
 |---|---|
 | `make iip3` | two-tone intercept at typical |
-| `make noise-params` | the Q1 sizing sweep below, and the built core's noise parameters |
+| `make touchstone` | build/touchstone/iselna_CORNER.s2p at every corner, doc/iselna_tt.s2p and doc/sparams_corners.png |
+| `make tables` | doc/corners.rst, the datasheet's corner table, from a whole run's values.csv |
+| `make model-fits` | the model bench at every corner, its parameters kept in build/model/ |
+| `make records` | the model's spectra, sweeps and S21 yield (after a 30-sample mismatch run of the sp bench at each slow and fast corner), and their plots |
+| `make noise-params` | the Q1 sizing sweep (in the datasheet's noise-match section), and the built core's noise parameters |
 | `make blocks` | block testbenches at typical |
 | `make stability` | mu from 1 to 100 GHz against inductance in the cascode cell's return, at fast_cold and slow_hot |
 | `make straps` | sp and noise at tt and slow_hot with hand estimates of Q1's strap resistance and inductance |
@@ -82,31 +86,13 @@ Other targets:
 | `make plots` | the datasheet plots, from the last whole run |
 | `make layout-plot` | doc/layout.png, from build/gds |
 
-## Q1 sizing
-
-Q1 was sized from the noise parameters of bare npn13G2 devices at 6 mA, Vce = 0.6 V and 24 GHz, fitted from twelve source impedances (`make noise-params`, tt, schematic).
-
-| emitters | devices | NFmin (dB) | Ropt (ohm) | Xopt (ohm) | Rn (ohm) |
-|---|---|---|---|---|---|
-| 8 | 1 x Nx=8 | 0.911 | 125.4 | 106.1 | 23.6 |
-| 16 | 2 x Nx=8 | 0.805 | 63.2 | 69.2 | 13.5 |
-| 18 | 3 x Nx=6 | 0.795 | 55.6 | 63.1 | 12.2 |
-| 20 | 4 x Nx=5 | 0.789 | 48.7 | 58.0 | 11.2 |
-| 20 | 2 x Nx=10 | 0.793 | 49.6 | 58.6 | 11.4 |
-| 21 | 3 x Nx=7 | 0.789 | 46.8 | 56.2 | 10.9 |
-| 24 | 3 x Nx=8 | 0.788 | 40.2 | 50.5 | 9.9 |
-| 24 | 4 x Nx=6 | 0.787 | 40.2 | 50.3 | 9.8 |
-| 32 | 4 x Nx=8 | 0.794 | 28.7 | 39.6 | 8.0 |
-
-Ropt crosses 50 ohm at 20 emitters, so Q1 is four Nx=5 instances. The built cascode core (Q1, Q2 and the vcas divider), extracted from its layout, gives NFmin = 0.99 dB, Ropt = 42.6 ohm and Xopt = 48.7 ohm in the same run (50.2 ohm of Ropt on the schematic), since the drawn straps add capacitance at b and e.
-
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
 | circuits/ | one subcircuit a block, and iselna.sp, which wires them |
 | benches/ | ngspice testbenches, the tone generator and the noise-parameter sweep; blocks/ holds the block testbenches |
-| iselna/ | raw-file reader and the S-parameter, noise, tone and start-up measurements |
+| iselna/ | raw-file reader, the S-parameter, noise, tone and start-up measurements, the amplifier model, its records and the Touchstone writer |
 | tests/ | pytest suite; cases/ holds its own decks, faults/ the planted faults |
 | layout/ | the klayout.db script that draws the three cells |
 | signoff/ | the configurations, the shared bench list, the locked limits and the pending list |
