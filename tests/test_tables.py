@@ -6,8 +6,10 @@ import pytest
 
 from conftest import CASES, ROOT
 
-# values.csv of a whole run at commit 3843f08, cut to three mismatch samples a corner
+# values.csv of a whole run at commit 3843f08, cut to three mismatch samples a corner, and the
+# pending list of that commit's model row
 VALUES = CASES / "values_run.csv"
+PENDING = CASES / "pending_run"
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 
 spec = importlib.util.spec_from_file_location("tables", ROOT / "doc/tables.py")
@@ -16,6 +18,7 @@ spec.loader.exec_module(tables)
 
 
 def cells(path=VALUES, **options):
+    options.setdefault("pending_path", PENDING)
     header, rows = tables.build(path, **options)
     assert header == ["row", "unit", "limit"] + CORNERS
     return {row[0].split()[0]: dict(zip(header, row)) for row in rows}
@@ -31,8 +34,8 @@ def edited(tmp_path, change):
 
 
 def run(values, output):
-    return subprocess.run([sys.executable, str(ROOT / "doc/tables.py"), str(values), str(output)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return subprocess.run([sys.executable, str(ROOT / "doc/tables.py"), str(values), str(output),
+                           "--pending", str(PENDING)], cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
 # KNOWN TABLE
