@@ -364,17 +364,55 @@ against res and cap) were not rerun on the extracted cells.
 Application notes
 -----------------
 
-Placement
-~~~~~~~~~
+Mirror placement
+~~~~~~~~~~~~~~~~
 
-- The mirror cell must be placed against the cascode cell, with its west edge
-  (the replica pair) facing Q1's row. Q1's current rises 1.35 %/K above the
-  replica's (schematic runs of the first circuit's review), so each kelvin of
-  gradient between them moves the core current by that much. On the schematic the replica runs 0.27 K hotter than Q1 at tt
-  (``make diagnostics``), and the replica's emitter resistor trims that.
-- The ground return of the cascode cell must stay short. ``make stability``
-  sweeps an inductance in series with the cell's vss (the vcas cmim's return)
-  and keeps mu above 1 from 1 to 100 GHz up to 25 pH at fast_cold and 40 pH
-  at slow_hot. At fast_cold, 30 pH gives mu = 0.994 at 28 GHz. The drawn
-  plate-to-label path is 2.8 pH by hand, so the connection from the cell's vss
-  to the ground that Le returns to must stay below about 22 pH.
+The mirror cell must be placed against the cascode cell, with its west edge
+(the replica pair) facing Q1's row. Q1's current rises 1.35 %/K above the
+replica's (schematic runs of the first circuit's review), so each kelvin of
+gradient between them moves the core current by that much. On the schematic
+the replica runs 0.27 K hotter than Q1 at tt (``make diagnostics``), and the
+replica's emitter resistor trims that.
+
+Return inductance of the vcas cmim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ground return of the cascode cell must stay short. ``make stability``
+sweeps an inductance in series with the cell's vss (the vcas cmim's return)
+and keeps mu above 1 from 1 to 100 GHz up to 25 pH at fast_cold and 40 pH at
+slow_hot. At fast_cold, 30 pH gives mu = 0.994 at 28 GHz. The drawn
+plate-to-label path is 2.8 pH by hand, so the connection from the cell's vss
+to the ground that Le returns to must stay below about 22 pH.
+
+Power over corners
+~~~~~~~~~~~~~~~~~~
+
+The startup bench gives the supply power after start-up at every corner
+(extracted cells, the whole run that the README names). The row holds it at
+typical only.
+
+=========  =========  =========
+corner     own rail   1.65 V
+=========  =========  =========
+tt         10.14 mW   11.33 mW
+slow_cold  6.33 mW    8.04 mW
+slow_hot   9.51 mW    11.90 mW
+fast_cold  9.92 mW    9.92 mW
+fast_hot   15.06 mW   15.06 mW
+=========  =========  =========
+
+The most is 15.06 mW at fast_hot and 1.65 V, where the PTAT current and the
+rail are both highest. A supply budget must allow for it.
+
+LINEARITY_NOTES
+
+What is not drawn
+~~~~~~~~~~~~~~~~~
+
+Pads, the three inductors (Lb, Le and Lc), ESD and the top
+level are not drawn, and neither are the match, degeneration and load blocks.
+Every figure here takes the inductors as lumped elements with Q = 15 at
+24 GHz and the cmim and rppd of the undrawn blocks from the kit's models. An
+input pad and its ESD add capacitance at rf_in, which the match (Cin and Lb)
+must absorb, and the rf_out pad adds to C2. The strap estimates above give the
+resistance and inductance that extraction leaves out of the drawn cells.

@@ -123,24 +123,13 @@ def noise_parameters(y: np.ndarray, correlation: np.ndarray) -> dict[str, np.nda
 
 # HYBRID-PI
 
-def hybrid_pi_y(frequency, gm: float, cpi: float, gpi: float = 0.0, cmu: float = 0.0,
-                tau: float = 0.0) -> np.ndarray:
-    """Common-emitter Y of an intrinsic hybrid-pi (b-e input, c-e output)."""
-    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-    y = np.empty((omega.size, 2, 2), dtype=complex)
-    y[:, 0, 0] = gpi + 1j * omega * (cpi + cmu)
-    y[:, 0, 1] = -1j * omega * cmu
-    y[:, 1, 0] = gm * np.exp(-1j * omega * tau) - 1j * omega * cmu
-    y[:, 1, 1] = 1j * omega * cmu
-    return y
-
-
 @dataclass
 class Cascode:
     """Q1 (common emitter) and Q2 (common base) as hybrid-pi devices at one bias.
 
     Both have 20 emitters and carry the same current, so they share gm, its
-    delay, Cpi and the ac beta; wiring and junctions differ.
+    delay, Cpi and the base current (gpi = Ib / VT). Their base resistances,
+    Cmu and wiring differ.
     """
     ic: float  # A, collector current of Q1
     ib: float  # A, base current of Q1 (and of Q2)
@@ -214,13 +203,6 @@ class Cascode:
         net.admittance("e", GROUND, 1e6)
         return net.reduce(["b", "c"])
 
-    def at(self, ic: float, temp: float) -> "Cascode":
-        """The same devices at another current and temperature: gm follows Ic / VT at the
-        fitted ratio, and the diffusion part of Cpi follows gm."""
-        gm = self.gm_ratio * ic / thermal_voltage(temp)
-        return dataclasses.replace(self, ic=ic, ib=self.ib * ic / self.ic, temp=temp, gm=gm,
-                                   cpi=self.cpi * gm / self.gm)
-
 
 # FIT
 
@@ -266,6 +248,59 @@ def fit_cascode(frequency, y_measured: np.ndarray, ic: float, ib: float, temp: f
         raise ModelError(f"cascode fit did not converge: {result.message}")
     misfit = float(np.sqrt(np.mean(result.fun ** 2)))
     return devices(result.x), misfit
+
+
+def fit_noise(device: Cascode, frequency, measured: list[dict]) -> tuple[Cascode, float]:
+    """Scale the base-resistance and collector noise to the simulated noise parameters
+    of the grounded-emitter block (Fmin, Rn and Yopt at each frequency).
+
+    Returns the devices and the rms misfit of the noise factor at the measured
+    optimum and at four source admittances around it."""
+    frequency = np.asarray(frequency, dtype=float)
+    if len(measured) != frequency.size or frequency.size < 2:
+        raise ModelError("need noise parameters at two or more frequencies, one set each")
+    keys = ("f_min", "rn", "y_opt")
+    if any(key not in point for point in measured for key in keys):
+        raise ModelError(f"every noise-parameter set needs {keys}")
+    f_min = np.array([point["f_min"] for point in measured], dtype=float)
+    rn = np.array([point["rn"] for point in measured], dtype=float)
+    y_opt = np.array([complex(point["y_opt"]) for point in measured])
+    if not (np.all(np.isfinite(f_min)) and np.all(f_min >= 1) and np.all(rn > 0)
+            and np.all(y_opt.real > 0)):
+        raise ModelError("noise parameters out of range (Fmin >= 1, Rn > 0, Gopt > 0)")
+
+    # the measured F at Yopt and at four sources around it
+    sources = [y_opt * factor for factor in (1, 0.5, 2, 1 + 0.5j, 1 - 0.5j)]
+    targets = [f_min + rn / ys.real * np.abs(ys - y_opt) ** 2 for ys in sources]
+
+    def residual(logs):
+        trial = dataclasses.replace(device, noise_rb=np.exp(logs[0]), noise_ic=np.exp(logs[1]))
+        y, correlation = trial.grounded_emitter(frequency)
+        return np.concatenate([noise_factor(y, correlation, ys) / target - 1
+                               for ys, target in zip(sources, targets)])
+
+    result = least_squares(residual, [0.0, 0.0], method="lm", max_nfev=400)
+    if not result.success:
+        raise ModelError(f"noise fit did not converge: {result.message}")
+    fitted = dataclasses.replace(device, noise_rb=float(np.exp(result.x[0])),
+                                 noise_ic=float(np.exp(result.x[1])))
+    return fitted, float(np.sqrt(np.mean(result.fun ** 2)))
+
+
+def fit_feed(frequency, y_measured) -> tuple[float, float]:
+    """Conductance and capacitance of a one-port that is R parallel to C."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    y_measured = np.asarray(y_measured, dtype=complex)
+    if y_measured.shape != omega.shape or omega.size < 2:
+        raise ModelError("feed admittance and frequency differ in length or are too short")
+    if not np.all(np.isfinite(y_measured)):
+        raise ModelError("feed admittance holds NaN or infinity")
+    conductance = float(np.mean(y_measured.real))
+    capacitance = float(np.sum(omega * y_measured.imag) / np.sum(omega ** 2))
+    if conductance <= 0 or capacitance < 0:
+        raise ModelError(f"feed is not a lossy capacitance (G {conductance:g} S, "
+                         f"C {capacitance:g} F)")
+    return conductance, capacitance
 
 
 # AMPLIFIER
@@ -329,59 +364,6 @@ def amplifier(frequency, device: Cascode, passives: Passives,
     network = skrf.Network(frequency=skrf.Frequency.from_f(net.frequency, unit="hz"), s=s, z0=Z0)
     nf_db = 10 * np.log10(noise_factor(y, correlation, 1 / Z0))
     return network, nf_db
-
-
-def fit_noise(device: Cascode, frequency, measured: list[dict]) -> tuple[Cascode, float]:
-    """Scale the base-resistance and collector noise to the simulated noise parameters
-    of the grounded-emitter block (Fmin, Rn and Yopt at each frequency).
-
-    Returns the devices and the rms misfit of the noise factor at the measured
-    optimum and at four source admittances around it."""
-    frequency = np.asarray(frequency, dtype=float)
-    if len(measured) != frequency.size or frequency.size < 2:
-        raise ModelError("need noise parameters at two or more frequencies, one set each")
-    keys = ("f_min", "rn", "y_opt")
-    if any(key not in point for point in measured for key in keys):
-        raise ModelError(f"every noise-parameter set needs {keys}")
-    f_min = np.array([point["f_min"] for point in measured], dtype=float)
-    rn = np.array([point["rn"] for point in measured], dtype=float)
-    y_opt = np.array([complex(point["y_opt"]) for point in measured])
-    if not (np.all(np.isfinite(f_min)) and np.all(f_min >= 1) and np.all(rn > 0)
-            and np.all(y_opt.real > 0)):
-        raise ModelError("noise parameters out of range (Fmin >= 1, Rn > 0, Gopt > 0)")
-
-    # the measured F at Yopt and at four sources around it
-    sources = [y_opt * factor for factor in (1, 0.5, 2, 1 + 0.5j, 1 - 0.5j)]
-    targets = [f_min + rn / ys.real * np.abs(ys - y_opt) ** 2 for ys in sources]
-
-    def residual(logs):
-        trial = dataclasses.replace(device, noise_rb=np.exp(logs[0]), noise_ic=np.exp(logs[1]))
-        y, correlation = trial.grounded_emitter(frequency)
-        return np.concatenate([noise_factor(y, correlation, ys) / target - 1
-                               for ys, target in zip(sources, targets)])
-
-    result = least_squares(residual, [0.0, 0.0], method="lm", max_nfev=400)
-    if not result.success:
-        raise ModelError(f"noise fit did not converge: {result.message}")
-    fitted = dataclasses.replace(device, noise_rb=float(np.exp(result.x[0])),
-                                 noise_ic=float(np.exp(result.x[1])))
-    return fitted, float(np.sqrt(np.mean(result.fun ** 2)))
-
-
-def fit_feed(frequency, y_measured) -> tuple[float, float]:
-    """Conductance and capacitance of a one-port that is R parallel to C."""
-    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-    y_measured = np.asarray(y_measured, dtype=complex)
-    if y_measured.shape != omega.shape or omega.size < 2:
-        raise ModelError("feed admittance and frequency differ in length or are too short")
-    if not np.all(np.isfinite(y_measured)):
-        raise ModelError("feed admittance holds NaN or infinity")
-    conductance = float(np.mean(y_measured.real))
-    capacitance = float(np.sum(omega * y_measured.imag) / np.sum(omega ** 2))
-    if conductance <= 0 or capacitance < 0:
-        raise ModelError(f"feed is not a lossy capacitance (G {conductance:g} S, "
-                         f"C {capacitance:g} F)")
-    return conductance, capacitance
 
 
 # BIAS DEPENDENCE
