@@ -220,10 +220,28 @@ while Cin is large and only trims it.
 Base resistance in the match
 ----------------------------
 
-With degeneration, Re(Zin) = rb + re + wT Le. The 20 emitters give rb of about
-6 ohm, so Le of 49 pH supplies most of the real part. The same rb adds thermal
-noise directly in series with the source, which is why NFmin rises as the
-device shrinks, and the base strap's 0.52 ohm adds to it. The bias resistor
+With degeneration, the real part of the impedance looking into Q1's base is
+rb + re + wT Le to first order. The base resistance sits in series with the
+source, so it adds to the real part that the match must bring to 50 ohm, and
+it adds its thermal noise with no gain ahead of it. The model puts numbers on
+both at tt (fit of the extracted cascode, ``make records``). The fitted rb1 is
+2.87 ohm, and the base of the loaded stage shows 29.1 - j40.0 ohm at 24 GHz,
+well below wT Le = 75 ohm because Cmu and the wiring capacitances load it.
+
+======================  ===========  ======  =======  ======
+rb1 in the model        Re(Zb) ohm   S21 dB  S11 dB   NF dB
+======================  ===========  ======  =======  ======
+0                       26.7         18.31   -11.09   1.11
+2.87 (fitted)           29.1         18.06   -12.26   1.43
+5.73 (twice)            31.5         17.81   -13.53   1.73
+======================  ===========  ======  =======  ======
+
+Each ohm of base resistance adds about 0.84 ohm to the real part at the base
+and 0.1 dB of noise figure, and takes 0.09 dB of gain. More base resistance
+brings the input closer to 50 ohm, which is why rb cannot be traded for Le
+without paying for it in noise. The fewer the emitters, the higher rb, which
+is one reason NFmin rises as the device shrinks. The base strap's 0.52 ohm
+(below) adds to rb1 in the same way. The bias resistor
 RB (2 kohm) lands at the junction of Cin and Lb, where the source impedance is
 near 50 ohm. There it makes 6.9 % of the output noise power at tt (``make
 diagnostics``, schematic, since extraction renumbers RB), about 0.1 dB of
@@ -242,6 +260,13 @@ the DC loss of Le on its emitter, so the base-current drops of Q1 and the
 replica cancel whatever the beta (300 to 2600 over the corners). Over 1.35 to
 1.65 V and -40 to 85 C, Ic/T stays within 2.97 % of its 27 C, 1.5 V value at
 every process corner (bias bench), against a 15 % limit.
+
+The model shows what this buys (tt fit, ``make records``). At a fixed 6.01 mA,
+gm would fall by a third from -40 C to 85 C and S21 with it, from 19.24 to
+17.14 dB. With the current proportional to T, S21 moves only from 18.53 to
+17.66 dB. The remaining 0.9 dB comes from the device parameters that move with
+the current, and the noise figure still rises from 1.11 to 1.74 dB as the
+noise sources grow with temperature and current.
 
 .. image:: bias.png
 
