@@ -74,8 +74,13 @@ than the divider. The input impedance at 24 GHz is 30.5 + j2.0 ohm at tt,
 
 .. image:: sparams.png
 
-Supply power is 10.14 mW at tt and 1.5 V and 15.06 mW at fast_hot and 1.65 V
-(startup bench), where the PTAT current and the rail are both highest.
+The band from 18 to 30 GHz at the five corners comes from ``make touchstone``,
+which writes one Touchstone file a corner from the sp bench on the extracted
+cells. The typical one is doc/iselna_tt.s2p.
+
+.. image:: sparams_corners.png
+
+Supply power over the corners is given in the application notes.
 
 Model
 -----
