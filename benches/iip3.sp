@@ -1,14 +1,26 @@
-iselna two-tone intercept at 24.0 and 24.1 GHz
+iselna two-tone intercept at 24.0 and 24.1 GHz, two input levels
 .include circuits/iselna.sp
 .include benches/iip3_tones.inc
 xdut rf_in rf_out vcc 0 iselna
 vcc vcc 0 pwl(0 0 1u {vdd})
 rs src rf_in 50
 rl rf_out 0 50
-.option num_threads=1
 
-* Both tones start at 7.978 us and are sampled at 0.5 ps. The last 20 ns hold
-* two beat periods of 10 ns, the first 2 ns let the input and output networks settle.
+* LEVELS AND TOLERANCES
+* The intercept is read at -30 dBm per tone, with -36 dBm for the IM3 slope. From -30 to -24 dBm
+* the upper product already rises at 3.55 dB/dB (tt, extracted, these options on a 2 ps grid),
+* outside the post's 2.5 to 3.5, so a higher level would be refused.
+* reltol is a thousand times tighter than the default and trtol a thousand times looser, so
+* Newton converges far below IM3 while the truncation-error control leaves the 1 ps grid's
+* steps alone. Steps chosen by the truncation error follow the beat envelope and put their
+* error on the IM3 bins, where the empty bins never see it. With the default trtol, IM3 at
+* -36 dBm read 1.6 dB low at reltol 1e-5 and 3 to 4 dB low at 1e-6, against these options on
+* a 1 or 2 ps grid or at reltol 1e-7, which agree within 0.05 dB (tt, extracted).
+.option num_threads=1 reltol=1e-6 vntol=1e-9 abstol=1e-15 trtol=7000
+
+* Both tones are zero until 7.94 us, step up after 30 ns and are read over the last 20 ns
+* of each level (two beat periods). TMAX of 2 ns holds until then, and the 1 ps grid of
+* iip3_tones.inc after it.
 .control
 save v(src) v(rf_out)
 tran 1n 8u 0 2n

@@ -1,5 +1,7 @@
 from __future__ import annotations
 
+from dataclasses import dataclass
+
 import numpy as np
 from scipy.interpolate import CubicSpline
 
@@ -48,9 +50,10 @@ def analysis_window(time, period: float, start: float | None = None,
 
 # AMPLITUDE
 
-def tone_amplitude(time, value, frequency: float, period: float | None = None,
-                   start: float | None = None, stop: float | None = None) -> float:
-    """Amplitude of the sinusoid at frequency in a trace on a non-uniform time grid.
+def tone_phasor(time, value, frequency: float, period: float | None = None,
+                start: float | None = None, stop: float | None = None) -> complex:
+    """Complex amplitude P of the sinusoid at frequency in a trace on a non-uniform time grid,
+    so that the trace holds Re(P exp(2j pi f t)) with t the trace's own time.
 
     The window holds a whole number of periods (period defaults to 1/frequency,
     give the beat period for several tones). The trace is resampled there by a
@@ -81,8 +84,13 @@ def tone_amplitude(time, value, frequency: float, period: float | None = None,
     first = max(int(np.searchsorted(time, low)) - 3, 0)
     last = min(int(np.searchsorted(time, high)) + 4, time.size)
     samples = CubicSpline(time[first:last], value[first:last])(grid)
-    phasor = 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
-    return float(np.abs(phasor))
+    return complex(2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid)))
+
+
+def tone_amplitude(time, value, frequency: float, period: float | None = None,
+                   start: float | None = None, stop: float | None = None) -> float:
+    """Amplitude of the sinusoid at frequency (see tone_phasor)."""
+    return abs(tone_phasor(time, value, frequency, period, start, stop))
 
 
 # GAIN AND IIP3
@@ -117,9 +125,128 @@ def iip3_dbm(pin_dbm: float, fundamental_low: float, fundamental_high: float,
     return float(min(low, high))
 
 
+# STEPPED LEVELS
+
+def level_windows(time, start: float, step: float, window: float) -> list[tuple[float, float]]:
+    """The last window of each level of a source that steps up every step from start."""
+    time = np.asarray(time, dtype=float)
+    if not (step > 0 and 0 < window <= step):
+        raise ToneError(f"window {window:g} s must be positive and no longer than the step {step:g} s")
+    if time.size == 0 or not start > time[0]:
+        raise ToneError(f"first level at {start:g} s does not start inside the trace")
+    levels = (time[-1] - start) / step
+    count = int(round(levels))
+    if count < 1 or abs(levels - count) > 1e-6:
+        raise ToneError(f"trace ends at {time[-1]:g} s, not a whole number of {step:g} s "
+                        f"steps after {start:g} s (cut short?)")
+    ends = [min(start + (level + 1) * step, time[-1]) for level in range(count)]
+    return [(end - window, end) for end in ends]
+
+
+# TWO-TONE INTERCEPT
+
+IM3_SLOPE_RANGE = (2.5, 3.5)  # dB/dB
+MIN_FLOOR_MARGIN_DB = 10.0
+MIN_LEVEL_RISE_DB = 2.0
+SOURCE_BALANCE_DB = 0.1  # between the two tones, and between the halves of a window
+
+
+@dataclass
+class TwoToneLevel:
+    """Output amplitudes at one input level, over a window of two beat periods."""
+    pin_dbm: float  # per tone
+    gain_db: float
+    fundamentals: tuple[float, float]  # f1, f2
+    im3: tuple[float, float]  # 2f1-f2, 2f2-f1
+    floor: float  # largest of the empty bins
+
+    @property
+    def iip3_dbm(self) -> float:
+        return iip3_dbm(self.pin_dbm, *self.fundamentals, *self.im3)
+
+    @property
+    def floor_margin_db(self) -> float:
+        if not self.floor > 0:
+            raise ToneError("empty bins hold no signal at all, the floor cannot be judged")
+        return float(20 * np.log10(min(self.im3) / self.floor))
+
+
+def empty_bins(low: float, high: float, count: int = 5) -> list[float]:
+    """Frequencies halfway between those that the two tones' mixing products reach."""
+    spacing = high - low
+    first = -(count // 2)
+    return [low + (first + k + 0.5) * spacing for k in range(count)]
+
+
+def two_tone_level(time, source, output, low: float, high: float,
+                   start: float, stop: float) -> TwoToneLevel:
+    """One input level, from a window that holds whole periods of half the tone spacing."""
+    period = 2 / (high - low)
+
+    def amplitude(trace, frequency):
+        return tone_amplitude(time, trace, frequency, period=period, start=start, stop=stop)
+
+    # SOURCE
+    # Unequal tones, or a change between the window's halves, mean that the window is not
+    # inside one level.
+    sources = [amplitude(source, low), amplitude(source, high)]
+    middle = stop - period / 2
+    halves = [tone_amplitude(time, source, low, period=period / 2, start=begin, stop=end)
+              for begin, end in ((stop - period, middle), (middle, stop))]
+    for first, second, what in ((*sources, "the two tones"), (*halves, "the window's halves")):
+        if abs(20 * np.log10(first / second)) > SOURCE_BALANCE_DB:
+            raise ToneError(f"source amplitude differs between {what} ({first:.4g} and "
+                            f"{second:.4g} V): the window is not inside one level")
+
+    # OUTPUT
+    frequencies = (low, high, 2 * low - high, 2 * high - low)
+    fundamental_low, fundamental_high, im3_low, im3_high = (amplitude(output, frequency)
+                                                             for frequency in frequencies)
+    floor = max(amplitude(output, frequency) for frequency in empty_bins(low, high))
+    return TwoToneLevel(pin_dbm=available_power_dbm(float(np.mean(sources))),
+                        gain_db=gain_db(fundamental_low, sources[0]),
+                        fundamentals=(fundamental_low, fundamental_high),
+                        im3=(im3_low, im3_high), floor=floor)
+
+
+def im3_slopes(small: TwoToneLevel, large: TwoToneLevel) -> tuple[float, float]:
+    """Rise of each IM3 product against the input, in dB per dB, between two levels."""
+    rise = large.pin_dbm - small.pin_dbm
+    if rise < MIN_LEVEL_RISE_DB:
+        raise ToneError(f"levels {small.pin_dbm:.2f} and {large.pin_dbm:.2f} dBm are too close "
+                        f"for a slope (at least {MIN_LEVEL_RISE_DB:g} dB apart, rising)")
+    return tuple(float(20 * np.log10(high / low) / rise)
+                 for low, high in zip(small.im3, large.im3))
+
+
+def intercept_figures(small: TwoToneLevel, large: TwoToneLevel) -> dict[str, float]:
+    """IIP3 at the larger level, refused unless both IM3 products rise at third order and
+    stand clear of the empty bins at both levels.
+
+    The slope printed is that of the product which sets the intercept, and the floor margin
+    is the least over both products and both levels.
+    """
+    slopes = im3_slopes(small, large)
+    low, high = IM3_SLOPE_RANGE
+    if not all(low <= slope <= high for slope in slopes):
+        raise ToneError(f"IM3 slopes {slopes[0]:.2f} and {slopes[1]:.2f} dB/dB are not all "
+                        f"inside {low:g} to {high:g}: the products are not third order "
+                        f"(IIP3 would read {large.iip3_dbm:.2f} dBm)")
+    margin = min(small.floor_margin_db, large.floor_margin_db)
+    if margin < MIN_FLOOR_MARGIN_DB:
+        raise ToneError(f"empty bins sit {margin:.1f} dB under IM3, closer than "
+                        f"{MIN_FLOOR_MARGIN_DB:g} dB (IIP3 would read {large.iip3_dbm:.2f} dBm)")
+
+    ratios = [im3 / fundamental for im3, fundamental in zip(large.im3, large.fundamentals)]
+    setting = int(np.argmax(ratios))
+    return {"iip3_dbm": large.iip3_dbm, "pin_dbm": large.pin_dbm, "gain_db": large.gain_db,
+            "im3_slope_db": slopes[setting], "floor_margin_db": margin,
+            "iip3_small_dbm": small.iip3_dbm, "pin_small_dbm": small.pin_dbm}
+
+
 # COMMAND LINE
 
-def _trace(plot, name):
+def plot_trace(plot, name):
     if not plot.has(name):
         raise ToneError(f"no vector {name!r} in {plot.plotname!r}")
     return np.real(plot[name]).astype(float)
@@ -127,27 +254,23 @@ def _trace(plot, name):
 
 def function_figures(plot, frequency: float, window: float) -> dict[str, float]:
     """Gain of one tone over the last window of a transient."""
-    time = _trace(plot, "time")
+    time = plot_trace(plot, "time")
     stop = time[-1]
-    source = tone_amplitude(time, _trace(plot, "v(src)"), frequency, start=stop - window)
-    output = tone_amplitude(time, _trace(plot, "v(rf_out)"), frequency, start=stop - window)
+    source = tone_amplitude(time, plot_trace(plot, "v(src)"), frequency, start=stop - window)
+    output = tone_amplitude(time, plot_trace(plot, "v(rf_out)"), frequency, start=stop - window)
     return {"gain_db": gain_db(output, source), "pin_dbm": available_power_dbm(source)}
 
 
-def iip3_figures(plot, low: float, high: float, window: float) -> dict[str, float]:
-    """Two-tone intercept over the last window, which must hold whole beat periods."""
-    time = _trace(plot, "time")
-    source, output = _trace(plot, "v(src)"), _trace(plot, "v(rf_out)")
-    start = time[-1] - window
-    period = 1 / (high - low)
-
-    def amplitude(trace, frequency):
-        return tone_amplitude(time, trace, frequency, period=period, start=start)
-
-    pin = available_power_dbm(0.5 * (amplitude(source, low) + amplitude(source, high)))
-    outputs = [amplitude(output, f) for f in (low, high, 2 * low - high, 2 * high - low)]
-    return {"iip3_dbm": iip3_dbm(pin, *outputs), "pin_dbm": pin,
-            "gain_db": gain_db(outputs[0], amplitude(source, low))}
+def iip3_figures(plot, low: float, high: float, start: float, step: float) -> dict[str, float]:
+    """Two-tone intercept from two levels, each read over the last two beat periods of its step."""
+    time = plot_trace(plot, "time")
+    source, output = plot_trace(plot, "v(src)"), plot_trace(plot, "v(rf_out)")
+    windows = level_windows(time, start, step, 2 / (high - low))
+    if len(windows) != 2:
+        raise ToneError(f"expected two input levels, the trace holds {len(windows)}")
+    small, large = (two_tone_level(time, source, output, low, high, begin, end)
+                    for begin, end in windows)
+    return intercept_figures(small, large)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -160,14 +283,18 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m iselna.tone")
     parser.add_argument("kind", choices=["function", "iip3"])
     parser.add_argument("rawfile", nargs="?", help="default: $SIGNOFF_DIR/KIND.raw")
+    parser.add_argument("--start", type=float, help="iip3: time the first level comes on (s)")
+    parser.add_argument("--step", type=float, help="iip3: time each level lasts (s)")
     arguments = parser.parse_args(argv)
+    if arguments.kind == "iip3" and (arguments.start is None or arguments.step is None):
+        parser.error("iip3 needs --start and --step")
 
     try:
         plot = read_plot(bench_raw(arguments.rawfile, f"{arguments.kind}.raw"))
         if arguments.kind == "function":
             figures = function_figures(plot, 24e9, 2e-9)
         else:
-            figures = iip3_figures(plot, 24.0e9, 24.1e9, 20e-9)
+            figures = iip3_figures(plot, 24.0e9, 24.1e9, arguments.start, arguments.step)
     except (RawFileError, ToneError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
