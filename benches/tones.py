@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the tone sources of the function and iip3 testbenches."""
+"""Writes the tone sources of the function, iip3 and p1db testbenches."""
 
 import math
 from pathlib import Path
@@ -17,6 +17,8 @@ TONES = {
 STEPPED = {
     "iip3_tones.inc": dict(start_ns=7940, step_ns=30, frequencies=[24.0e9, 24.1e9],
                            levels_dbm=[-36, -30], grid_ps=1),
+    "p1db_tone.inc": dict(start_ns=7880, step_ns=15, frequencies=[24.0e9],
+                          levels_dbm=[-30, -20, -17, -16, -15, -14, -13, -11], grid_ps=2),
 }
 
 

@@ -100,7 +100,7 @@ def post_options(bench):
             if words[k].startswith("--")}
 
 
-@pytest.mark.parametrize("bench, filename", [("iip3", "iip3_tones.inc")])
+@pytest.mark.parametrize("bench, filename", [("iip3", "iip3_tones.inc"), ("p1db", "p1db_tone.inc")])
 def test_posts_read_the_schedule_that_the_sources_play(bench, filename):
     options = post_options(bench)
     schedule = tones.STEPPED[filename]

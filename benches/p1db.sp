@@ -1,0 +1,30 @@
+iselna input 1 dB compression, 24 GHz tone stepped in level
+.include circuits/iselna.sp
+.include benches/p1db_tone.inc
+xdut rf_in rf_out vcc 0 iselna
+vcc vcc 0 pwl(0 0 1u {vdd})
+rs src rf_in 50
+rl rf_out 0 50
+
+* Gear integration, because with trap two runs stopped at "timestep too small" in Q2, once 8.6 ns
+* into a -9 dBm level and once 0.3 ns into the -15 dBm level of this schedule (tt, extracted).
+* Gear on the 2 ps grid reads the small-signal gain 0.1 dB under trap, and put the 1 dB point at
+* -14.59 dBm where the trap run that reached -11 dBm (on coarser levels) put it at -14.75 dBm.
+.option num_threads=1 reltol=1e-4 method=gear
+
+* The tone is zero until 7.88 us and steps up every 15 ns, read over the last 3 ns of each
+* level. 12 ns of settling is about three time constants of both the mirror's RB and Cin
+* (about 4 ns) and the npn13G2 thermal network (rth cth of the card, about 5 ns at Nx = 5);
+* the post refuses a level whose output still moves across its window.
+.control
+save v(src) v(rf_out) i(l.xdut.xdegen.l1) i(l.xdut.xmatch.l1)
+tran 1n 8u 0 2n
+let icore = i(l.xdut.xdegen.l1) - i(l.xdut.xmatch.l1)
+meas tran icore_avg avg icore from=7.87u to=7.88u
+let icore_ma = icore_avg * 1e3
+let tran_points = length(time)
+print icore_ma
+print tran_points
+write p1db.raw v(src) v(rf_out)
+.endc
+.end
