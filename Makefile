@@ -4,7 +4,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON_EXE ?= python3
 TT := --corner tt --samples 0
 
-.PHONY: sim check test signoff iip3 p1db noise-params blocks diagnostics stability straps tones plots layout layout-plot
+.PHONY: sim check test signoff iip3 p1db ripple noise-params blocks diagnostics stability straps tones plots layout layout-plot
 
 # sp, noise and the 24 GHz tone at typical
 sim: layout
@@ -25,9 +25,15 @@ signoff: layout
 iip3: layout
 	$(SIM) iip3 $(TT)
 
-# input 1 dB compression at tt and slow_cold; both corners run when one fails
+# input 1 dB compression and supply rejection at tt and slow_cold; both corners run when one fails
 p1db: layout
 	status=0; for corner in tt slow_cold; do $(SIM) p1db --corner $$corner --samples 0 || status=1; done; exit $$status
+
+ripple: layout
+	status=0; for corner in tt slow_cold; do \
+	  $(SIM) ripple --corner $$corner --samples 0 || status=1; \
+	  $(SIM) ripple_tone --corner $$corner --samples 0 || status=1; \
+	done; exit $$status
 
 noise-params: layout
 	$(SIM) noise_params $(TT)
