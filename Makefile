@@ -9,7 +9,8 @@ MODELS := build/model
 MISMATCH_CORNERS := slow_cold slow_hot fast_cold fast_hot
 VALUES := build/signoff/iselna/spec/values.csv
 
-.PHONY: sim check test signoff iip3 noise-params blocks diagnostics stability straps touchstone tables model-fits records tones plots layout layout-plot
+.PHONY: sim check test signoff iip3 p1db ripple noise-params blocks diagnostics stability straps \
+	touchstone tables model-fits records tones plots layout layout-plot
 
 # sp, noise and the 24 GHz tone at typical
 sim: layout
@@ -29,6 +30,16 @@ signoff: layout
 
 iip3: layout
 	$(SIM) iip3 $(TT)
+
+# input 1 dB compression and supply rejection at tt and slow_cold; both corners run when one fails
+p1db: layout
+	status=0; for corner in tt slow_cold; do $(SIM) p1db --corner $$corner --samples 0 || status=1; done; exit $$status
+
+ripple: layout
+	status=0; for corner in tt slow_cold; do \
+	  $(SIM) ripple --corner $$corner --samples 0 || status=1; \
+	  $(SIM) ripple_tone --corner $$corner --samples 0 || status=1; \
+	done; exit $$status
 
 noise-params: layout
 	$(SIM) noise_params $(TT)
