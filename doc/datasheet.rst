@@ -36,9 +36,11 @@ S21 at 24 GHz                      18.08 dB     15.85 dB    at least 11 dB
 noise figure at 24 GHz             1.45 dB      2.19 dB     at most 4.5 dB
 worst S11, 23 to 25 GHz            -11.96 dB    -10.02 dB   at most -7 dB
 least mu, 1 to 60 GHz              1.086        1.085       above 1
-IIP3                               -2.98 dBm                at least -10 dBm
+IIP3 at -30 dBm per tone           -3.01 dBm                at least -10 dBm
+input P1dB (tt and slow_cold)      -14.59 dBm   -14.59 dBm
 supply power, 1.5 V, 27 C          10.14 mW                 at most 13 mW
 core current, 1.5 V, 27 C          6.01 mA
+model S21 against transistors      0.025 dB     0.034 dB    at most 0.5 dB
 =================================  ===========  ==========  ===============
 
 The worst figures are at slow_hot (ss, 1.35 V, 85 C), where the sagged rail
@@ -434,7 +436,82 @@ fast_hot   15.06 mW   15.06 mW
 The most is 15.06 mW at fast_hot and 1.65 V, where the PTAT current and the
 rail are both highest. A supply budget must allow for it.
 
-LINEARITY_NOTES
+Linearity
+~~~~~~~~~
+
+The two-tone intercept at tt is the iip3 row (``make iip3``). Two tones at
+24.0 and 24.1 GHz come on after the bias has settled, first at -36 dBm and
+then at -30 dBm per tone, each read over two beat periods. The post prints the
+intercept at -30 dBm, the IM3 slope between the two levels and the margin of
+IM3 over an empty bin, and refuses the figure when the slope lies outside 2.5
+to 3.5 dB/dB or the margin is under 10 dB. The time steps are fixed at 1 ps,
+because steps chosen by the truncation error follow the beat envelope and put
+their error on the IM3 bins (up to 4 dB at -36 dBm).
+
+========================  ===============  ==================================
+figure                    tt, extracted    run
+========================  ===============  ==================================
+IIP3 at -30 dBm per tone  -3.01 dBm        iip3 bench
+IIP3 at -36 dBm per tone  -2.68 dBm        iip3 bench
+IM3 slope                 3.11 dB/dB       iip3 bench
+IM3 over the empty bin    46.9 dB          iip3 bench
+========================  ===============  ==================================
+
+Near -24 dBm per tone the products are no longer third order. With the same
+fixed steps, -30 and -24 dBm gave slopes of 3.46 and 3.55 dB/dB and an
+intercept of -4.49 dBm at -24 dBm, which the post refuses, so the figure is
+taken at -30 dBm.
+
+The input 1 dB compression point comes from one transient in which a 24 GHz
+tone steps from -30 to -11 dBm after the bias has settled (``make p1db``,
+extracted cells).
+
+=========  ==============  ===========  ============  ===========
+corner     small-signal    input P1dB   output P1dB   Q1 current
+           gain
+=========  ==============  ===========  ============  ===========
+tt         17.91 dB        -14.59 dBm   2.32 dBm      6.01 mA
+slow_cold  16.51 dB        -13.62 dBm   1.89 dBm      4.16 mA
+=========  ==============  ===========  ============  ===========
+
+Q2's collector sits only 8 to 24 mV above its base (vcas = 0.98 vcc), which
+leaves little room for the swing at its collector. Q2 was not probed in these
+runs. With the default trapezoidal integration, the tt run
+stopped on a time step too small in Q2, 0.3 ns into the -15 dBm level of this
+schedule and at -9 dBm in an earlier one whose last good level (-11 dBm) gave
+-14.75 dBm. The bench therefore integrates with gear, which reads the
+small-signal gain 0.1 dB lower and P1dB about 0.16 dB higher. Levels above
+-11 dBm were not run with gear. A receiver that must survive a strong
+interferer at its input needs its own limiter ahead of Iselna.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+``make ripple`` puts a small ripple on vcc at tt and slow_cold. An AC run gives
+the ripple's amplitude at rf_out, and a transient with a -30 dBm tone and 5 mV
+of ripple gives the amplitude and phase modulation of the 24 GHz gain from the
+sidebands (extracted cells).
+
+==========================================  ===============  ===============
+figure                                      tt               slow_cold
+==========================================  ===============  ===============
+rf_out over ripple, 1 MHz                   -86.5 dB         -85.7 dB
+rf_out over ripple, 10 MHz                  -66.5 dB         -65.7 dB
+rf_out over ripple, 100 MHz                 -46.6 dB         -45.7 dB
+rf_out over ripple, 1 GHz                   -26.6 dB         -25.7 dB
+gain against supply, static                 1.01 dB/V        1.79 dB/V
+gain modulation, 100 MHz and 1 GHz ripple   2.07, 1.67 dB/V  3.35, 2.81 dB/V
+phase modulation, 100 MHz and 1 GHz ripple  7.1, 8.3 deg/V   10.6, 8.1 deg/V
+sidebands of 5 mV ripple, 100 MHz, 1 GHz    -63.1, -62.8 dBc -59.4, -60.3 dBc
+==========================================  ===============  ===============
+
+The ripple at rf_out rises 20 dB a decade, as from a high-pass path. The gain
+modulation at 100 MHz and above is about twice the static figure, because
+vcas lags vcc while the collector follows it, so Q2's collector-base voltage
+carries 0.41 of the ripple at 100 MHz and 0.95 at 1 GHz (slow_cold) against
+0.02 at 1 MHz. Since 5 mV of ripple puts sidebands at -59 to -63 dBc, the
+supply must be decoupled close to the cell to the level that the receiver
+can accept.
 
 What is not drawn
 ~~~~~~~~~~~~~~~~~

@@ -157,9 +157,13 @@ the extracted netlists of the three drawn cells unless a row says otherwise.
      - IIP3 reads about 1 dB optimistic at -30 dBm per tone, and the IM3 floor
        is close to IM3
      - stretch figure only
-     - none yet; the measurement is reworked with the model
+     - SIN tones at -36 and -30 dBm after one bias settling, on fixed 1 ps
+       steps with tight tolerances; the post prints the IM3 slope and the
+       margin over an empty bin and refuses a slope outside 2.5 to 3.5 dB/dB
+       or a margin under 10 dB. Near -24 dBm the slope is 3.46 to 3.55 dB/dB
+       (-4.49 dBm at -24 dBm, refused), so the figure is taken at -30 dBm
      - iip3 bench at tt
-     - open; -2.98 dBm at -30 dBm per tone on the extracted netlists
+     - -3.01 dBm at -30 dBm per tone, slope 3.11 dB/dB, margin 46.9 dB
    * - R14
      - benches probe devices by instance name, which extraction renumbers, so
        every run would void
@@ -173,10 +177,14 @@ the extracted netlists of the three drawn cells unless a row says otherwise.
      - Q2's Vcb is 8 to 24 mV, so input P1dB is near -14.6 dBm and vcas passes
        supply ripple to Q2's base
      - datasheet gap
-     - none yet; P1dB, supply rejection and power over corners go into the
-       datasheet with the model
-     - P1dB and supply-ripple runs at tt and slow_cold
-     - open
+     - P1dB, supply rejection and power over corners stated in the
+       datasheet's application notes; no change to the circuit
+     - ``make p1db`` and ``make ripple`` at tt and slow_cold; startup bench
+       power at every corner
+     - input P1dB -14.59 dBm (tt) and -13.62 dBm (slow_cold); ripple at
+       rf_out -26.6 dB at 1 GHz, gain modulation 1.0 to 3.4 dB/V; power
+       15.06 mW at fast_hot, 1.65 V. The trapezoidal tt run failed to converge
+       at -15 dBm, so the bench integrates with gear
    * - R16
      - Q1's current rises 1.35 %/K above the replica's, and the replica sits in
        another cell

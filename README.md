@@ -39,7 +39,7 @@ The three drawn cells (cascode, bias mirror, reference) are simulated from their
 | least mu, 1 to 60 GHz | 1.085 | above 1 | slow_hot | met, extracted |
 | supply power | 10.14 mW | at most 13 mW | tt | met, extracted |
 | largest sg13_lv terminal voltage at 1.65 V | 0.970 V | at most 1.32 V | fast_hot | met, extracted |
-| IIP3 (stretch) | -2.98 dBm | at least -10 dBm | tt | met, extracted |
+| IIP3 at -30 dBm per tone (stretch) | -3.01 dBm | at least -10 dBm | tt | met, extracted |
 | noise figure at typical (stretch) | 1.45 dB | at most 3.5 dB | tt | met, extracted |
 | tone gain from the supply ramp, typical | 18.05 dB | at least 11 dB | tt | met, extracted |
 | tone gain from the supply ramp, every corner | 15.81 dB | at least 11 dB | slow_hot | met, extracted |
@@ -72,7 +72,9 @@ Other targets:
 
 | target | what it runs |
 |---|---|
-| `make iip3` | two-tone intercept at typical |
+| `make iip3` | two-tone intercept at typical, with the IM3 slope and floor |
+| `make p1db` | input 1 dB compression at tt and slow_cold |
+| `make ripple` | supply ripple at rf_out and the gain modulation it causes, at tt and slow_cold |
 | `make touchstone` | build/touchstone/iselna_CORNER.s2p at every corner, doc/iselna_tt.s2p and doc/sparams_corners.png |
 | `make tables` | doc/corners.rst, the datasheet's corner table, from a whole run's values.csv |
 | `make model-fits` | the model bench at every corner, its parameters kept in build/model/ |
@@ -82,7 +84,7 @@ Other targets:
 | `make stability` | mu from 1 to 100 GHz against inductance in the cascode cell's return, at fast_cold and slow_hot |
 | `make straps` | sp and noise at tt and slow_hot with hand estimates of Q1's strap resistance and inductance |
 | `make diagnostics` | RB's share of the output noise and Q1's temperature against the replica's, on the schematic |
-| `make tones` | regenerates the PWL tone sources |
+| `make tones` | regenerates the tone sources of the function, iip3 and p1db benches |
 | `make plots` | the datasheet plots, from the last whole run |
 | `make layout-plot` | doc/layout.png, from build/gds |
 
