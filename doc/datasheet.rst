@@ -7,10 +7,12 @@ same time, and a PTAT reference biases it through a replica mirror. It runs
 from 1.35 to 1.65 V over -40 to 85 C and drives a 50 ohm mixer input.
 
 The cascode pair, the bias mirror and the reference are drawn. Unless another
-run is named, every figure here comes from the whole ``signoff run
-signoff/iselna.toml`` of the last clean-clone CI run, at the five locked
-corners, with those three cells simulated from their extracted layouts and the
-undrawn passives (input match, emitter inductor, load) from their schematics.
+run is named, every figure here comes from the release run
+(``signoff run --release signoff/iselna.toml``) that the README names, at the
+five locked corners, with those three cells simulated from their extracted
+layouts and the undrawn passives (input match, emitter inductor, load) from
+their schematics. Figures named as the model's come from the Python model
+fitted at the same corners.
 Extraction is capacitance only. The strap resistance and inductance that it
 leaves out are estimated by hand below.
 

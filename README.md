@@ -27,7 +27,7 @@ Iselna is a 24 GHz low-noise amplifier IP for the receive front end of a short-r
 
 ## Results
 
-The three drawn cells (cascode, bias mirror, reference) are simulated from their extracted layouts, and the undrawn passives (input match, emitter inductor, load) from their schematics. Every figure below comes from the whole `signoff run signoff/iselna.toml` of the last clean-clone CI run, at the five locked corners, with 30 fixed-seed mismatch samples at each slow and fast corner for the mismatch row. signoff's own table labels these rows "met on the schematic", because the undrawn blocks stay schematic. The worst corner is given for each row; build/signoff/iselna/spec/table.md and values.csv hold every corner after a run.
+The three drawn cells (cascode, bias mirror, reference) are simulated from their extracted layouts, and the undrawn passives (input match, emitter inductor, load) from their schematics. Every figure below comes from the release run at commit b654274 (below), `signoff run --release signoff/iselna.toml`, at the five locked corners, with 30 fixed-seed mismatch samples at each slow and fast corner for the mismatch row. signoff's own table labels these rows "met on the schematic", because the undrawn blocks stay schematic. The worst corner is given for each row; doc/corners.rst (in the datasheet) gives every corner of that run.
 
 | row | figure | limit | worst at | status |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ The three drawn cells (cascode, bias mirror, reference) are simulated from their
 
 The sp bench also prints figures that have no row. At tt, S21 is 17.71 dB at 23 GHz and 17.79 dB at 25 GHz, and S22 is -9.9 dB at 24 GHz. S22 is -5.2 dB at fast_cold and -17.2 dB at slow_hot. The input impedance at 24 GHz is 30.5 + j2.0 ohm at tt, not 50 ohm.
 
-Each drawn cell also has a configuration of its own (signoff/iselna_cascode.toml, iselna_mirror.toml, iselna_ptat.toml, of kind analog), which runs DRC, LVS and extraction and holds its one row with that cell alone extracted. All three read SIGNOFF PASS in the same CI run.
+Each drawn cell also has a configuration of its own (signoff/iselna_cascode.toml, iselna_mirror.toml, iselna_ptat.toml, of kind analog), which runs DRC, LVS and extraction and holds its one row with that cell alone extracted. All three read SIGNOFF PASS in the same release run.
 
 | cell | area | its own row, worst corner |
 |---|---|---|
@@ -57,6 +57,8 @@ Each drawn cell also has a configuration of its own (signoff/iselna_cascode.toml
 | iselna_ptat | 11053 um2 | start-up 0 us (every corner) |
 
 The model (iselna/model.py, doc/datasheet.rst) is fitted at each corner from the extracted cascode block and the bias blocks by the `model` bench, and its S21 is compared there with the whole amplifier's transistors. Three planted faults are caught. The cascode's decoupling cmim tied to vcc (tests/faults/vcas_cmim_on_vcc.patch, schematic and layout alike) fails the mu row at mu = 0.977 (fast_cold). The emitter inductor entered ten times too large (tests/faults/le_ten_times.patch) fails the s11 row at -2.33 dB (fast_cold). It moves the model's S21 and S11 with the transistors' (the model bench in a patched copy at fast_cold: model 6.88 dB and -2.59 dB, transistors 7.00 dB and -2.49 dB, against 19.17 dB and -13.66 dB intact). A replica HBT drawn with Nx = 2 (tests/faults/replica_three_emitters.patch) fails the mirror's LVS.
+
+The release run was made on the design machine at commit b654274, with the locked files beside the project: `signoff run --release` on signoff/iselna_cascode.toml, iselna_mirror.toml, iselna_ptat.toml and iselna.toml, in that order. Each ended SIGNOFF PASS, with the lock check passed and signoff/pending empty (iselna.toml: spec 12 of 12 items in 725 s, faults 2 of 2, 736 s in all). CI runs the same four configurations without --release on a fresh clone, where there is no lock to compare.
 
 ## Use
 
