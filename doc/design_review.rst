@@ -28,10 +28,11 @@ degeneration, load) from their schematics.
        ramp, about 3 x 10^7 points a run
      - blocks the function rows
      - PWL tones that are zero until the bias settles, sampled near 1 ps
-       (0.5 ps for iip3) over the last 3 ns (22 ns), TMAX of 2 ns, 1 us ramp
+       over the last 3 ns, TMAX of 2 ns, 1 us ramp; the iip3 tones are SIN
+       sources on a fixed 1 ps grid over their two 30 ns levels (R13)
      - function bench at every corner, tran_points printed beside gain_db
-     - 17,206 points at tt; iip3 461,189 points, 13 to 16 minutes on the
-       extracted reference
+     - 17,206 points at tt; iip3 265,934 points and about 11 minutes on the
+       extracted reference (release run)
    * - R2
      - start-up figure that reads 0 us for a dead reference and negative for a
        live one
