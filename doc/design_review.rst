@@ -31,8 +31,8 @@ degeneration, load) from their schematics.
        over the last 3 ns, TMAX of 2 ns, 1 us ramp; the iip3 tones are SIN
        sources on a fixed 1 ps grid over their two 30 ns levels (R13)
      - function bench at every corner, tran_points printed beside gain_db
-     - 17,206 points at tt; iip3 265,934 points and about 11 minutes on the
-       extracted reference (release run)
+     - 17,206 points at tt; iip3 265,934 points (release run), 10 min 45 s
+       in one iip3 bench run at tt on the extracted reference
    * - R2
      - start-up figure that reads 0 us for a dead reference and negative for a
        live one
