@@ -159,8 +159,8 @@ def run(folder, name, title, body, control):
     (folder / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=900)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
     failed = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.I)]
     if result.returncode != 0 or failed:
         raise ModelBenchError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
@@ -309,7 +309,6 @@ def cascode_y(folder, vdd, bias, step):
     return {"frequency": frequency, "y": y, "ie": current, "ve": ve}
 
 
-
 def cascode_noise(folder, vdd, bias, ve):
     """Noise parameters of the cascode block, emitter grounded, from 18 to 30 GHz."""
     omega = 2 * np.pi * 24e9
@@ -360,7 +359,6 @@ def fit(folder, vdd, temp, netlist):
     values = passive_values(folder, netlist)
     bias, network, noise_frequency, nf = amplifier(folder, vdd)
     ib = bias["i_lb"]
-    ic = bias["i_le"] - ib
 
     def devices(supply, step, start=None):
         block = cascode_y(folder, supply, bias, step)
@@ -398,7 +396,8 @@ def main():
     modelled, model_nf = model.amplifier(frequency, device, passives)
     at = int(np.argmin(np.abs(frequency - model.F_CENTRE)))
     noise_at = int(np.argmin(np.abs(noise_frequency - model.F_CENTRE)))
-    if abs(frequency[at] - model.F_CENTRE) > 1 or abs(noise_frequency[noise_at] - model.F_CENTRE) > 1:
+    if not (np.isclose(frequency[at], model.F_CENTRE, rtol=0, atol=1)
+            and np.isclose(noise_frequency[noise_at], model.F_CENTRE, rtol=0, atol=1)):
         raise ModelBenchError("24 GHz is not a point of the sweeps")
 
     def db(network, row, column):
@@ -430,7 +429,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (KeyError, OSError, ModelBenchError, model.ModelError, RawFileError, SParameterError, NoiseError,
-            subprocess.TimeoutExpired) as error:
+    except (KeyError, OSError, ModelBenchError, model.ModelError, RawFileError, SParameterError,
+            NoiseError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

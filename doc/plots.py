@@ -14,13 +14,13 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from iselna import model, records, touchstone  # noqa: E402
+from iselna import records, touchstone  # noqa: E402
 from iselna.sparams import mu_factor, network_from_raw  # noqa: E402
 
 RUNS = ROOT / "build/signoff/iselna/spec"
 TOUCHSTONE = ROOT / "build/touchstone"
 MODELS = ROOT / "build/model"
-CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+CORNERS = records.CORNERS
 
 
 def sparams_plot():
@@ -98,7 +98,7 @@ def sparams_corners_plot():
 
 
 def model_spectra_plot():
-    corners = [records.load_corner(MODELS / f"{corner}.json") for corner in CORNERS]
+    corners = records.corners_in(MODELS)
     figure, (gain, noise) = plt.subplots(1, 2, figsize=(8, 3.4))
     for corner in corners:
         network, nf_db = corner.amplifier(records.SPECTRUM)
@@ -122,13 +122,13 @@ def model_spectra_plot():
 
 
 def model_sweeps_plot():
-    corners = [records.load_corner(MODELS / f"{corner}.json") for corner in CORNERS]
+    corners = records.corners_in(MODELS)
     figure, axes = plt.subplots(2, 3, figsize=(9, 4.6), sharey="row", sharex="col")
     for corner in corners:
         shares = np.linspace(0.6, 1.4, 17)
         by_current = np.array([corner.at_24ghz(ic=share * corner.ic) for share in shares])
         temps = np.linspace(-40, 85, 11)
-        ptat = [corner.ic * (t + model.KELVIN) / (corner.temp + model.KELVIN) for t in temps]
+        ptat = [corner.ptat_current(t) for t in temps]
         by_temp = np.array([corner.at_24ghz(ic=ic, temp=t) for ic, t in zip(ptat, temps)])
         supplies = np.linspace(1.35, 1.65, 7)
         by_supply = np.array([corner.at_24ghz(vdd=v) for v in supplies])
@@ -153,9 +153,7 @@ def model_yield_plot():
     for name in records.MISMATCH_CORNERS:
         current, s21 = records.read_mismatch(MODELS / "mismatch" / f"{name}.txt")
         fit = records.sensitivity(current, s21)
-        samples = records.s21_samples(
-            lambda ic, fit=fit: fit["mean_db"] + fit["slope_db_per_a"] * (ic - fit["mean_a"]),
-            fit)
+        samples = records.s21_samples(records.fitted_line(fit), fit)
         axis.hist(samples, bins=60, histtype="step", label=name)
     axis.axvline(records.S21_LIMIT, color="grey", linewidth=1)
     axis.set(xlabel="S21 at 24 GHz, 1.35 V (dB)", ylabel="samples", xlim=(10, 20),

@@ -228,9 +228,9 @@ def fit_cascode(frequency, y_measured: np.ndarray, ic: float, ib: float, temp: f
 
     if start is None:
         gm = 0.8 * ic / thermal_voltage(temp)
-        start = Cascode(ic=ic, ib=ib, temp=temp, gm=gm, tau=0.3e-12, cpi=gm / (2 * np.pi * 250e9),
-                        rb1=5, cmu1=30e-15, rb2=5, c_mid=50e-15, c_out=50e-15, g_out=1e-4, c_ce2=2e-15,
-                        c_cb=1e-15, c_ce=1e-15,
+        start = Cascode(ic=ic, ib=ib, temp=temp, gm=gm, tau=0.3e-12,
+                        cpi=gm / (2 * np.pi * 250e9), rb1=5, cmu1=30e-15, rb2=5, c_mid=50e-15,
+                        c_out=50e-15, g_out=1e-4, c_ce2=2e-15, c_cb=1e-15, c_ce=1e-15,
                         c_base=20e-15, c_emitter=20e-15)
     scale = _entry_scale(y_measured)
 
@@ -393,8 +393,7 @@ class Fitted:
                 fit = np.polyfit(supplies, by_supply, len(supplies) - 1)
                 value += np.polyval(fit, vdd) - np.polyval(fit, self.vdd)
             values[name] = float(value)
-        ratio = values["gm"] * thermal_voltage(self.temp) / ic
-        values["gm"] = ratio * ic / thermal_voltage(temp)
+        values["gm"] *= thermal_voltage(self.temp) / thermal_voltage(temp)
         return dataclasses.replace(middle, ic=ic, ib=middle.ib * ic / middle.ic, temp=temp,
                                    **values)
 

@@ -43,6 +43,10 @@ class Corner:
         device = self.fitted.device(ic, temp, vdd)
         return model.amplifier(frequency, device, self.passives)
 
+    def ptat_current(self, temp: float) -> float:
+        """The corner's own collector current moved in proportion to absolute temperature."""
+        return self.ic * (temp + model.KELVIN) / (self.temp + model.KELVIN)
+
     def at_24ghz(self, **bias) -> tuple[float, float, float]:
         """S21, S11 (dB) and NF (dB) at 24 GHz."""
         network, nf_db = self.amplifier([model.F_CENTRE], **bias)
@@ -85,6 +89,13 @@ def sensitivity(current, s21_db) -> dict[str, float]:
     return {"slope_db_per_a": float(slope), "mean_db": float(intercept),
             "mean_a": float(current.mean()), "sd_a": float(np.std(current, ddof=1)),
             "sd_residual_db": float(np.std(residual, ddof=2))}
+
+
+def fitted_line(fit: dict[str, float]):
+    """S21 against collector current along the straight line of sensitivity()."""
+    def s21_of_current(ic):
+        return fit["mean_db"] + fit["slope_db_per_a"] * (ic - fit["mean_a"])
+    return s21_of_current
 
 
 def clopper_pearson(passed: int, total: int, confidence: float = 0.95) -> tuple[float, float]:
@@ -183,7 +194,7 @@ def collect_mismatch(folder: str | Path, corner: str) -> list[tuple[float, float
 
 # COMMAND LINE
 
-def _corners(folder: Path, names=CORNERS) -> list[Corner]:
+def corners_in(folder: Path, names=CORNERS) -> list[Corner]:
     return [load_corner(folder / f"{name}.json") for name in names]
 
 
@@ -211,7 +222,7 @@ def sweep_table(corners: list[Corner]) -> list[str]:
             lines.append(f"{corner.name:<10} Ic {1e3 * share * corner.ic:5.2f} mA      "
                          f"{s21:6.2f} {nf:6.2f}")
         for temp in (-40, 0, 27, 60, 85):
-            ic = corner.ic * (temp + model.KELVIN) / (corner.temp + model.KELVIN)
+            ic = corner.ptat_current(temp)
             s21, _, nf = corner.at_24ghz(ic=ic, temp=temp)
             lines.append(f"{corner.name:<10} {temp:4d} C, Ic {1e3 * ic:4.2f} mA "
                          f"{s21:6.2f} {nf:6.2f}")
@@ -227,12 +238,10 @@ def yield_table(models: Path, mismatch: Path) -> list[str]:
              "yield, model curve       worst dB",
              "           fitted  model   %      dB        % (95 % interval)        "
              "% (95 % interval)        line, curve"]
-    for corner in _corners(models, MISMATCH_CORNERS):
+    for corner in corners_in(models, MISMATCH_CORNERS):
         current, s21 = read_mismatch(mismatch / f"{corner.name}.txt")
         fit = sensitivity(current, s21)
-
-        def line(ic, fit=fit):
-            return fit["mean_db"] + fit["slope_db_per_a"] * (ic - fit["mean_a"])
+        line = fitted_line(fit)
 
         def curve(ic, corner=corner):
             return corner.at_24ghz(ic=ic, vdd=1.35)[0]
@@ -261,9 +270,9 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
     try:
         if arguments.record == "spectra":
-            lines = spectra_table(_corners(arguments.models))
+            lines = spectra_table(corners_in(arguments.models))
         elif arguments.record == "sweeps":
-            lines = sweep_table(_corners(arguments.models))
+            lines = sweep_table(corners_in(arguments.models))
         elif arguments.record == "yield":
             lines = yield_table(arguments.models, arguments.mismatch)
         else:
