@@ -106,3 +106,24 @@ Model S21 half a decibel high
    that kept an emitter resistance beside gm also traded the two against each
    other from one current to the next, so the emitter resistance is folded
    into gm.
+
+IM3 read low with steps chosen by the truncation error
+   The two-tone bench first drew each tone as its own PWL, whose breakpoints
+   fell a few femtoseconds apart, so ngspice dropped to first order at each
+   one (about 415,000 points in 20 ns). With SIN sources and tighter
+   tolerances, the steps followed the beat envelope and put their error on the
+   IM3 bins: at -36 dBm, IM3 read 1.6 dB low at reltol 1e-5 and 3.3 to 4.2 dB
+   low at 1e-6, while the empty bins stayed 40 to 50 dB under it and showed
+   nothing. A flat PWL now forces a fixed 1 ps grid, and 1 ps, 2 ps and
+   reltol 1e-7 agree within 0.15 dB (scratch decks, tt, extracted).
+
+P1dB run stopped in Q2
+   With trapezoidal integration the tt compression run stopped on a time step
+   too small in Q2, at -15 dBm in one level schedule and at -9 dBm in another.
+   The bench integrates with gear, which runs every level up to -11 dBm at tt
+   and slow_cold and reads P1dB about 0.16 dB higher.
+
+Ripple transient stopped where two time grids met
+   The first ripple_tone run stopped on a time step too small where the 50 ps
+   grid of the ripple and the 2 ps grid of the tone came within a fraction of
+   a picosecond. The tone grid is shifted by 1 ps.
