@@ -58,7 +58,7 @@ Each drawn cell also has a configuration of its own (signoff/iselna_cascode.toml
 
 The model (iselna/model.py, doc/datasheet.rst) is fitted at each corner from the extracted cascode block and the bias blocks by the `model` bench, and its S21 is compared there with the whole amplifier's transistors. Three planted faults are caught. The cascode's decoupling cmim tied to vcc (tests/faults/vcas_cmim_on_vcc.patch, schematic and layout alike) fails the mu row at mu = 0.977 (fast_cold). The emitter inductor entered ten times too large (tests/faults/le_ten_times.patch) fails the s11 row at -2.33 dB (fast_cold). It moves the model's S21 and S11 with the transistors' (the model bench in a patched copy at fast_cold: model 6.88 dB and -2.59 dB, transistors 7.00 dB and -2.49 dB, against 19.17 dB and -13.66 dB intact). A replica HBT drawn with Nx = 2 (tests/faults/replica_three_emitters.patch) fails the mirror's LVS.
 
-The release run was made on the design machine at commit b654274, with the locked files beside the project: `signoff run --release` on signoff/iselna_cascode.toml, iselna_mirror.toml, iselna_ptat.toml and iselna.toml, in that order. Each ended SIGNOFF PASS, with the lock check passed and signoff/pending empty (iselna.toml: spec 12 of 12 items in 725 s, faults 2 of 2, 736 s in all). CI runs the same four configurations without --release on a fresh clone, where there is no lock to compare. A whole `.ci/run` on a fresh clone of b654274 with HOME unset took 819 s on an 8-core machine, 692 s of it in the spec check of signoff/iselna.toml, and every configuration ended SIGNOFF PASS. The commits after b654274 change documentation only.
+The release run was made on the design machine at commit b654274, with the locked files beside the project: `signoff run --release` on signoff/iselna_cascode.toml, iselna_mirror.toml, iselna_ptat.toml and iselna.toml, in that order. Each ended SIGNOFF PASS, with the lock check passed and signoff/pending empty (iselna.toml: spec 12 of 12 items in 725 s, faults 2 of 2, 736 s in all). CI runs the same four configurations without --release on a fresh clone, where there is no lock to compare. A whole `.ci/run` on a fresh clone of b654274 with HOME unset took 819 s on an 8-core machine, 692 s of it in the spec check of signoff/iselna.toml, and every configuration ended SIGNOFF PASS. After a clean-up of the model bench and the records code that left every printed figure unchanged, a second fresh-clone run at fc521c2 took 812 s and ended the same way. Only documentation changed after that.
 
 ## Use
 
