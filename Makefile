@@ -10,7 +10,7 @@ MISMATCH_CORNERS := slow_cold slow_hot fast_cold fast_hot
 VALUES := build/signoff/iselna/spec/values.csv
 
 .PHONY: sim check test signoff iip3 p1db ripple noise-params blocks diagnostics stability straps \
-	touchstone tables model-fits records tones plots layout layout-plot
+	touchstone tables model-fits records tones plots layout layout-plot straps-table
 
 # sp, noise and the 24 GHz tone at typical
 sim: layout
@@ -114,6 +114,10 @@ plots:
 # the drawn core, from the kit's PCells ($PYTHON_EXE has the klayout module)
 layout:
 	$(PYTHON_EXE) layout/iselna_layout.py
+
+# the datasheet's current-density table, from the sizes that the layout script draws
+straps-table:
+	$(PYTHON_EXE) layout/iselna_layout.py --straps > doc/straps.rst
 
 layout-plot: layout
 	$(PYTHON_EXE) doc/layout_plot.py

@@ -16,11 +16,11 @@ tran 50n 40u 0 100n
 
 * REFERENCE OUTPUT CURRENT
 * Extraction renumbers the output PMOS and the replica, so no probe of iref survives. It is derived
-* from Q1's collector current, I(Le) - I(Lb), which the mirror holds at ten times iref (6.00 mA on
-* 600 uA at tt). The mirror's own time constant (RB into Cin, about 4 ns by hand) is far below the
+* from Q1's collector current, I(Le) - I(Lb), which the mirror holds at twenty times iref (6.00 mA on
+* 300 uA at tt). The mirror's own time constant (RB into Cin, about 4 ns by hand) is far below the
 * microseconds of the 5% band, so the settling time is the reference's own.
 * The raw file holds plain names (iref_out in A, v_* in V) so they need no quoting on a command line.
-let iref_out = (i(l.xdut.xdegen.l1) - i(l.xdut.xmatch.l1)) / 10
+let iref_out = (i(l.xdut.xdegen.l1) - i(l.xdut.xmatch.l1)) / 20
 let v_vcc = v(vcc)
 let v_pg = v(xdut.xptat.pg)
 let v_na = v(xdut.xptat.na)

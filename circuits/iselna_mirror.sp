@@ -2,17 +2,17 @@
 .subckt iselna_mirror iref bias vcas vcc vss
 
 * REPLICA
-* Q1 has 20 emitters, so two Nx = 1 instances at 0.3 mA each run at its current density.
+* One Nx = 1 emitter at 0.3 mA runs at Q1's current density (20 emitters at 6 mA), so the
+* mirror ratio is 20 and the reference leg is 300 uA.
 xqr1 iref base emit vss npn13G2 Nx=1
-xqr2 iref base emit vss npn13G2 Nx=1
 
-* The emitter resistor copies the DC drop of Le's series loss (0.5 ohm at ten times the current).
-* It is 6.45 ohm rather than 5.0 ohm to make up for the base currents taken out of iref and for
-* the replica running 0.3 K hotter than Q1, which puts the core at 6.0 mA at tt.
-xre emit vss vss rppd w=31u l=0.5u
+* The emitter resistor copies the DC drop of Le's series loss (0.5 ohm at twenty times the current).
+* It is set above 10 ohm to make up for the base currents taken out of iref and for the replica
+* running hotter than Q1, which puts the core at 6.0 mA at tt.
+xre emit vss vss rppd w=14.5u l=0.5u
 
 * REPLICA BASE RESISTOR
-* Ten RB units in series, so heads and their TC ratio exactly and beta cancels against RB.
+* Twenty RB units in series, so heads and their TC ratio exactly and beta cancels against RB.
 xrr1 iref rn1 vss rppd w=0.5u l=3.6u
 xrr2 rn1 rn2 vss rppd w=0.5u l=3.6u
 xrr3 rn2 rn3 vss rppd w=0.5u l=3.6u
@@ -22,7 +22,17 @@ xrr6 rn5 rn6 vss rppd w=0.5u l=3.6u
 xrr7 rn6 rn7 vss rppd w=0.5u l=3.6u
 xrr8 rn7 rn8 vss rppd w=0.5u l=3.6u
 xrr9 rn8 rn9 vss rppd w=0.5u l=3.6u
-xrr10 rn9 base vss rppd w=0.5u l=3.6u
+xrr10 rn9 rn10 vss rppd w=0.5u l=3.6u
+xrr11 rn10 rn11 vss rppd w=0.5u l=3.6u
+xrr12 rn11 rn12 vss rppd w=0.5u l=3.6u
+xrr13 rn12 rn13 vss rppd w=0.5u l=3.6u
+xrr14 rn13 rn14 vss rppd w=0.5u l=3.6u
+xrr15 rn14 rn15 vss rppd w=0.5u l=3.6u
+xrr16 rn15 rn16 vss rppd w=0.5u l=3.6u
+xrr17 rn16 rn17 vss rppd w=0.5u l=3.6u
+xrr18 rn17 rn18 vss rppd w=0.5u l=3.6u
+xrr19 rn18 rn19 vss rppd w=0.5u l=3.6u
+xrr20 rn19 base vss rppd w=0.5u l=3.6u
 
 * RB INTO THE CIN-LB JUNCTION
 xrb iref bias vss rppd w=0.5u l=3.6u                 ; 2.0 kohm

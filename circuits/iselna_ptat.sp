@@ -20,7 +20,7 @@ xm1a pg pg vcc vcc sg13_lv_pmos w=15u l=3u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.
 xm1b pg pg vcc vcc sg13_lv_pmos w=15u l=3u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 xm2a na pg vcc vcc sg13_lv_pmos w=15u l=3u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u   ; matches xm1a
 xm2b na pg vcc vcc sg13_lv_pmos w=15u l=3u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
-xmout iref pg vcc vcc sg13_lv_pmos w=900u l=3u ng=60 as=175.5p ad=171p ps=953.4u pd=922.8u ; 30 x xm1 by fingers
+xmout iref pg vcc vcc sg13_lv_pmos w=450u l=3u ng=30 as=90p ad=85.5p ps=492u pd=461.4u ; 15 x xm1 by fingers
 
 * START-UP
 * xmsense carries a quarter of the leg current into a weak sink, so sn rises only once the core runs.

@@ -1,6 +1,6 @@
 iselna rf path on an ideal bias current
 .include benches/blocks/amplifier.inc
-isrc vcc iref 600u
+isrc vcc iref 300u
 vcc vcc 0 {vdd}
 vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50

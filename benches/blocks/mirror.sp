@@ -3,8 +3,8 @@ Iselna bias mirror on an ideal PTAT current, loaded by the RF path
 .option num_threads=1
 
 * IDEAL REFERENCE
-* 600 uA at 27 C and proportional to absolute temperature, in place of iselna_ptat.
-bref vcc iref i=600u*(temper+273.15)/300.15
+* 300 uA at 27 C and proportional to absolute temperature, in place of iselna_ptat.
+bref vcc iref i=300u*(temper+273.15)/300.15
 
 * MIRROR AND RF PATH
 .include benches/blocks/amplifier.inc
