@@ -219,7 +219,8 @@ CAPACITORS = {"cin": ("iselna_match", "xcin"), "c_bias": ("iselna_match", "xw1")
               "c_base": ("iselna_match", "xw2"), "c1": ("iselna_load", "xc1"),
               "c2": ("iselna_load", "xc2"), "c_collector": ("iselna_load", "xw1"),
               "c_out": ("iselna_load", "xw2")}
-RESISTORS = {"r2": ("iselna_load", "xr2"), "r_shunt": ("iselna_load", "xrsh")}
+RESISTORS = {"r2": ("iselna_load", "xr2"), "r_shunt": ("iselna_load", "xrsh"),
+             "r_damping": ("iselna_load", "xrc")}
 
 
 def passive_values(folder, netlist):

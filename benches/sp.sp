@@ -1,4 +1,4 @@
-iselna s-parameters from 1 to 60 GHz
+iselna s-parameters from 0.1 to 100 GHz
 .include circuits/iselna.sp
 xdut rf_in rf_out vcc 0 iselna
 vcc vcc 0 {vdd}
@@ -10,7 +10,7 @@ vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 op
 let ic_ma = 1000 * (i(l.xdut.xdegen.l1) - i(l.xdut.xmatch.l1))
 print ic_ma
-sp lin 237 1G 60G
+sp lin 1000 0.1G 100G
 write sp.raw
 .endc
 .end

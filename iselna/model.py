@@ -318,6 +318,7 @@ class Passives:
     le: float  # H
     lc: float  # H
     c_collector: float  # F, wiring at Q2's collector
+    r_damping: float  # ohm, across the tank inductor
     c1: float  # F
     c1_r: float  # ohm
     c2: float  # F
@@ -354,6 +355,7 @@ def amplifier(frequency, device: Cascode, passives: Passives,
     net.block(["b", "e", "c"], *device.y(frequency))
     net.admittance("c", GROUND, p.inductor(omega, p.lc), temp)
     net.admittance("c", GROUND, 1j * omega * p.c_collector)
+    net.admittance("c", GROUND, 1 / p.r_damping, temp)
     net.admittance("c", "rf_out", series_capacitor(omega, p.c1, p.c1_r), temp)
     net.admittance("rf_out", GROUND, series_capacitor(omega, p.c2, p.c2_r + p.r2), temp)
     net.admittance("rf_out", GROUND, 1 / p.r_shunt, temp)

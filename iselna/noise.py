@@ -137,11 +137,75 @@ def fit_noise_parameters(source_admittance, factor) -> dict[str, float | complex
     }
 
 
+# NOISE PARAMETERS OVER A BAND
+
+def band_points(path: str | os.PathLike):
+    """Frequencies, source impedances and noise factors of a noise_band run.
+
+    Each plot of the file is one .noise sweep, with the source's series R, L and C
+    written beside inoise_spectrum as source_r, source_l and source_c."""
+    plots = [plot for plot in read_raw(path) if plot.has("inoise_spectrum")]
+    if len(plots) < 4:
+        raise NoiseError(f"{os.fspath(path)}: {len(plots)} noise sweeps, the fit needs at least 4")
+    frequency = None
+    impedances, factors = [], []
+    for plot in plots:
+        missing = [name for name in ("frequency", "source_r", "source_l", "source_c")
+                   if not plot.has(name)]
+        if missing:
+            raise NoiseError(f"{os.fspath(path)}: a noise sweep lacks {missing}")
+        these = np.real(plot["frequency"]).astype(float)
+        if frequency is None:
+            frequency = these
+        elif these.shape != frequency.shape or not np.allclose(these, frequency, rtol=1e-12):
+            raise NoiseError(f"{os.fspath(path)}: the noise sweeps differ in frequency")
+        r, l, c = (float(np.real(plot[name][0])) for name in ("source_r", "source_l", "source_c"))
+        if not (r > 0 and l >= 0 and c > 0):
+            raise NoiseError(f"{os.fspath(path)}: source R {r:g}, L {l:g}, C {c:g} is not a source")
+        omega = 2 * np.pi * frequency
+        impedance = r + 1j * omega * l + 1 / (1j * omega * c)
+        impedances.append(impedance)
+        factors.append(noise_factor(np.abs(plot["inoise_spectrum"]), rs=r))
+    return frequency, np.array(impedances).T, np.array(factors).T
+
+
+def band_parameters(path: str | os.PathLike) -> tuple[np.ndarray, list[dict]]:
+    """Noise parameters fitted at every frequency of a noise_band run."""
+    frequency, impedances, factors = band_points(path)
+    return frequency, [fit_noise_parameters(1 / z, f) for z, f in zip(impedances, factors)]
+
+
+def factor_at(parameters: dict, source_impedance: complex) -> float:
+    """Noise factor of fitted parameters for one source impedance."""
+    admittance = 1 / complex(source_impedance)
+    return float(parameters["f_min"] + parameters["rn"] / admittance.real
+                 * abs(admittance - parameters["y_opt"]) ** 2)
+
+
+def band_figures(path: str | os.PathLike, frequency: float = F_NOISE) -> dict[str, float]:
+    frequencies, fits = band_parameters(path)
+    match = np.flatnonzero(np.isclose(frequencies, frequency, rtol=1e-9, atol=0))
+    if match.size != 1:
+        raise NoiseError(f"{frequency / 1e9:g} GHz is not a point of the noise sweeps")
+    fit = fits[int(match[0])]
+    gamma = (fit["z_opt"] - RS) / (fit["z_opt"] + RS)
+    return {
+        "nfmin_db": fit["nf_min_db"],
+        "gamma_opt_mag": float(abs(gamma)),
+        "gamma_opt_deg": float(np.degrees(np.angle(gamma))),
+        "rn_ohm": fit["rn"],
+        "nf50_fit_db": to_db(factor_at(fit, RS)),
+    }
+
+
 # COMMAND LINE
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m iselna.noise")
-    parser.add_argument("rawfile", nargs="?", help="default: $SIGNOFF_DIR/noise.raw")
+    parser.add_argument("rawfile", nargs="?",
+                        help="default: $SIGNOFF_DIR/noise.raw (noise_band.raw with --band)")
+    parser.add_argument("--band", action="store_true",
+                        help="noise parameters from the several source impedances of noise_band")
     parser.add_argument("--frequency-ghz", type=float, default=F_NOISE / 1e9)
     parser.add_argument("--share", action="append", default=[], metavar="FIGURE=DEVICE",
                         help="also print a device's share of the output noise, in percent")
@@ -156,6 +220,16 @@ def main(argv: list[str] | None = None) -> int:
         shares.append((figure, device))
 
     frequency = arguments.frequency_ghz * 1e9
+    if arguments.band:
+        if shares:
+            print("error: --share does not go with --band", file=sys.stderr)
+            return 2
+        try:
+            figures = band_figures(bench_raw(arguments.rawfile, "noise_band.raw"), frequency)
+        except (RawFileError, NoiseError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return report(figures)
     try:
         plot = spectrum_plot(bench_raw(arguments.rawfile, "noise.raw"))
         figures = {"nf_db": nf_db(plot, frequency)}

@@ -13,7 +13,10 @@ Z0 = 50.0
 F_GAIN = 24e9
 GAIN_EDGES = (23e9, 25e9)  # S21 printed beside the 24 GHz figure, to show the tank's tuning
 S11_BAND = (23e9, 25e9)
+S11_WIDE_BAND = (22e9, 26e9)
+S22_BAND = (23e9, 25e9)
 MU_BAND = (1e9, 60e9)
+MU_WIDE_BAND = (0.1e9, 100e9)  # where return and feed inductance first break mu
 MIN_POINTS = 3
 S_NAMES = ("S_1_1", "S_1_2", "S_2_1", "S_2_2")
 EDGE_TOLERANCE = 1e-9  # relative, for band edges that are nominal samples
@@ -115,18 +118,28 @@ def s22_db(network: skrf.Network, frequency: float = F_GAIN) -> float:
     return _db_at(network, 1, 1, frequency)
 
 
-def s11_max_db(network: skrf.Network, band: tuple[float, float] = S11_BAND) -> float:
-    """Worst |S11| in dB over the band, edges included by interpolation."""
+def worst_db(network: skrf.Network, row: int, column: int,
+             band: tuple[float, float]) -> float:
+    """Largest |S(row, column)| in dB over the band, edges included by interpolation."""
     low, high = band
-    _require_band(network, low, high, "S11 band")
+    name = f"S{row + 1}{column + 1}"
+    _require_band(network, low, high, f"{name} band")
     inside = (network.f >= low) & (network.f <= high)
-    magnitudes = list(np.abs(network.s[inside, 0, 0]))
-    magnitudes.append(_magnitude_at(network, 0, 0, low))
-    magnitudes.append(_magnitude_at(network, 0, 0, high))
+    magnitudes = list(np.abs(network.s[inside, row, column]))
+    magnitudes.append(_magnitude_at(network, row, column, low))
+    magnitudes.append(_magnitude_at(network, row, column, high))
     worst = max(magnitudes)
     if worst <= 0:
-        raise SParameterError("S11 is exactly zero over the band, no figure in dB")
+        raise SParameterError(f"{name} is exactly zero over the band, no figure in dB")
     return float(20 * np.log10(worst))
+
+
+def s11_max_db(network: skrf.Network, band: tuple[float, float] = S11_BAND) -> float:
+    return worst_db(network, 0, 0, band)
+
+
+def s22_max_db(network: skrf.Network, band: tuple[float, float] = S22_BAND) -> float:
+    return worst_db(network, 1, 1, band)
 
 
 def mu_factor(network: skrf.Network) -> np.ndarray:
@@ -155,15 +168,20 @@ def mu_min(network: skrf.Network, band: tuple[float, float] = MU_BAND) -> tuple[
 def amplifier_figures(network: skrf.Network) -> dict[str, float]:
     check_port_order(network)
     mu, mu_frequency = mu_min(network)
+    mu_wide, mu_wide_frequency = mu_min(network, MU_WIDE_BAND)
     low, high = GAIN_EDGES
     return {
         "s21_db": s21_db(network),
         "s21_23ghz_db": s21_db(network, low),
         "s21_25ghz_db": s21_db(network, high),
         "s22_db": s22_db(network),
+        "s22_max_db": s22_max_db(network),
         "s11_max_db": s11_max_db(network),
+        "s11_wide_max_db": s11_max_db(network, S11_WIDE_BAND),
         "mu_min": mu,
         "mu_min_ghz": mu_frequency / 1e9,
+        "mu_wide_min": mu_wide,
+        "mu_wide_ghz": mu_wide_frequency / 1e9,
     }
 
 

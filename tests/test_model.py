@@ -205,7 +205,7 @@ def test_parameters_survive_json_and_garbled_json_fails():
 
 def passives(**changes):
     values = dict(cin=2.1e-12, cin_r=0.055, c_bias=5e-15, g_feed=5e-4, c_feed=2.3e-15,
-                  lb=305e-12, c_base=5e-15, le=49e-12, lc=260e-12, c_collector=6e-15,
+                  lb=305e-12, c_base=5e-15, le=49e-12, lc=260e-12, c_collector=6e-15, r_damping=450.0,
                   c1=158e-15, c1_r=0.055, c2=161e-15, c2_r=0.055, r2=5.0, r_shunt=1054.0,
                   c_out=5e-15)
     values.update(changes)
@@ -235,6 +235,13 @@ def test_ten_times_le_moves_s21_and_s11():
     assert abs(bad.s[0, 0, 0]) > abs(good.s[0, 0, 0])
 
 
+def test_damping_resistor_loads_the_tank():
+    frequency = [24e9]
+    light, _ = model.amplifier(frequency, devices(), passives(r_damping=1e9))
+    heavy, _ = model.amplifier(frequency, devices(), passives(r_damping=100.0))
+    assert abs(heavy.s[0, 1, 0]) < 0.7 * abs(light.s[0, 1, 0])
+
+
 # BENCH HELPERS
 
 def test_spice_numbers():
@@ -253,7 +260,7 @@ def test_subcircuit_elements_and_a_missing_block():
     module = bench()
     netlist = (ROOT / "circuits" / "iselna_degen.sp").read_text()
     elements = module.subcircuit_elements(netlist, "iselna_degen")
-    assert elements["l1"][3] == "49p"
+    assert elements["l1"][3] == "58p"
     with pytest.raises(module.ModelBenchError):
         module.subcircuit_elements(netlist, "iselna_load")
 

@@ -15,7 +15,7 @@ def test_binary_and_ascii_agree(run_deck):
     assert binary.plotname == ascii_.plotname == "SP Analysis"
     assert binary.is_complex and ascii_.is_complex
     assert binary.names() == ascii_.names()
-    assert binary.points == ascii_.points == 119
+    assert binary.points == ascii_.points == 1000
     for name in binary.names():
         np.testing.assert_allclose(binary[name], ascii_[name], rtol=1e-13, atol=1e-300)
 
@@ -24,7 +24,7 @@ def test_lookup_keeps_case_and_ignores_it(run_deck):
     plot = read_plot(run_deck("pi_pad.cir") / "pad.raw")
     assert "s_2_1" in plot.vectors
     assert plot["S_2_1"] is plot["s_2_1"]
-    assert np.real(plot["FREQUENCY"][0]) == pytest.approx(1e9)
+    assert np.real(plot["FREQUENCY"][0]) == pytest.approx(0.1e9)
     with pytest.raises(KeyError):
         plot["s_3_1"]
 
@@ -80,7 +80,7 @@ def test_garbled_header_case_fails():
 
 @pytest.mark.parametrize("old, new, message", [
     (b"Flags: complex", b"Flags: quaternion", "flag"),
-    (b"No. Points: 119", b"", "no. points"),
+    (b"No. Points: 1000", b"", "no. points"),
     (b"Variables:\n", b"Vars:\n", "unknown header"),
     (b"\t3\ts_2_1\ts-param", b"\t7\ts_2_1\ts-param", "variable line"),
     (b"Binary:", b"Octal:", "expected 'Binary:'"),

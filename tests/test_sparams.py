@@ -34,8 +34,9 @@ def test_pi_pad_command_line(run_deck):
     result = run_module("sparams", str(folder / "pad.raw"))
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
-    assert list(printed) == ["s21_db", "s21_23ghz_db", "s21_25ghz_db", "s22_db", "s11_max_db",
-                             "mu_min", "mu_min_ghz"]
+    assert list(printed) == ["s21_db", "s21_23ghz_db", "s21_25ghz_db", "s22_db", "s22_max_db",
+                             "s11_max_db", "s11_wide_max_db", "mu_min", "mu_min_ghz",
+                             "mu_wide_min", "mu_wide_ghz"]
     assert printed["s21_db"] == pytest.approx(-5.9998, abs=0.01)
 
 
@@ -86,7 +87,7 @@ def test_s21_interpolates_between_samples():
 
 def test_tuning_figures_known_answer():
     # A tank peaking low: S21 falls from 4 at 23 GHz to 1 at 25 GHz, and S22 is 0.5 at 24 GHz.
-    frequency, s = synthetic([1e9, 23e9, 24e9, 25e9, 60e9], s21=[4.0, 4.0, 2.0, 1.0, 1.0],
+    frequency, s = synthetic([0.1e9, 23e9, 24e9, 25e9, 100e9], s21=[4.0, 4.0, 2.0, 1.0, 1.0],
                              s22=[0.1, 0.1, 0.5, 0.1, 0.1])
     result = sparams.amplifier_figures(sparams.make_network(frequency, s))
     assert result["s21_23ghz_db"] == pytest.approx(20 * np.log10(4))
@@ -123,10 +124,43 @@ def test_s11_band_edges_interpolated(s11, expected):
     assert sparams.s11_max_db(network) == pytest.approx(20 * np.log10(expected))
 
 
+def test_s11_wide_band_sees_what_the_narrow_band_misses():
+    # S11 reaches 0.5 only at 22 GHz, outside 23 to 25 GHz.
+    frequency = [21e9, 22e9, 23e9, 24e9, 25e9, 26e9, 27e9]
+    network = sparams.make_network(*synthetic(frequency, s11=[0.5, 0.5, 0.1, 0.1, 0.1, 0.2, 0.2]))
+    assert sparams.s11_max_db(network) == pytest.approx(20 * np.log10(0.1))
+    assert sparams.s11_max_db(network, sparams.S11_WIDE_BAND) == pytest.approx(20 * np.log10(0.5))
+
+
 def test_s11_band_not_covered_fails():
     network = sparams.make_network(*synthetic([23.5e9, 24e9, 30e9]))
     with pytest.raises(SParameterError, match="S11 band"):
         sparams.s11_max_db(network)
+
+
+# WORST S22
+
+@pytest.mark.parametrize("s22, expected", [
+    ([0.1, 0.4, 0.2, 0.3, 0.1], 0.4),
+    ([0.1, 0.3, 0.2, 0.4, 0.1], 0.4),
+])
+def test_s22_worst_in_both_orders(s22, expected):
+    frequency = [22e9, 23e9, 24e9, 25e9, 26e9]
+    network = sparams.make_network(*synthetic(frequency, s11=0.9, s22=s22))
+    assert sparams.s22_max_db(network) == pytest.approx(20 * np.log10(expected))
+
+
+def test_s22_reads_the_output_not_the_input():
+    # A swapped index would read S11 (0.5) or S21 (3.0) here.
+    frequency = [22e9, 23e9, 24e9, 25e9, 26e9]
+    network = sparams.make_network(*synthetic(frequency, s11=0.5, s22=0.1))
+    assert sparams.s22_max_db(network) == pytest.approx(-20.0)
+
+
+def test_s22_band_not_covered_fails():
+    network = sparams.make_network(*synthetic([20e9, 24e9, 24.5e9]))
+    with pytest.raises(SParameterError, match="S22 band"):
+        sparams.s22_max_db(network)
 
 
 # STABILITY FACTOR
@@ -185,3 +219,19 @@ def test_missing_and_garbled_files_fail_on_command_line(tmp_path):
     (tmp_path / "garbled.raw").write_bytes(b"Title: x\nFlags: complex\n\x00\x00\x00")
     result = run_module("sparams", str(tmp_path / "garbled.raw"))
     assert result.returncode != 0 and result.stdout == ""
+
+
+def test_mu_wide_band_sees_a_dip_above_60_ghz():
+    frequency = [0.1e9, 1e9, 30e9, 60e9, 80e9, 100e9]
+    network = sparams.make_network(*synthetic(frequency, s11=0, s12=0,
+                                              s22=[0.2, 0.2, 0.2, 0.2, 0.8, 0.2]))
+    assert sparams.mu_min(network) == (pytest.approx(5.0), 1e9)
+    mu, where = sparams.mu_min(network, sparams.MU_WIDE_BAND)
+    assert mu == pytest.approx(1.25)
+    assert where == 80e9
+
+
+def test_mu_wide_band_not_covered_fails():
+    network = sparams.make_network(*synthetic([1e9, 30e9, 60e9]))
+    with pytest.raises(SParameterError, match="0.1 to 100 GHz"):
+        sparams.mu_min(network, sparams.MU_WIDE_BAND)

@@ -8,7 +8,7 @@ rout out 0 50
 rfeedback out in 5k
 .control
 option num_threads=1
-sp lin 59 1G 60G
+sp lin 1000 0.1G 100G
 write unilateral.raw
 .endc
 .end
