@@ -20,7 +20,11 @@ xm1a pg pg vcc vcc sg13_lv_pmos w=15u l=3u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.
 xm1b pg pg vcc vcc sg13_lv_pmos w=15u l=3u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 xm2a na pg vcc vcc sg13_lv_pmos w=15u l=3u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u   ; matches xm1a
 xm2b na pg vcc vcc sg13_lv_pmos w=15u l=3u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
-xmout iref pg vcc vcc sg13_lv_pmos w=450u l=3u ng=30 as=90p ad=85.5p ps=492u pd=461.4u ; 15 x xm1 by fingers
+* The output leg is 15 x xm1 in 30 fingers of 15u, folded into three rows of ten so the cell stays
+* near square. Each row is its own instance and PCell.
+xmouta iref pg vcc vcc sg13_lv_pmos w=150u l=3u ng=10 as=33p ad=28.5p ps=184.4u pd=153.8u
+xmoutb iref pg vcc vcc sg13_lv_pmos w=150u l=3u ng=10 as=33p ad=28.5p ps=184.4u pd=153.8u
+xmoutc iref pg vcc vcc sg13_lv_pmos w=150u l=3u ng=10 as=33p ad=28.5p ps=184.4u pd=153.8u
 
 * START-UP
 * xmsense carries a quarter of the leg current into a weak sink, so sn rises only once the core runs.

@@ -344,8 +344,23 @@ def draw_mirror():
 # REFERENCE
 
 NPN_PITCH_X, NPN_PITCH_Y = 7.5, 8.0
-MOS_Y = 24.5  # bottom of the PMOS row's active area
+MOS_Y = 24.5  # bottom of the mirror row's active area
 FINGER_PITCH = 3.38  # l = 3u fingers of the kit's pmos
+ROW_FINGERS = 10  # one xmout instance a row
+ROW_LEFT = 31.8
+ROW_BOTTOMS = (4.2, 21.8, 39.4)
+ROW_RIGHT = ROW_LEFT + ROW_FINGERS * FINGER_PITCH + 0.3
+EAST = ROW_RIGHT + 0.31  # the rows' well edge is the cell's east edge
+NORTH = ROW_BOTTOMS[-1] + 16.0
+PG_TRUNK = 30.2  # Metal2, west of the rows
+IREF_TRUNK = EAST - 1.7  # Metal3, along the east edge
+VCC_STRAPS = (ROW_LEFT + 2.0, ROW_LEFT + 17.0, ROW_LEFT + 30.5)  # Metal4, over the rows
+
+# WORST CURRENTS
+# block_ptat at fast_hot (1.65 V, 85 C) on this cell extracted with rc gave iref 0.399 mA and
+# 0.054 mA for xm1, xm2, xmsense and the start-up together, rounded up here.
+IREF_MA = 0.40
+LEGS_MA = 0.055
 
 
 def gate_contact(sheet, left, right, bottom):
@@ -357,6 +372,43 @@ def gate_contact(sheet, left, right, bottom):
         x = start + index * 0.34
         sheet.box(CONT, x, bottom + 0.17, x + 0.16, bottom + 0.33)
     sheet.box(METAL1, left, bottom + 0.07, right, bottom + 0.43)
+
+
+def cut_total(sheet, cut, left, bottom, right, top):
+    """Cuts of one via layer lying inside a box."""
+    area = db.DBox(left, bottom, right, top)
+    shapes = sheet.top.shapes(sheet.layout.layer(*cut))
+    return sum(1 for shape in shapes.each_overlapping(area) if area.contains(shape.dbbox().center()))
+
+
+def output_row(sheet, bottom):
+    """One ten-finger xmout instance with its vcc rail, drain bus and gate bar."""
+    sheet.place("pmos", {"w": "150u", "l": "3u", "ng": str(ROW_FINGERS)}, ROW_LEFT, bottom)
+    for strip in range(ROW_FINGERS + 1):
+        x = ROW_LEFT + 0.15 + strip * FINGER_PITCH
+        if strip % 2:
+            sheet.via("Metal1", "Metal2", x, bottom + 7.5, columns=1, rows=3)
+        else:
+            sheet.box(METAL1, x - 0.08, bottom - 0.8, x + 0.08, bottom)
+    for finger in range(ROW_FINGERS):
+        x = ROW_LEFT + 0.34 + finger * FINGER_PITCH
+        gate_contact(sheet, x, x + 3.0, bottom + 15.18)
+
+    # gate bar to the pg trunk
+    sheet.box(METAL1, PG_TRUNK, bottom + 15.25, ROW_RIGHT - 0.3, bottom + 15.61)
+    sheet.via("Metal1", "Metal2", PG_TRUNK + 0.4, bottom + 15.43, columns=1, rows=1)
+
+    # vcc rail, taps and stacks up to the Metal4 straps
+    # The taps sit between the stacks, 1.3 um inside the well (NBL.a).
+    sheet.box(METAL1, ROW_LEFT - 0.3, bottom - 1.6, ROW_RIGHT, bottom - 0.8)
+    for x in (ROW_LEFT + 6.0, ROW_LEFT + 12.0, ROW_LEFT + 23.0):
+        sheet.place("ntap1", {}, x, bottom - 1.59)
+    for x in VCC_STRAPS:
+        stack(sheet, METAL1, METAL4, x - 1.5, bottom - 1.6, x + 1.5, bottom - 0.8)
+
+    # drain bus to the iref trunk
+    sheet.box(METAL2, ROW_LEFT + 3.23, bottom + 7.1, EAST, bottom + 7.9)
+    cut_array(sheet, VIA2, IREF_TRUNK, bottom + 7.1, EAST, bottom + 7.9)
 
 
 def draw_ptat():
@@ -376,7 +428,7 @@ def draw_ptat():
                 continue
             sheet.box(METAL1, x - 0.3, y + 1.01, x + 0.3, y + 2.8)
             if column != 1:
-                sheet.via("Metal2", "Metal3", x, y)
+                stack(sheet, METAL2, METAL3, x - 0.925, y - 0.785, x + 0.925, y + 0.77)
 
         # base bus to na on the left, collector bus to pg on the right
         sheet.box(METAL1, -4.7, y - 2.6, 2 * NPN_PITCH_X + 0.975, y - 2.0)
@@ -389,7 +441,7 @@ def draw_ptat():
     # emitters of the eight side (ne) on Metal3 down the outer columns
     sheet.box(METAL3, -0.4, -0.305, 0.4, 16.305)
     sheet.box(METAL3, 14.6, -0.305, 15.4, 19.2)
-    sheet.box(METAL3, 14.6, 18.6, 22.35, 19.2)
+    sheet.box(METAL3, 14.6, 18.43, 22.98, 19.25)
 
     # emitter of xqa to the ground rail
     sheet.via("Metal2", "Metal3", 7.5, 8.0)
@@ -399,14 +451,20 @@ def draw_ptat():
     # PTAT RESISTOR
     sheet.place("rppd", {"w": "2u", "l": "21.3u"}, 21.0, -3.0)
     sheet.box(METAL1, 21.02, -4.4, 22.98, -3.13)
-    sheet.box(METAL1, 21.02, 18.43, 22.98, 19.25)
-    sheet.via("Metal1", "Metal3", 22.0, 18.9)
+    # Full via arrays here and on the eight emitters keep the wire in series with the resistor
+    # at 9 ohm in the rc extraction, against 13 ohm with 2 x 2 stacks.
+    stack(sheet, METAL1, METAL3, 21.02, 18.43, 22.6, 19.25)  # clear of st on Metal2
 
-    # GROUND RAIL
-    sheet.box(METAL1, -4.9, -5.4, 54.0, -4.4)
-    for x in (3.0, 12.0, 26.0, 43.0):
+    # GROUND RAIL AND SUBSTRATE TIES
+    # Contacted strips close the array on the west, north and east, the rail's ties on the south.
+    sheet.box(METAL1, -6.6, -6.0, 55.7, -4.4)
+    for x in (3.0, 12.0, 27.0, 44.0):
         sheet.place("ptap1", {}, x - 0.39, -5.29)
-    sheet.label(METAL1, "vss", -4.6, -4.9)
+    sheet.place("ptap1", {"w": "0.78u", "l": "25.2u"}, -6.6, -5.29)
+    sheet.place("ptap1", {"w": "25u", "l": "0.78u"}, -6.6, 20.3)
+    sheet.box(METAL1, -6.46, 19.5, -5.96, 20.9)
+    sheet.place("ptap1", {"w": "0.78u", "l": "24.8u"}, 23.6, -5.29)
+    sheet.label(METAL1, "vss", -6.3, -5.6)
 
     # na AND pg COLUMNS
     sheet.box(METAL2, -4.7, -2.6, -3.9, MOS_Y + 10.3)
@@ -425,24 +483,9 @@ def draw_ptat():
     sheet.box(METAL2, -4.7, MOS_Y + 9.7, mirror_left + 2 * 4.68 + 3.83, MOS_Y + 10.3)
     sheet.via("Metal1", "Metal2", 19.35, MOS_Y + 15.43)
 
-    # OUTPUT LEG
-    output_left = 30.5
-    sheet.place("pmos", {"w": "900u", "l": "3u", "ng": "60"}, output_left, MOS_Y)
-    for strip in range(61):
-        x = output_left + 0.15 + strip * FINGER_PITCH
-        if strip % 2:
-            sheet.via("Metal1", "Metal2", x, MOS_Y + 7.5, columns=1, rows=3)
-        else:
-            sheet.box(METAL1, x - 0.08, MOS_Y - 0.8, x + 0.08, MOS_Y)
-    for finger in range(60):
-        x = output_left + 0.34 + finger * FINGER_PITCH
-        gate_contact(sheet, x, x + 3.0, MOS_Y + 15.18)
-    output_right = output_left + 60 * FINGER_PITCH + 0.3
-    sheet.box(METAL2, output_left + 3.53 - 0.3, MOS_Y + 7.2, output_right + 1.4, MOS_Y + 7.8)
-    sheet.label(METAL2, "iref", output_right + 1.1, MOS_Y + 7.5)
-
-    # pg gate bar over the whole row
-    sheet.box(METAL1, mirror_left + 0.34, MOS_Y + 15.25, output_right - 0.3, MOS_Y + 15.61)
+    # pg gate bar over the mirror row, on to the trunk
+    sheet.box(METAL1, mirror_left + 0.34, MOS_Y + 15.25, PG_TRUNK + 0.8, MOS_Y + 15.61)
+    sheet.via("Metal1", "Metal2", PG_TRUNK + 0.4, MOS_Y + 15.43, columns=1, rows=1)
 
     # START-UP, PMOS SIDE
     inverter_left, sense_left = 21.5, 25.0
@@ -459,18 +502,33 @@ def draw_ptat():
     gate_contact(sheet, sense_left + 0.34, sense_left + 3.34, MOS_Y + 7.68)
     sheet.box(METAL1, sense_left + 0.84, MOS_Y + 7.75, sense_left + 2.84, MOS_Y + 15.61)
 
-    # WELL, TAPS AND SUPPLY RAIL
-    # Taps every 18 um keep each PMOS within 20 um of one (LU.a), and they sit 1.3 um inside
-    # the well edge for NBL.a. None goes under the thick oxide of xminvp.
-    sheet.box(NWELL, -5.8, MOS_Y - 2.9, output_right, MOS_Y + 16.0)
-    sheet.box(METAL1, -5.5, MOS_Y - 1.6, output_right, MOS_Y - 0.8)
-    for index in range(14):
-        sheet.place("ntap1", {}, -3.0 + index * 18.0, MOS_Y - 1.59)
-    sheet.label(METAL1, "vcc", -5.2, MOS_Y - 1.2)
+    # MIRROR ROW WELL, TAPS AND RAIL
+    # The rail drops to the middle output row's rail, under the pg trunk. No tap goes under the
+    # thick oxide of xminvp.
+    sheet.box(NWELL, -5.8, MOS_Y - 2.9, ROW_LEFT, MOS_Y + 16.0)
+    sheet.box(METAL1, -5.5, MOS_Y - 1.6, PG_TRUNK - 0.2, MOS_Y - 0.8)
+    sheet.box(METAL1, PG_TRUNK - 1.0, ROW_BOTTOMS[1] - 1.6, PG_TRUNK - 0.2, MOS_Y - 0.8)
+    sheet.box(METAL1, PG_TRUNK - 1.0, ROW_BOTTOMS[1] - 1.6, ROW_LEFT, ROW_BOTTOMS[1] - 0.8)
+    for x in (-3.0, 15.0):
+        sheet.place("ntap1", {}, x, MOS_Y - 1.59)
+
+    # OUTPUT LEG
+    # Three rows of ten fingers between the pg trunk on the west and the iref trunk on the east.
+    # vcc comes down Metal4 straps to every row's rail, so no finger sees a long Metal1 feed.
+    sheet.box(NWELL, PG_TRUNK - 1.2, ROW_BOTTOMS[0] - 2.9, EAST, NORTH)
+    for bottom in ROW_BOTTOMS:
+        output_row(sheet, bottom)
+    sheet.box(METAL2, PG_TRUNK, ROW_BOTTOMS[0] + 15.0, PG_TRUNK + 0.8, ROW_BOTTOMS[-1] + 15.8)
+    sheet.box(METAL3, IREF_TRUNK, ROW_BOTTOMS[0] + 7.1, EAST, ROW_BOTTOMS[-1] + 7.9)
+    sheet.label(METAL3, "iref", EAST - 0.3, ROW_BOTTOMS[-1] + 7.5)
+    for x in VCC_STRAPS:
+        sheet.box(METAL4, x - 1.5, ROW_BOTTOMS[0] - 1.6, x + 1.5, NORTH)
+    sheet.box(METAL4, VCC_STRAPS[0] - 1.5, NORTH - 3.0, VCC_STRAPS[-1] + 1.5, NORTH)
+    sheet.label(METAL4, "vcc", VCC_STRAPS[1], NORTH - 0.4)
 
     # START-UP, NMOS SIDE
     # Drains on the left strips, sources on the right strips down to the ground rail.
-    kick_left, inverter_n_left, sink_left, bottom = 25.0, 29.5, 33.0, -2.0
+    kick_left, inverter_n_left, sink_left, bottom = 26.0, 30.5, 34.0, -2.0
     for left, height, length in ((kick_left, 0.5, 2.0), (inverter_n_left, 1.0, 1.0), (sink_left, 0.5, 20.0)):
         width = length + 0.68
         sheet.place("nmosHV", {"w": f"{height}u", "l": f"{length}u", "ng": "1"}, left, bottom)
@@ -481,8 +539,8 @@ def draw_ptat():
         if left != sink_left:
             sheet.via("Metal1", "Metal2", left + 0.34 + length / 2, bottom + height + 0.43, columns=1, rows=1)
 
-    # xmsink gate to vcc
-    sheet.box(METAL1, 42.5, bottom + 0.75, 43.5, MOS_Y - 1.6)
+    # xmsink gate to the lowest row's vcc rail
+    sheet.box(METAL1, sink_left + 9.5, bottom + 0.75, sink_left + 10.5, ROW_BOTTOMS[0] - 1.6)
 
     # pg to xmkick drain
     sheet.box(METAL2, 18.95, -1.9, kick_left + 0.3, -1.6)
@@ -501,6 +559,38 @@ def draw_ptat():
     sheet.box(METAL2, inverter_n_left + 0.69, -0.72, inverter_n_left + 0.99, 3.0)
     sheet.box(METAL2, inverter_n_left + 0.69, -0.72, sink_left + 0.3, -0.42)
     sheet.box(METAL2, sink_left, -1.9, sink_left + 0.3, -0.42)
+
+    # STRAP RECORDS
+    # A row's rail, bus and vias are taken to carry the whole row, a Metal4 strap the whole cell.
+    row_current = round(IREF_MA / len(ROW_BOTTOMS), 3)
+    finger_pair = round(IREF_MA / (len(ROW_BOTTOMS) * ROW_FINGERS / 2), 3)
+    leg = LEGS_MA / 2
+    rail = ROW_BOTTOMS[0] - 1.6, ROW_BOTTOMS[0] - 0.8
+    strap = VCC_STRAPS[0] - 1.5, VCC_STRAPS[0] + 1.5
+    bus = ROW_BOTTOMS[0] + 7.1, ROW_BOTTOMS[0] + 7.9
+    sheet.strap("vcc north rail", METAL4, 3.0, IREF_MA + LEGS_MA)
+    sheet.strap("vcc strap over the output rows", METAL4, 3.0, IREF_MA + LEGS_MA)
+    sheet.strap("vcc rail of an output row", METAL1, 0.8, row_current)
+    for cut in (VIA1, VIA2, VIA3):
+        sheet.cuts("vcc stack onto an output row's rail", cut,
+                   cut_total(sheet, cut, strap[0], rail[0], strap[1], rail[1]), row_current)
+    sheet.strap("output source strip, two fingers", METAL1, 0.16, finger_pair)
+    sheet.cuts("output drain strip to its bus", VIA1, 3, finger_pair)
+    sheet.strap("iref bus of an output row", METAL2, 0.8, row_current)
+    sheet.cuts("iref bus onto the trunk", VIA2,
+               cut_total(sheet, VIA2, IREF_TRUNK, bus[0], EAST, bus[1]), row_current)
+    sheet.strap("iref trunk", METAL3, 1.7, IREF_MA)
+    sheet.strap("vcc rail of the mirror row", METAL1, 0.8, LEGS_MA)
+    sheet.strap("mirror drain straps", METAL2, 0.6, leg)
+    sheet.cuts("mirror drain vias", VIA1, 3, leg)
+    sheet.strap("pg and na columns", METAL2, 0.8, leg)
+    sheet.strap("ne and xqa emitter straps", METAL3, 0.8, leg)
+    for cut in (VIA1, VIA2):
+        sheet.cuts("PTAT resistor head stack", cut,
+                   cut_total(sheet, cut, 21.02, 18.43, 22.6, 19.25), leg)
+    for cut in (VIA1, VIA2):
+        sheet.cuts("xqa emitter stack onto the ground rail", cut, 4, leg)
+    sheet.strap("vss rail", METAL1, 1.6, LEGS_MA)
 
     return sheet
 

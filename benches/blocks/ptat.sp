@@ -39,7 +39,7 @@ print iref_ua iref_over_t_na_per_k out_vsd_v
 * START-UP TIME
 * The last sample outside a 5% band around the settled current, less the ramp end. No figure is
 * printed when the reference settles below half of its design value, so a dead reference fails.
-let design_ua = 600 * tkelvin / 300.15
+let design_ua = 300 * tkelvin / 300.15
 let outside = abs(iout - iout[last]) gt 0.05 * abs(iout[last])
 let start_us = (vecmax(time * outside) - 10u) * 1e6
 if start_us < 0
@@ -55,7 +55,8 @@ end
 * The two legs of the core pair and the start-up branch, that is the reference's supply current
 * less iref. Extraction renumbers the devices, so the branch is not split out here.
 let own_supply_ua = (i(vref_supply)[last] - iout[last]) * 1e6
-print own_supply_ua
+let vcc_ua = i(vref_supply)[last] * 1e6
+print own_supply_ua vcc_ua
 
 * LV TERMINAL STRESS
 * Every sg13_lv device of the reference has source and bulk on vcc_ref, its gate on pg and its
