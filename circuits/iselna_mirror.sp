@@ -9,7 +9,7 @@ xqr1 iref base emit vss npn13G2 Nx=1
 * The emitter resistor copies the DC drop of Le's series loss (0.5 ohm at twenty times the current).
 * It is set above 10 ohm to make up for the base currents taken out of iref and for the replica
 * running hotter than Q1, which puts the core at 6.0 mA at tt.
-xre emit vss vss rppd w=14.5u l=0.5u
+xre emit vss vss rppd w=17.2u l=0.5u
 
 * REPLICA BASE RESISTOR
 * Twenty RB units in series, so heads and their TC ratio exactly and beta cancels against RB.
