@@ -6,10 +6,11 @@
 * mirror ratio is 20 and the reference leg is 300 uA.
 xqr1 iref base emit vss npn13G2 Nx=1
 
-* The emitter resistor copies the DC drop of Le's series loss (0.5 ohm at twenty times the current).
-* It is set above 10 ohm to make up for the base currents taken out of iref and for the replica
-* running hotter than Q1, which puts the core at 6.0 mA at tt.
-xre emit vss vss rppd w=17.2u l=0.5u
+* The emitter resistor copies the DC drop of Le's series loss (0.5 ohm at twenty times the current),
+* raised to make up for the base currents taken out of iref and for the replica running 0.3 K hotter
+* than Q1. The drawn strap from the replica's emitter to xre adds 2.5 ohm in the rc extraction, and
+* with it xre puts the core at 6.0 mA at tt (5.93 mA on this schematic alone).
+xre emit vss vss rppd w=17.2u l=0.5u                 ; 11.6 ohm
 
 * REPLICA BASE RESISTOR
 * Twenty RB units in series, so heads and their TC ratio exactly and beta cancels against RB.
