@@ -66,13 +66,15 @@ diagnostics: layout
 	$(SIM) noise_rb $(TT) --schematic
 	$(SIM) heating $(TT) --schematic
 
-# sp at every corner as Touchstone, the tt file kept in doc/. Each sim empties the bench's
-# folder, so every corner is converted before the next one runs.
+# sp and the noise parameters at every corner as Touchstone, the tt file kept in doc/. Each sim
+# empties its bench's folder, so every corner is converted before the next one runs.
 touchstone: layout
 	mkdir -p $(TOUCHSTONE)
 	for corner in $(CORNERS); do \
 	  $(SIM) sp --corner $$corner --samples 0 && \
+	  $(SIM) noise_band --corner $$corner --samples 0 && \
 	  python3 -m iselna.touchstone --corner $$corner \
+	    --noise build/signoff/iselna.sim.noise_band/spec/noise_band/$$corner/noise_band.raw \
 	    build/signoff/iselna.sim.sp/spec/sp/$$corner/sp.raw $(TOUCHSTONE)/iselna_$$corner.s2p \
 	  || exit 1; \
 	done

@@ -67,3 +67,28 @@ def two_port_vectors(frequency, s):
         for column in range(2):
             vectors[f"S_{row + 1}_{column + 1}"] = s[:, row, column]
     return vectors
+
+
+# Nine sources of the noise_band bench: 25, 50 and 100 ohm, each plain, with 150 pH and with 265 fF.
+NOISE_SOURCES = [(r, l, c) for r in (25.0, 50.0, 100.0)
+                 for l, c in ((1e-15, 1.0), (150e-12, 1.0), (1e-15, 265e-15))]
+
+
+def write_noise_band_raw(path, frequency, f_min, rn, y_opt, title="test case",
+                         sources=NOISE_SOURCES):
+    """A noise_band.raw whose sweeps follow F = Fmin + Rn/Gs |Ys - Yopt|^2 exactly."""
+    frequency = np.asarray(frequency, dtype=float)
+    texts = []
+    for r, l, c in sources:
+        omega = 2 * np.pi * frequency
+        admittance = 1 / (r + 1j * omega * l + 1 / (1j * omega * c))
+        factor = f_min + rn / admittance.real * np.abs(admittance - y_opt) ** 2
+        inoise = np.sqrt((factor - 1) * 4 * 1.380649e-23 * 290.0 * r)
+        padding = np.zeros(len(frequency) - 1)
+        vectors = {"frequency": frequency, "inoise_spectrum": inoise,
+                   "source_r": np.r_[r, padding], "source_l": np.r_[l, padding],
+                   "source_c": np.r_[c, padding]}
+        write_ascii_raw(path, "Noise Spectral Density Curves", vectors)
+        texts.append(Path(path).read_text().replace("Title: test case", f"Title: {title}", 1))
+    Path(path).write_text("".join(texts))
+    return Path(path)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import figures, run_module
+from conftest import figures, run_module, write_noise_band_raw
 from iselna import noise
 from iselna.noise import NoiseError
 from iselna.rawfile import RawFileError
@@ -107,6 +107,95 @@ def test_fit_refuses_non_physical_result(f_min, rn, message):
     factor = synthetic_points(f_min, rn, 0.012 - 0.006j, ADMITTANCES)
     with pytest.raises(NoiseError, match=message):
         noise.fit_noise_parameters(ADMITTANCES, factor)
+
+
+# NOISE PARAMETERS OVER A BAND
+
+BAND = [18e9, 24e9, 30e9]
+
+
+def available_gain(rs, r1=100.0, r2=50.0):
+    """Shunt r1 then series r2, from a resistive source."""
+    return (r1 / (rs + r1)) ** 2 * rs / (rs * r1 / (rs + r1) + r2)
+
+
+def test_band_fit_of_a_resistive_network(run_deck):
+    # At 290 K a passive network has F = 1 / available gain, least at the source
+    # resistance that gives the most gain, with no reactive part.
+    frequency, fits = noise.band_parameters(run_deck("noise_band_pad.cir") / "noise_band.raw")
+    np.testing.assert_allclose(frequency, BAND)
+    resistance = np.linspace(1, 400, 40000)
+    best = resistance[np.argmax(available_gain(resistance))]
+    for fit in fits:
+        assert fit["f_min"] == pytest.approx(1 / available_gain(best), rel=1e-3)
+        assert fit["z_opt"].real == pytest.approx(best, rel=1e-3)
+        assert abs(fit["z_opt"].imag) < 0.01 * best
+        assert noise.factor_at(fit, 50.0) == pytest.approx(1 / available_gain(50.0), rel=1e-4)
+
+
+def test_band_fit_recovers_known_parameters(tmp_path):
+    y_opt = 1 / (40 + 15j)
+    raw = write_noise_band_raw(tmp_path / "band.raw", BAND, 1.3, 8.0, y_opt)
+    frequency, fits = noise.band_parameters(raw)
+    np.testing.assert_allclose(frequency, BAND)
+    for fit in fits:
+        assert fit["f_min"] == pytest.approx(1.3, rel=1e-9)
+        assert fit["rn"] == pytest.approx(8.0, rel=1e-9)
+        assert fit["y_opt"] == pytest.approx(y_opt, rel=1e-9)
+
+
+def test_band_command_line_known_answer(tmp_path):
+    # Gamma opt of 40 + j15 ohm against 50 ohm is 0.197 at 108 degrees.
+    y_opt = 1 / (40 + 15j)
+    raw = write_noise_band_raw(tmp_path / "band.raw", BAND, 1.3, 8.0, y_opt)
+    result = run_module("noise", "--band", str(raw))
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    gamma = (40 + 15j - 50) / (40 + 15j + 50)
+    assert printed["nfmin_db"] == pytest.approx(10 * np.log10(1.3), abs=1e-4)
+    assert printed["gamma_opt_mag"] == pytest.approx(abs(gamma), abs=1e-4)
+    assert printed["gamma_opt_deg"] == pytest.approx(np.degrees(np.angle(gamma)), abs=0.01)
+    assert printed["rn_ohm"] == pytest.approx(8.0, rel=1e-4)
+    f50 = 1.3 + 8.0 / 0.02 * abs(0.02 - y_opt) ** 2
+    assert printed["nf50_fit_db"] == pytest.approx(10 * np.log10(f50), abs=1e-4)
+
+
+def test_band_frequency_must_be_swept(tmp_path):
+    raw = write_noise_band_raw(tmp_path / "band.raw", [18e9, 23e9, 30e9], 1.3, 8.0, 0.02)
+    result = run_module("noise", "--band", str(raw))
+    assert result.returncode != 0 and "not a point" in result.stderr
+
+
+def test_band_needs_four_sweeps(tmp_path):
+    from conftest import NOISE_SOURCES
+    raw = write_noise_band_raw(tmp_path / "band.raw", BAND, 1.3, 8.0, 0.02,
+                               sources=NOISE_SOURCES[:3])
+    with pytest.raises(NoiseError, match="at least 4"):
+        noise.band_parameters(raw)
+
+
+def test_band_sweep_without_its_source_fails(tmp_path):
+    raw = write_noise_band_raw(tmp_path / "band.raw", BAND, 1.3, 8.0, 0.02)
+    raw.write_text(raw.read_text().replace("source_c", "source_x"))
+    with pytest.raises(NoiseError, match="lacks"):
+        noise.band_parameters(raw)
+
+
+def test_band_sweeps_of_different_frequency_fail(tmp_path):
+    first = write_noise_band_raw(tmp_path / "a.raw", BAND, 1.3, 8.0, 0.02)
+    second = write_noise_band_raw(tmp_path / "b.raw", [18e9, 24e9, 31e9], 1.3, 8.0, 0.02)
+    joined = tmp_path / "band.raw"
+    joined.write_text(first.read_text() + second.read_text())
+    with pytest.raises(NoiseError, match="differ in frequency"):
+        noise.band_parameters(joined)
+
+
+def test_band_garbled_file_fails(tmp_path):
+    raw = write_noise_band_raw(tmp_path / "band.raw", BAND, 1.3, 8.0, 0.02)
+    text = raw.read_text()
+    raw.write_text(text[:len(text) // 3])
+    result = run_module("noise", "--band", str(raw))
+    assert result.returncode != 0 and result.stdout == ""
 
 
 # BROKEN INPUTS

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 import skrf
 
-from conftest import run_module, two_port_vectors, write_ascii_raw
+from conftest import run_module, two_port_vectors, write_ascii_raw, write_noise_band_raw
 from iselna import touchstone
 from iselna.touchstone import TouchstoneError
 
@@ -35,21 +35,32 @@ def known_s():
 
 SLOW_HOT = "* run at ss, 1.35 v, 85 c, res wcs, cap wcs, hbt wcs"
 
+# Noise parameters of the known network, over part of its band
+NOISE_FREQUENCY = np.array([12e9, 24e9, 36e9])
+NF_MIN = 10 ** (1.5 / 10)
+RN = 10.0
+Y_OPT = 1 / (45 + 10j)
 
-def run_folder(folder, title=SLOW_HOT, s=None):
-    """A signoff run folder with an sp.raw and a cells.spice."""
+
+def run_folder(folder, title=SLOW_HOT, s=None, noise_title=None,
+               noise_frequency=NOISE_FREQUENCY):
+    """A signoff run folder with an sp.raw, a noise_band.raw and a cells.spice."""
     folder.mkdir(exist_ok=True)
     raw = write_ascii_raw(folder / "sp.raw", "SP Analysis",
                           two_port_vectors(FREQUENCY, known_s() if s is None else s),
                           is_complex=True)
     raw.write_text(raw.read_text().replace("Title: test case", f"Title: {title}", 1))
+    write_noise_band_raw(folder / "noise_band.raw", noise_frequency, NF_MIN, RN, Y_OPT,
+                         title=noise_title or title)
     (folder / "cells.spice").write_text(CELLS)
     return raw
 
 
 def convert(tmp_path, raw, corner="slow_hot", *extra):
     output = tmp_path / "out.s2p"
-    result = run_module("touchstone", str(raw), str(output), "--corner", corner, *extra)
+    noise = raw.with_name("noise_band.raw")
+    result = run_module("touchstone", str(raw), str(output), "--corner", corner,
+                        "--noise", str(noise), *extra)
     return result, output
 
 
@@ -63,6 +74,72 @@ def test_known_network_read_back(tmp_path):
     np.testing.assert_allclose(network.f, FREQUENCY)
     np.testing.assert_allclose(network.s, known_s(), rtol=1e-5)
     np.testing.assert_allclose(network.z0, 50)
+
+
+def test_noise_parameters_read_back(tmp_path):
+    result, output = convert(tmp_path, run_folder(tmp_path / "run"))
+    assert result.returncode == 0, result.stderr
+
+    network = skrf.Network(str(output))
+    assert network.noisy
+    np.testing.assert_allclose(network.f_noise.f, NOISE_FREQUENCY)
+
+    # scikit-rf gives the noise data on the S-parameter grid, so read it where the two meet
+    inside = np.isin(network.f, NOISE_FREQUENCY)
+    assert np.count_nonzero(inside) == len(NOISE_FREQUENCY)
+    np.testing.assert_allclose(network.nfmin_db[inside], 1.5, atol=1e-6)
+    np.testing.assert_allclose(network.rn[inside], RN, rtol=1e-6)
+    z_opt = 1 / Y_OPT
+    np.testing.assert_allclose(network.g_opt[inside], (z_opt - 50) / (z_opt + 50), atol=1e-6)
+
+    # scikit-rf's noise figure from the file at a 50 ohm source, against the defining formula
+    expected = NF_MIN + RN / 0.02 * abs(0.02 - Y_OPT) ** 2
+    np.testing.assert_allclose(network.nf(50)[inside], expected, rtol=1e-6)
+
+
+def test_noise_block_follows_the_s_parameters(tmp_path):
+    result, output = convert(tmp_path, run_folder(tmp_path / "run"))
+    assert result.returncode == 0, result.stderr
+    lines = [line for line in output.read_text().splitlines() if not line.startswith("!")]
+    rows = [[float(field) for field in line.split()] for line in lines[1:] if line.strip()]
+    assert [len(row) for row in rows] == [9] * len(FREQUENCY) + [5] * len(NOISE_FREQUENCY)
+    noise = rows[len(FREQUENCY)]
+    # frequency in GHz, NFmin in dB, |Gamma opt|, its angle in degrees, Rn / 50
+    assert noise[0] == pytest.approx(12.0)
+    assert noise[1] == pytest.approx(1.5, abs=1e-4)
+    assert noise[4] == pytest.approx(RN / 50, rel=1e-4)
+
+
+def test_noise_band_outside_the_s_parameters_fails(tmp_path):
+    raw = run_folder(tmp_path / "run", noise_frequency=[24e9, 48e9, 72e9])
+    result, output = convert(tmp_path, raw)
+    assert result.returncode != 0 and "outside the S-parameters" in result.stderr
+    assert not output.exists()
+
+
+def test_noise_from_another_corner_fails(tmp_path):
+    raw = run_folder(tmp_path / "run", noise_title="* run at ff, 1.65 v, -40 c, res bcs, "
+                                                   "cap bcs, hbt bcs")
+    result, output = convert(tmp_path, raw)
+    assert result.returncode != 0 and "does not match corner slow_hot" in result.stderr
+    assert not output.exists()
+
+
+def test_missing_noise_raw_fails(tmp_path):
+    raw = run_folder(tmp_path / "run")
+    (tmp_path / "run" / "noise_band.raw").unlink()
+    result, output = convert(tmp_path, raw)
+    assert result.returncode != 0 and "cannot read raw file" in result.stderr
+    assert not output.exists()
+
+
+def test_file_without_noise_is_refused_on_reading(tmp_path):
+    result, output = convert(tmp_path, run_folder(tmp_path / "run"))
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    output.write_text(text[:text.index("! Noise")] if "! Noise" in text else text)
+    with pytest.raises(TouchstoneError, match="no noise parameters"):
+        touchstone.read(output, "slow_hot")
 
 
 def test_data_lines_are_db_and_degrees_in_touchstone_order(tmp_path):
