@@ -10,7 +10,7 @@ MISMATCH_CORNERS := slow_cold slow_hot fast_cold fast_hot
 VALUES := build/signoff/iselna/spec/values.csv
 
 .PHONY: sim check test signoff iip3 p1db ripple noise-params blocks diagnostics stability straps \
-	touchstone tables model-fits records tones plots layout layout-plot straps-table
+	touchstone tables model-fits records tones plots layout layout-plot straps-table decks
 
 # sp, noise and the 24 GHz tone at typical
 sim: layout
@@ -116,6 +116,20 @@ plots:
 # the drawn core, from the kit's PCells ($PYTHON_EXE has the klayout module)
 layout:
 	$(PYTHON_EXE) layout/iselna_layout.py
+
+# the kit's antenna and density decks on each drawn cell, one thread, logs in build/decks; signoff
+# runs neither, so their findings are recorded in the datasheet
+KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+decks: layout
+	for cell in iselna_cascode iselna_mirror iselna_ptat; do \
+	  for deck in antenna density; do \
+	    python3 $(KIT_DRC) --path=build/gds/$$cell.gds --$${deck}_only --mp=1 --density_thr=1 \
+	      --run_dir=build/decks/$$cell.$$deck > build/decks/$$cell.$$deck.log 2>&1; \
+	    echo "$$cell $$deck: $$(grep -o 'Violated rules are : .*\|No DRC violations detected' \
+	      build/decks/$$cell.$$deck.log || echo 'no verdict in the log')"; \
+	    grep -o '[A-Za-z0-9]* *Density % = *[0-9.]*%' build/decks/$$cell.$$deck.log || true; \
+	  done; \
+	done
 
 # the datasheet's current-density table, from the sizes that the layout script draws
 straps-table:
