@@ -243,7 +243,11 @@ def fit_cascode(frequency, y_measured: np.ndarray, ic: float, ib: float, temp: f
         return np.concatenate([error.real.ravel(), error.imag.ravel()])
 
     first = np.log([getattr(start, name) for name in Cascode.FITTED])
-    result = least_squares(residual, first, method="lm", x_scale=1.0, max_nfev=4000)
+
+    # Trial steps far from the fit can overflow exp(). The search rejects them, and their
+    # warnings would reach the bench's output, where a warning's source line reads as a figure.
+    with np.errstate(over="ignore", divide="ignore", invalid="ignore"):
+        result = least_squares(residual, first, method="lm", x_scale=1.0, max_nfev=4000)
     if not result.success:
         raise ModelError(f"cascode fit did not converge: {result.message}")
     misfit = float(np.sqrt(np.mean(result.fun ** 2)))
