@@ -22,6 +22,9 @@ xq2d c vcas mid vss npn13G2 Nx=5
 * vcas = 0.98 vcc leaves Q1 0.44 V of Vce at 1.35 V, -40 C. About 0.1 mA.
 xrtop vcc vcas vss rppd w=2u l=2u                   ; 300 ohm
 xrbot vcas vss vss rppd w=0.5u l=28u                ; 14.7 kohm
-xcvas vcas vss cap_cmim w=37u l=37u                 ; 2.05 pF
+* One cmim over each Q2 pair, Metal5 plate (the lower terminal) on vcas, so each base is
+* decoupled through a via stack beneath it. 1.03 pF each, 2.07 pF together.
+xcvasa vss vcas cap_cmim w=28.5u l=24.1u
+xcvasb vss vcas cap_cmim w=28.5u l=24.1u
 
 .ends iselna_cascode
