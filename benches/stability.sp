@@ -3,9 +3,9 @@ Iselna stability against inductance in the return of the cascode cell
 .option num_threads=1
 
 * AMPLIFIER
-* The cascode cell returns to ground through lreturn, which is swept here in place of its estimate.
-* It sits in series with the vcas cmim's return (and the divider and HBT substrate, which carry
-* no RF current of note), between the cmim and the ground that Le returns to.
+* The drawn strap and feed estimates are in, and the return of the cascode cell (its cmims,
+* divider and substrate) is swept in place of its estimate: the in-cell straps to the vss
+* labels plus whatever joins them to the ground that Le returns to.
 .include benches/wiring.inc
 vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
@@ -14,13 +14,14 @@ vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 
 * SWEEP OF THE RETURN INDUCTANCE
 * In ascending order, so lret_max_ph is the largest value below the first that breaks mu.
+* 0.1 GHz steps from 0.1 to 200 GHz.
 let lret_max_ph = -1
 let broken = 0
 echo "  Lret pH   mu_min   at GHz"
 foreach picohenry 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100
   let henry = $picohenry * 1e-12 + 1e-15
   alter lreturn = henry
-  sp lin 397 1G 100G
+  sp lin 2000 0.1G 200G
   let delta = S_1_1*S_2_2 - S_1_2*S_2_1
   let mu = (1 - mag(S_1_1)^2) / (mag(S_2_2 - delta*conj(S_1_1)) + mag(S_1_2*S_2_1))
   let mu_least = vecmin(mu)

@@ -220,9 +220,10 @@ def draw_cascode():
     for x in origins:
         sheet.box(METAL1, x + base.left, base.bottom - 0.74, x + base.right, base.top)
         cut_array(sheet, VIA1, x + base.left, base.bottom - 0.74, x + base.right, plate_top)
-        sheet.cuts("Q1 base, bar to Metal2", VIA1,
-                   cut_count(sheet, VIA1, x + base.left, base.bottom - 0.74, x + base.right,
-                             plate_top), IB_TOTAL / 4)
+        if x == origins[0]:  # the same for every device
+            sheet.cuts("Q1 base, bar to Metal2", VIA1,
+                       cut_count(sheet, VIA1, x + base.left, base.bottom - 0.74,
+                                 x + base.right, plate_top), IB_TOTAL / 4)
     for first in origins[::2]:
         sheet.box(METAL2, first + base.left, plate_bottom, first + pitch + base.right, plate_top)
     for x in pairs:
@@ -230,11 +231,9 @@ def draw_cascode():
     sheet.box(METAL2, pairs[0] - 1.0, bar_bottom, pairs[1] + 1.0, branch_bottom)
     sheet.box(METAL2, centre - 1.25, B_TRUNK[1], centre + 1.25, bar_bottom)
     port_west = west - 12.85
-    for layer in (METAL3, METAL4, METAL5):
+    for layer in (METAL2, METAL3, METAL4, METAL5):
         sheet.box(layer, port_west, B_TRUNK[0], centre + 1.25, B_TRUNK[1])
-    sheet.box(METAL2, centre - 1.25, B_TRUNK[0], centre + 1.25, B_TRUNK[1])
-    cut_array(sheet, VIA2, centre - 1.25, B_TRUNK[0], centre + 1.25, B_TRUNK[1])
-    for cut in (VIA3, VIA4):
+    for cut in (VIA2, VIA3, VIA4):
         cut_array(sheet, cut, port_west, B_TRUNK[0], centre + 1.25, B_TRUNK[1])
     sheet.strap("b trunk", METAL2, B_TRUNK[1] - B_TRUNK[0], IB_TOTAL)
     stack(sheet, METAL5, TOPMETAL1, port_west, B_TRUNK[0], port_west + 5.0, B_TRUNK[1])
@@ -244,7 +243,8 @@ def draw_cascode():
     for x in origins:
         footprint = (x + emitter.left, emitter.bottom, x + emitter.right, emitter.top)
         stack(sheet, METAL2, TOPMETAL1, *footprint)
-        record_stack(sheet, "Q1 emitter stack", METAL2, TOPMETAL1, footprint, IC_DEVICE)
+        if x == origins[0]:  # the same for every device
+            record_stack(sheet, "Q1 emitter stack", METAL2, TOPMETAL1, footprint, IC_DEVICE)
     bar_low, bar_high = emitter.bottom - 0.3, emitter.top + 0.3
     for first in origins[::2]:
         sheet.box(TOPMETAL1, first + emitter.left - 0.555, bar_low,
@@ -266,9 +266,10 @@ def draw_cascode():
     for x in origins:
         sheet.box(METAL1, x + collector.left, collector.bottom, x + collector.right, mid_top)
         cut_array(sheet, VIA1, x + collector.left, mid_top - 0.29, x + collector.right, mid_top)
-        sheet.cuts("mid, Q1 collector to Metal2", VIA1,
-                   cut_count(sheet, VIA1, x + collector.left, mid_top - 0.29,
-                             x + collector.right, mid_top), IC_DEVICE)
+        if x == origins[0]:  # the same for every device
+            sheet.cuts("mid, Q1 collector to Metal2", VIA1,
+                       cut_count(sheet, VIA1, x + collector.left, mid_top - 0.29,
+                                 x + collector.right, mid_top), IC_DEVICE)
         for middle in npn["emitters"]:
             sheet.box(METAL2, x + middle - 0.4, mid_top + 0.3, x + middle + 0.4, row + emitter.bottom)
     sheet.box(METAL2, origins[0] + collector.left, mid_top - 0.29, origins[3] + collector.right,
@@ -294,9 +295,10 @@ def draw_cascode():
     for x in origins:
         sheet.box(METAL1, x + collector.left, row + collector.bottom, x + collector.right, c_bar_top)
         cut_array(sheet, VIA1, x + collector.left, c_bar_top - 0.29, x + collector.right, c_bar_top)
-        sheet.cuts("c, Q2 collector to Metal2", VIA1,
-                   cut_count(sheet, VIA1, x + collector.left, c_bar_top - 0.29,
-                             x + collector.right, c_bar_top), IC_DEVICE)
+        if x == origins[0]:  # the same for every device
+            sheet.cuts("c, Q2 collector to Metal2", VIA1,
+                       cut_count(sheet, VIA1, x + collector.left, c_bar_top - 0.29,
+                                 x + collector.right, c_bar_top), IC_DEVICE)
     bus_bottom = row + emitter.top + 0.68
     sheet.box(METAL2, origins[0] + collector.left, bus_bottom, origins[3] + collector.right,
               C_BUS_TOP)
