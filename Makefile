@@ -9,7 +9,7 @@ MODELS := build/model
 MISMATCH_CORNERS := slow_cold slow_hot fast_cold fast_hot
 VALUES := build/signoff/iselna/spec/values.csv
 
-.PHONY: sim check test signoff iip3 p1db ripple noise-params blocks diagnostics stability straps \
+.PHONY: sim check test signoff iip3 p1db ripple noise-params blocks diagnostics stability straps kick \
 	touchstone tables model-fits records tones plots layout layout-plot straps-table
 
 # sp, noise and the 24 GHz tone at typical
@@ -49,17 +49,20 @@ blocks: layout
 	$(SIM) block_mirror $(TT)
 	$(SIM) block_core $(TT)
 
-# mu from 1 to 100 GHz against inductance in the cascode cell's return
+# mu from 0.1 to 200 GHz against inductance in the cascode cell's return, drawn feeds in
 stability: layout
-	$(SIM) stability --corner fast_cold --samples 0
-	$(SIM) stability --corner slow_hot --samples 0
+	status=0; for corner in fast_cold slow_hot; do $(SIM) stability --corner $$corner --samples 0 || status=1; done; exit $$status
 
-# sp and noise with hand estimates of Q1's strap R and L
+# ringing after a current pulse into mid and into c, with the drawn estimates
+kick: layout
+	status=0; for corner in fast_cold slow_hot; do $(SIM) kick --corner $$corner --samples 0 || status=1; done; exit $$status
+
+# sp and noise with the hand estimates of the cascode's straps and feeds
 straps: layout
-	for corner in tt slow_hot; do \
-	  $(SIM) straps_sp --corner $$corner --samples 0; \
-	  $(SIM) straps_noise --corner $$corner --samples 0; \
-	done
+	status=0; for corner in tt slow_hot; do \
+	  $(SIM) straps_sp --corner $$corner --samples 0 || status=1; \
+	  $(SIM) straps_noise --corner $$corner --samples 0 || status=1; \
+	done; exit $$status
 
 # probes by instance name, which only the schematic keeps
 diagnostics: layout
