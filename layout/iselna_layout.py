@@ -378,15 +378,23 @@ def draw_cascode():
     stack(sheet, METAL1, TOPMETAL1, divider + 0.5, supply, divider + 4.0, supply + 2.5)
     sheet.label(TOPMETAL1, "vcc", divider + 3.5, supply + 1.25)
 
-    # NO-FILL
-    # Fill over the array, its straps, mid, c and the cmims would load the RF nets.
-    # Magic reads Activ no-fill as an obstruction that hides the devices under it, so the
-    # Activ blockage leaves out the PCells, where the fill rules keep filler away anyway.
-    extent = sheet.top.dbbox()
+    return sheet
+
+
+def draw_cascode_nofill(cascode):
+    """No-fill over the whole cascode cell, as a cell of its own laid over it at the origin.
+
+    Fill over the array, its straps, mid, c and the cmims would load the RF nets. The blockage
+    is kept out of iselna_cascode itself, because Magic reads datatype 23 as an obstruction:
+    with it drawn in the cell, c's extracted capacitance fell from 24.6 to 6.0 fF. The Activ
+    blockage leaves out the PCells, which it would hide from Magic, and where the fill rules
+    keep filler away anyway."""
+    sheet = Sheet("iselna_cascode_nofill")
+    extent = cascode.top.dbbox()
     for layer in NOFILL:
         sheet.box(layer, extent.left, extent.bottom, extent.right, extent.top)
-    blockage = db.Region(extent.to_itype(sheet.layout.dbu))
-    for instance in sheet.top.each_inst():
+    blockage = db.Region(extent.to_itype(cascode.layout.dbu))
+    for instance in cascode.top.each_inst():
         blockage -= db.Region(instance.bbox())
     sheet.top.shapes(sheet.layout.layer(*ACTIV_NOFILL)).insert(blockage)
     return sheet
@@ -626,7 +634,7 @@ ROW_LEFT = 31.8
 ROW_BOTTOMS = (4.2, 21.8, 39.4)
 ROW_RIGHT = ROW_LEFT + ROW_FINGERS * FINGER_PITCH + 0.3
 EAST = ROW_RIGHT + 0.31  # the rows' well edge is the cell's east edge
-NORTH = ROW_BOTTOMS[-1] + 16.0
+REFERENCE_NORTH = ROW_BOTTOMS[-1] + 16.0
 PG_TRUNK = 30.2  # Metal2, west of the rows
 IREF_TRUNK = EAST - 1.7  # Metal3, along the east edge
 VCC_STRAPS = (ROW_LEFT + 2.0, ROW_LEFT + 17.0, ROW_LEFT + 30.5)  # Metal4, over the rows
@@ -790,16 +798,16 @@ def draw_ptat():
     # OUTPUT LEG
     # Three rows of ten fingers between the pg trunk on the west and the iref trunk on the east.
     # vcc comes down Metal4 straps to every row's rail, so no finger sees a long Metal1 feed.
-    sheet.box(NWELL, PG_TRUNK - 1.2, ROW_BOTTOMS[0] - 2.9, EAST, NORTH)
+    sheet.box(NWELL, PG_TRUNK - 1.2, ROW_BOTTOMS[0] - 2.9, EAST, REFERENCE_NORTH)
     for bottom in ROW_BOTTOMS:
         output_row(sheet, bottom)
     sheet.box(METAL2, PG_TRUNK, ROW_BOTTOMS[0] + 15.0, PG_TRUNK + 0.8, ROW_BOTTOMS[-1] + 15.8)
     sheet.box(METAL3, IREF_TRUNK, ROW_BOTTOMS[0] + 7.1, EAST, ROW_BOTTOMS[-1] + 7.9)
     sheet.label(METAL3, "iref", EAST - 0.3, ROW_BOTTOMS[-1] + 7.5)
     for x in VCC_STRAPS:
-        sheet.box(METAL4, x - 1.5, ROW_BOTTOMS[0] - 1.6, x + 1.5, NORTH)
-    sheet.box(METAL4, VCC_STRAPS[0] - 1.5, NORTH - 3.0, VCC_STRAPS[-1] + 1.5, NORTH)
-    sheet.label(METAL4, "vcc", VCC_STRAPS[1], NORTH - 0.4)
+        sheet.box(METAL4, x - 1.5, ROW_BOTTOMS[0] - 1.6, x + 1.5, REFERENCE_NORTH)
+    sheet.box(METAL4, VCC_STRAPS[0] - 1.5, REFERENCE_NORTH - 3.0, VCC_STRAPS[-1] + 1.5, REFERENCE_NORTH)
+    sheet.label(METAL4, "vcc", VCC_STRAPS[1], REFERENCE_NORTH - 0.4)
 
     # START-UP, NMOS SIDE
     # Drains on the left strips, sources on the right strips down to the ground rail.
@@ -905,6 +913,8 @@ def main(arguments):
         return
     for sheet in sheets:
         print(sheet.write())
+        if sheet.name == "iselna_cascode":
+            print(draw_cascode_nofill(sheet).write())
 
 
 if __name__ == "__main__":
