@@ -9,7 +9,7 @@ MODELS := build/model
 MISMATCH_CORNERS := slow_cold slow_hot fast_cold fast_hot
 VALUES := build/signoff/iselna/spec/values.csv
 
-.PHONY: sim check test signoff iip3 p1db ripple noise-params blocks diagnostics stability straps kick \
+.PHONY: sim check test signoff iip3 p1db ripple noise-params blocks diagnostics stability kick \
 	touchstone tables model-fits records tones plots layout layout-plot straps-table decks
 
 # sp, noise and the 24 GHz tone at typical
@@ -56,13 +56,6 @@ stability: layout
 # ringing after a current pulse into mid and into c, with the drawn estimates
 kick: layout
 	status=0; for corner in fast_cold slow_hot; do $(SIM) kick --corner $$corner --samples 0 || status=1; done; exit $$status
-
-# sp and noise with the hand estimates of the cascode's straps and feeds
-straps: layout
-	status=0; for corner in tt slow_hot; do \
-	  $(SIM) straps_sp --corner $$corner --samples 0 || status=1; \
-	  $(SIM) straps_noise --corner $$corner --samples 0 || status=1; \
-	done; exit $$status
 
 # probes by instance name, which only the schematic keeps
 diagnostics: layout

@@ -6,11 +6,12 @@
 * mirror ratio is 20 and the reference leg is 300 uA.
 xqr1 iref base emit vss npn13G2 Nx=1
 
-* The emitter resistor copies the DC drop of Le's series loss (0.5 ohm at twenty times the current),
-* raised to make up for the base currents taken out of iref and for the replica running 0.3 K hotter
-* than Q1. The drawn strap from the replica's emitter to xre adds 2.5 ohm in the rc extraction, and
-* with it xre puts the core at 6.0 mA at tt (5.93 mA on this schematic alone).
-xre emit vss vss rppd w=17.2u l=0.5u                 ; 11.6 ohm
+* The emitter resistor copies the DC drop of Le's series loss and Q1's emitter strap estimate
+* (0.62 and 0.41 ohm at twenty times the current), raised to make up for the base currents taken
+* out of iref and for the replica running hotter than Q1. The drawn strap from the replica's
+* emitter to xre adds 2.5 ohm in the rc extraction, and with it xre puts the core at 5.97 mA
+* at tt (5.92 mA on this schematic alone).
+xre emit vss vss rppd w=9u l=0.5u                  ; 22.2 ohm
 
 * REPLICA BASE RESISTOR
 * Twenty RB units in series, so heads and their TC ratio exactly and beta cancels against RB.

@@ -330,11 +330,15 @@ class Passives:
     r2: float  # ohm, in series with C2
     r_shunt: float  # ohm
     c_out: float  # F, wiring at rf_out
+    r_base_strap: float  # ohm, Q1's base strap, estimated from the drawing
+    l_base_strap: float  # H
+    r_emitter_strap: float  # ohm, Q1's emitter strap
+    l_emitter_strap: float  # H
 
-    def inductor(self, omega, inductance: float):
-        """Series L with the loss that gives Q = 15 at 24 GHz."""
+    def inductor(self, omega, inductance: float, strap_r: float = 0.0, strap_l: float = 0.0):
+        """Series L with the loss that gives Q = 15 at 24 GHz, and a strap in series."""
         loss = 2 * np.pi * F_CENTRE * inductance / Q_INDUCTOR
-        return 1 / (loss + 1j * omega * inductance)
+        return 1 / (loss + strap_r + 1j * omega * (inductance + strap_l))
 
 
 def series_capacitor(omega, capacitance: float, resistance: float = 0.0):
@@ -353,9 +357,10 @@ def amplifier(frequency, device: Cascode, passives: Passives,
     net.admittance("rf_in", "bias", series_capacitor(omega, p.cin, p.cin_r), temp)
     net.admittance("bias", GROUND, 1j * omega * p.c_bias)
     net.admittance("bias", GROUND, p.g_feed + 1j * omega * p.c_feed, temp)
-    net.admittance("bias", "b", p.inductor(omega, p.lb), temp)
+    net.admittance("bias", "b", p.inductor(omega, p.lb, p.r_base_strap, p.l_base_strap), temp)
     net.admittance("b", GROUND, 1j * omega * p.c_base)
-    net.admittance("e", GROUND, p.inductor(omega, p.le), temp)
+    net.admittance("e", GROUND, p.inductor(omega, p.le, p.r_emitter_strap, p.l_emitter_strap),
+                   temp)
     net.block(["b", "e", "c"], *device.y(frequency))
     net.admittance("c", GROUND, p.inductor(omega, p.lc), temp)
     net.admittance("c", GROUND, 1j * omega * p.c_collector)

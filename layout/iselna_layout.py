@@ -408,7 +408,7 @@ def draw_cascode_nofill(cascode):
 REPLICA = {"Nx": 1}  # xqr1
 UNIT = {"w": "0.5u", "l": "3.6u"}  # RB and every replica base unit
 UNIT_PITCH = 0.8
-EMITTER_RESISTOR = {"w": "17.2u", "l": "0.5u"}  # xre, as in circuits/iselna_mirror.sp
+EMITTER_RESISTOR = {"w": "9u", "l": "0.5u"}  # xre, as in circuits/iselna_mirror.sp
 BLEED = {"w": "0.5u", "l": "22.89u", "b": 15, "ps": "0.18u"}  # xrbleed
 TIE_WIDTH = 0.78  # width of one ptap1 strip of the replica's tie ring
 PSD_SPACE = 0.34  # pSD.b (0.31) between the replica's pSD and the ring's, with the ring's overhang

@@ -70,8 +70,8 @@ def test_pulse_outside_trace_fails():
 
 def kick_file(path, value, current=6e-3):
     time = np.arange(0, STOP, STEP)
-    vectors = {"time": time, "i(l.xdegen.l1)": np.full(time.size, current + 20e-6),
-               "i(l.xmatch.l1)": np.full(time.size, 20e-6)}
+    vectors = {"time": time, "i(l.xdut.xdegen.l1)": np.full(time.size, current + 20e-6),
+               "i(l.xdut.xmatch.l1)": np.full(time.size, 20e-6)}
     for node in kick.NODES:
         vectors[node] = value
     return write_ascii_raw(path, "Transient Analysis", vectors)
@@ -109,6 +109,6 @@ def test_garbled_file_fails():
 def test_missing_vector_fails(tmp_path):
     time = np.arange(0, STOP, STEP)
     path = write_ascii_raw(tmp_path / "kick_mid.raw", "Transient Analysis",
-                           {"time": time, "v(c)": trace((-60, 30e9))[1]})
+                           {"time": time, "v(xdut.c)": trace((-60, 30e9))[1]})
     result = run_module("kick", str(path), "--start", str(START), "--ic-window", "3e-3", "10e-3")
     assert result.returncode == 1 and result.stdout == ""

@@ -206,6 +206,8 @@ def test_parameters_survive_json_and_garbled_json_fails():
 def passives(**changes):
     values = dict(cin=2.1e-12, cin_r=0.055, c_bias=5e-15, g_feed=5e-4, c_feed=2.3e-15,
                   lb=305e-12, c_base=5e-15, le=49e-12, lc=260e-12, c_collector=6e-15, r_damping=450.0,
+                  r_base_strap=1.4, l_base_strap=27e-12, r_emitter_strap=0.4,
+                  l_emitter_strap=6.7e-12,
                   c1=158e-15, c1_r=0.055, c2=161e-15, c2_r=0.055, r2=5.0, r_shunt=1054.0,
                   c_out=5e-15)
     values.update(changes)
@@ -233,6 +235,13 @@ def test_ten_times_le_moves_s21_and_s11():
     bad, _ = model.amplifier(frequency, devices(), passives(le=490e-12))
     assert abs(bad.s[0, 1, 0]) < 0.5 * abs(good.s[0, 1, 0])
     assert abs(bad.s[0, 0, 0]) > abs(good.s[0, 0, 0])
+
+
+def test_base_strap_adds_to_the_base_inductor():
+    # 27 pH of strap in series with Lb equals Lb made 27 pH larger with the strap's R kept.
+    with_strap = passives().inductor(OMEGA, 305e-12, 1.4, 27e-12)
+    loss = OMEGA * 305e-12 / 15
+    assert 1 / with_strap == pytest.approx(loss + 1.4 + 1j * OMEGA * 332e-12)
 
 
 def test_damping_resistor_loads_the_tank():
