@@ -267,9 +267,11 @@ def test_spice_numbers():
 
 def test_subcircuit_elements_and_a_missing_block():
     module = bench()
-    netlist = (ROOT / "circuits" / "iselna_degen.sp").read_text()
+    netlist = (".subckt iselna_degen e vss\n* comment\nL1 e n1 62p\n+ ; continued\n"
+               "R1 n1 vss 0.623\n.ends iselna_degen\n")
     elements = module.subcircuit_elements(netlist, "iselna_degen")
-    assert elements["l1"][3] == "58p"
+    assert elements["l1"][3] == "62p"
+    assert elements["r1"][:4] == ["R1", "n1", "vss", "0.623"]
     with pytest.raises(module.ModelBenchError):
         module.subcircuit_elements(netlist, "iselna_load")
 
