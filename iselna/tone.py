@@ -219,6 +219,19 @@ def im3_slopes(small: TwoToneLevel, large: TwoToneLevel) -> tuple[float, float]:
                  for low, high in zip(small.im3, large.im3))
 
 
+def free_slope_iip3_dbm(small: TwoToneLevel, large: TwoToneLevel) -> float:
+    """Input intercept with each IM3 product on its own measured slope, the worse side.
+
+    The gap between the fundamental (1 dB/dB) and a product rising m dB/dB closes at
+    m - 1 dB/dB, so the intercept lies 20 log10(fundamental / IM3) / (m - 1) above the
+    larger level. With m = 3 this is the slope-3 figure."""
+    slopes = im3_slopes(small, large)
+    if not all(slope > 1 for slope in slopes):
+        raise ToneError(f"IM3 slopes {slopes} do not rise faster than the fundamental")
+    return float(min(large.pin_dbm + 20 * np.log10(fundamental / im3) / (slope - 1)
+                     for fundamental, im3, slope in zip(large.fundamentals, large.im3, slopes)))
+
+
 def intercept_figures(small: TwoToneLevel, large: TwoToneLevel) -> dict[str, float]:
     """IIP3 at the larger level, refused unless both IM3 products rise at third order and
     stand clear of the empty bins at both levels.
@@ -241,7 +254,8 @@ def intercept_figures(small: TwoToneLevel, large: TwoToneLevel) -> dict[str, flo
     setting = int(np.argmax(ratios))
     return {"iip3_dbm": large.iip3_dbm, "pin_dbm": large.pin_dbm, "gain_db": large.gain_db,
             "im3_slope_db": slopes[setting], "floor_margin_db": margin,
-            "iip3_small_dbm": small.iip3_dbm, "pin_small_dbm": small.pin_dbm}
+            "iip3_small_dbm": small.iip3_dbm, "pin_small_dbm": small.pin_dbm,
+            "iip3_free_dbm": free_slope_iip3_dbm(small, large)}
 
 
 # COMMAND LINE

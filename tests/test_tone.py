@@ -244,6 +244,29 @@ def test_one_bad_side_is_refused():
         tone.intercept_figures(low, high)
 
 
+def test_free_slope_equals_slope_three_on_a_cubic():
+    small, large = levels_of(*two_level_traces(-10.0, -7.0))
+    figures = tone.intercept_figures(small, large)
+    assert figures["iip3_free_dbm"] == pytest.approx(figures["iip3_dbm"], abs=0.03)
+
+
+# Side A rises 2.6 dB/dB and side B 3.0 between -36 and -30 dBm, under 0.08 V of fundamental.
+# A: 20 log10(0.08 / 6.0256e-6) = 82.46 dB, so -30 + 82.46 / 1.6 = 21.54 dBm.
+# B: 20 log10(0.08 / 7.9433e-6) = 80.06 dB, so -30 + 80.06 / 2 = 10.03 dBm.
+SIDE_A = (1e-6, 10 ** (2.6 * 6 / 20) * 1e-6)
+SIDE_B = (1e-6, 10 ** (3.0 * 6 / 20) * 1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(SIDE_A, SIDE_B), (SIDE_B, SIDE_A)])
+def test_free_slope_known_answer_in_both_orders(first, second):
+    low = tone.TwoToneLevel(-36.0, 18.0, (0.04, 0.04), (first[0], second[0]), 1e-9)
+    high = tone.TwoToneLevel(-30.0, 18.0, (0.08, 0.08), (first[1], second[1]), 1e-9)
+    assert tone.free_slope_iip3_dbm(low, high) == pytest.approx(10.03, abs=0.01)
+    only_a = tone.TwoToneLevel(-30.0, 18.0, (0.08, 0.08), (SIDE_A[1], SIDE_A[1]), 1e-9)
+    low_a = tone.TwoToneLevel(-36.0, 18.0, (0.04, 0.04), (SIDE_A[0], SIDE_A[0]), 1e-9)
+    assert tone.free_slope_iip3_dbm(low_a, only_a) == pytest.approx(21.54, abs=0.01)
+
+
 def test_levels_too_close_fail():
     small, large = levels_of(*two_level_traces(levels=(-31.0, -30.0)))
     with pytest.raises(ToneError, match="too close"):
