@@ -221,10 +221,11 @@ CAPACITORS = {"cin": ("iselna_match", "xcin"), "c_bias": ("iselna_match", "xw1")
               "c_out": ("iselna_load", "xw2")}
 RESISTORS = {"r2": ("iselna_load", "xr2"), "r_shunt": ("iselna_load", "xrsh"),
              "r_damping": ("iselna_load", "xrc")}
-# The cascode's strap estimates, plain R and L in the top level. The return and the Q2 base
-# feeds (5 pH and 0.7 ohm under the cell's ground) are left out of the model.
-STRAPS = {"r_base_strap": "rbase", "l_base_strap": "lbase", "r_emitter_strap": "remitter",
-          "l_emitter_strap": "lemitter"}
+# The cascode's strap estimates, plain R and L in the top level; the Q2 base feeds and the
+# return lie in series under the cell's ground.
+STRAPS = {"r_base_strap": ["rbase"], "l_base_strap": ["lbase"], "r_emitter_strap": ["remitter"],
+          "l_emitter_strap": ["lemitter"], "r_return": ["rfeed", "rreturn"],
+          "l_return": ["lfeed", "lreturn"]}
 
 
 def passive_values(folder, netlist):
@@ -233,11 +234,13 @@ def passive_values(folder, netlist):
               for name in ("iselna_match", "iselna_degen", "iselna_load")}
     values = {}
     top = subcircuit_elements(top_subcircuit(), "iselna")
-    for role, element in STRAPS.items():
-        line = top.get(element)
-        if not line or len(line) < 4:
-            raise ModelBenchError(f"the top level holds no strap element {element}")
-        values[role] = spice_number(line[3])
+    for role, elements in STRAPS.items():
+        values[role] = 0.0
+        for element in elements:
+            line = top.get(element)
+            if not line or len(line) < 4:
+                raise ModelBenchError(f"the top level holds no strap element {element}")
+            values[role] += spice_number(line[3])
     for role, (block, element) in INDUCTORS.items():
         line = blocks[block].get(element)
         if not line or len(line) < 4:

@@ -66,9 +66,11 @@ class Nodal:
         density = np.broadcast_to(np.asarray(density, dtype=float), self.frequency.shape)
         self.noise += density[:, None, None] * np.outer(vector, vector)
 
-    def block(self, nodes: list[str], y: np.ndarray, noise: np.ndarray | None = None):
-        """A multi-port with its own Y and port noise-current correlation."""
-        spread = np.array([self._vector(node, GROUND) for node in nodes])
+    def block(self, nodes: list[str], y: np.ndarray, noise: np.ndarray | None = None,
+              reference: str = GROUND):
+        """A multi-port with its own Y and port noise-current correlation, its ports
+        referred to the reference node."""
+        spread = np.array([self._vector(node, reference) for node in nodes])
         self.y += np.einsum("ia,fij,jb->fab", spread, y, spread)
         if noise is not None:
             self.noise += np.einsum("ia,fij,jb->fab", spread, noise, spread)
@@ -334,6 +336,8 @@ class Passives:
     l_base_strap: float  # H
     r_emitter_strap: float  # ohm, Q1's emitter strap
     l_emitter_strap: float  # H
+    r_return: float  # ohm, from the cascode's ground to the ground that Le returns to
+    l_return: float  # H
 
     def inductor(self, omega, inductance: float, strap_r: float = 0.0, strap_l: float = 0.0):
         """Series L with the loss that gives Q = 15 at 24 GHz, and a strap in series."""
@@ -351,7 +355,7 @@ def amplifier(frequency, device: Cascode, passives: Passives,
 
     The passives make thermal noise at temp (default: the devices' own)."""
     temp = device.temp if temp is None else temp
-    net = Nodal(frequency, ["rf_in", "bias", "b", "e", "c", "rf_out"])
+    net = Nodal(frequency, ["rf_in", "bias", "b", "e", "c", "rf_out", "core_vss"])
     omega, p = net.omega, passives
 
     net.admittance("rf_in", "bias", series_capacitor(omega, p.cin, p.cin_r), temp)
@@ -361,7 +365,8 @@ def amplifier(frequency, device: Cascode, passives: Passives,
     net.admittance("b", GROUND, 1j * omega * p.c_base)
     net.admittance("e", GROUND, p.inductor(omega, p.le, p.r_emitter_strap, p.l_emitter_strap),
                    temp)
-    net.block(["b", "e", "c"], *device.y(frequency))
+    net.block(["b", "e", "c"], *device.y(frequency), reference="core_vss")
+    net.admittance("core_vss", GROUND, 1 / (p.r_return + 1j * omega * p.l_return), temp)
     net.admittance("c", GROUND, p.inductor(omega, p.lc), temp)
     net.admittance("c", GROUND, 1j * omega * p.c_collector)
     net.admittance("c", GROUND, 1 / p.r_damping, temp)

@@ -207,7 +207,7 @@ def passives(**changes):
     values = dict(cin=2.1e-12, cin_r=0.055, c_bias=5e-15, g_feed=5e-4, c_feed=2.3e-15,
                   lb=305e-12, c_base=5e-15, le=49e-12, lc=260e-12, c_collector=6e-15, r_damping=450.0,
                   r_base_strap=1.4, l_base_strap=27e-12, r_emitter_strap=0.4,
-                  l_emitter_strap=6.7e-12,
+                  l_emitter_strap=6.7e-12, r_return=0.7, l_return=5e-12,
                   c1=158e-15, c1_r=0.055, c2=161e-15, c2_r=0.055, r2=5.0, r_shunt=1054.0,
                   c_out=5e-15)
     values.update(changes)
@@ -235,6 +235,19 @@ def test_ten_times_le_moves_s21_and_s11():
     bad, _ = model.amplifier(frequency, devices(), passives(le=490e-12))
     assert abs(bad.s[0, 1, 0]) < 0.5 * abs(good.s[0, 1, 0])
     assert abs(bad.s[0, 0, 0]) > abs(good.s[0, 0, 0])
+
+
+def test_block_on_a_lifted_reference_is_in_series_with_it():
+    # A one-port of 10 mS referred to a node that has 30 mS to ground reads 7.5 mS, the
+    # two in series; referred to ground it reads its own 10 mS.
+    net = model.Nodal([24e9], ["a", "r"])
+    net.block(["a"], np.array([[[10e-3]]]), reference="r")
+    net.admittance("r", model.GROUND, 30e-3)
+    y, _ = net.reduce(["a"])
+    assert y[0, 0, 0] == pytest.approx(7.5e-3)
+    grounded = model.Nodal([24e9], ["a"])
+    grounded.block(["a"], np.array([[[10e-3]]]))
+    assert grounded.reduce(["a"])[0][0, 0, 0] == pytest.approx(10e-3)
 
 
 def test_base_strap_adds_to_the_base_inductor():
