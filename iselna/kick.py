@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from iselna.figures import report
+from iselna.figures import checked_trace, report
 from iselna.rawfile import RawFileError, bench_raw, read_plot
 
 RUNS = ("kick_mid.raw", "kick_c.raw")
@@ -35,14 +35,7 @@ def ring(time, value, start: float) -> tuple[float, float]:
 
     The envelope (each half-cycle's peak) is read from the end of the pulse until it falls
     to the floor, and its later half is fitted, so the slowest mode sets the figure."""
-    time = np.asarray(time, dtype=float)
-    value = np.real(np.asarray(value)).astype(float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 16:
-        raise KickError("time and value must be 1-D arrays of equal length, 16 points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise KickError("trace holds NaN or infinity")
-    if np.any(np.diff(time) <= 0):
-        raise KickError("time is not strictly increasing")
+    time, value = checked_trace(time, value, 16, KickError)
     before = time < start
     if not np.any(before) or start + PULSE + SETTLE >= time[-1] - EDGE:
         raise KickError(f"pulse at {start:g} s leaves no trace before or after it")

@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from iselna.figures import checked_trace
 from iselna.rawfile import RawFileError, bench_raw, read_raw
 
 SETTLE_FRACTION = 0.10  # tail of the run that gives the settled value
@@ -33,14 +34,7 @@ def ref_start_us(time, current, ramp_end: float, design_current: float,
     None means the settled current is below half of the design current, so
     the reference did not start and no figure may be printed.
     """
-    time = np.asarray(time, dtype=float)
-    current = np.real(np.asarray(current)).astype(float)
-    if time.ndim != 1 or time.shape != current.shape or time.size < 3:
-        raise StartupError("time and current must be 1-D arrays of at least 3 points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise StartupError("trace holds NaN or infinity")
-    if np.any(np.diff(time) <= 0):
-        raise StartupError("time is not strictly increasing")
+    time, current = checked_trace(time, current, 3, StartupError)
     if not design_current > 0 or not 0 < band < 1:
         raise StartupError("design current must be positive and band within 0 to 1")
     if not time[0] <= ramp_end < time[-1]:
