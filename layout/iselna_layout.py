@@ -120,6 +120,13 @@ def cut_array(sheet, cut, left, bottom, right, top):
     return x0, y0, x + size, y + size
 
 
+def cut_count(sheet, cut, left, bottom, right, top):
+    """Cuts of one via layer drawn inside a box."""
+    area = db.Region(db.DBox(left, bottom, right, top).to_itype(sheet.layout.dbu))
+    cuts = db.Region(sheet.top.shapes(sheet.layout.layer(*cut)))
+    return (cuts & area).count()
+
+
 def stack(sheet, low, high, left, bottom, right, top):
     """Metal boxes from layer low to high over one footprint, with full via arrays.
 
@@ -178,13 +185,6 @@ def npn_geometry(sheet):
         raise ValueError(f"npn13G2 Nx={NX} has emitters at {windows}")
     return {"B": base, "C": collector, "E": emitter, "emitters": windows,
             "outline": cell.dbbox()}
-
-
-def cut_count(sheet, cut, left, bottom, right, top):
-    """Cuts of one via layer drawn inside a box."""
-    area = db.Region(db.DBox(left, bottom, right, top).to_itype(sheet.layout.dbu))
-    cuts = db.Region(sheet.top.shapes(sheet.layout.layer(*cut)))
-    return (cuts & area).count()
 
 
 def record_stack(sheet, wire, low, high, box, current):
@@ -657,13 +657,6 @@ def gate_contact(sheet, left, right, bottom):
     sheet.box(METAL1, left, bottom + 0.07, right, bottom + 0.43)
 
 
-def cut_total(sheet, cut, left, bottom, right, top):
-    """Cuts of one via layer lying inside a box."""
-    area = db.DBox(left, bottom, right, top)
-    shapes = sheet.top.shapes(sheet.layout.layer(*cut))
-    return sum(1 for shape in shapes.each_overlapping(area) if area.contains(shape.dbbox().center()))
-
-
 def output_row(sheet, bottom):
     """One ten-finger xmout instance with its vcc rail, drain bus and gate bar."""
     sheet.place("pmos", {"w": "150u", "l": "3u", "ng": str(ROW_FINGERS)}, ROW_LEFT, bottom)
@@ -856,12 +849,12 @@ def draw_ptat():
     sheet.strap("vcc rail of an output row", METAL1, 0.8, row_current)
     for cut in (VIA1, VIA2, VIA3):
         sheet.cuts("vcc stack onto an output row's rail", cut,
-                   cut_total(sheet, cut, strap[0], rail[0], strap[1], rail[1]), row_current)
+                   cut_count(sheet, cut, strap[0], rail[0], strap[1], rail[1]), row_current)
     sheet.strap("output source strip, two fingers", METAL1, 0.16, finger_pair)
     sheet.cuts("output drain strip to its bus", VIA1, 3, finger_pair)
     sheet.strap("iref bus of an output row", METAL2, 0.8, row_current)
     sheet.cuts("iref bus onto the trunk", VIA2,
-               cut_total(sheet, VIA2, IREF_TRUNK, bus[0], EAST, bus[1]), row_current)
+               cut_count(sheet, VIA2, IREF_TRUNK, bus[0], EAST, bus[1]), row_current)
     sheet.strap("iref trunk", METAL3, 1.7, IREF_MA)
     sheet.strap("vcc rail of the mirror row", METAL1, 0.8, LEGS_MA)
     sheet.strap("mirror drain straps", METAL2, 0.6, leg)
@@ -870,7 +863,7 @@ def draw_ptat():
     sheet.strap("ne and xqa emitter straps", METAL3, 0.8, leg)
     for cut in (VIA1, VIA2):
         sheet.cuts("PTAT resistor head stack", cut,
-                   cut_total(sheet, cut, 21.02, 18.43, 22.6, 19.25), leg)
+                   cut_count(sheet, cut, 21.02, 18.43, 22.6, 19.25), leg)
     for cut in (VIA1, VIA2):
         sheet.cuts("xqa emitter stack onto the ground rail", cut, 4, leg)
     sheet.strap("vss rail", METAL1, 1.6, LEGS_MA)
