@@ -3,7 +3,8 @@ Iselna kick: ringing after a 1 ps, 1 mA current pulse into mid and into c
 .option num_threads=1
 
 * AMPLIFIER
-* The drawn strap, feed and return estimates are in circuits/iselna.sp. 50 ohm at both ports.
+* The drawn strap, feed and return estimates, with their working, are in circuits/iselna.sp.
+* 50 ohm at both ports.
 .include circuits/iselna.sp
 xdut rf_in rf_out vcc 0 iselna
 vcc vcc 0 {vdd}

@@ -6,11 +6,11 @@ vcc vcc 0 pwl(0 0 1u {vdd})
 rs src rf_in 50
 rl rf_out 0 50
 
-* Gear integration, because with trap two runs stopped at "timestep too small" in Q2, once 8.6 ns
-* into a -9 dBm level and once 0.3 ns into the -15 dBm level of this schedule (tt, extracted).
-* Gear on the 2 ps grid reads the small-signal gain 0.1 dB under trap, and put the 1 dB point at
-* -14.59 dBm where the trap run that reached -11 dBm (on coarser levels) put it at -14.75 dBm.
-.option num_threads=1 reltol=1e-4 method=gear
+* Gear integration at the default reltol, because Q2 stops the run on "timestep too small" once
+* the drive nears saturation. With the strap estimates in, reltol 1e-4 stopped at -11 dBm and
+* gear at second order with gmin of 1e-11 S at -10 dBm (tt), so the levels end at -11 dBm,
+* above the 1 dB point at tt and slow_cold.
+.option num_threads=1 reltol=1e-3 method=gear
 
 * The tone is zero until 7.88 us and steps up every 15 ns, read over the last 3 ns of each
 * level. 12 ns of settling is about three time constants of both the mirror's RB and Cin

@@ -3,7 +3,7 @@ Iselna stability against inductance in the return of the cascode cell
 .option num_threads=1
 
 * AMPLIFIER
-* The drawn strap and feed estimates are in circuits/iselna.sp, and the return of the cascode
+* The drawn strap and feed estimates, with their working, are in circuits/iselna.sp, and the return of the cascode
 * cell (its cmims, divider and substrate) is swept in place of its estimate: the in-cell
 * straps to the vss labels plus whatever joins them to the ground that Le returns to.
 .include circuits/iselna.sp

@@ -13,8 +13,10 @@ five locked corners, with those three cells simulated from their extracted
 layouts and the undrawn passives (input match, emitter inductor, load) from
 their schematics. Figures named as the model's come from the Python model
 fitted at the same corners.
-Extraction is capacitance only. The strap resistance and inductance that it
-leaves out are estimated by hand below.
+The mirror and the reference are extracted with wire resistance, the cascode
+with capacitance only (Magic writes no resistor for a cell of npn13G2 alone).
+The cascode's strap resistance and inductance are estimated by hand below and
+placed at its ports in circuits/iselna.sp, so every bench carries them.
 
 Ports
 -----
@@ -100,7 +102,12 @@ effective transconductance. Noise comes from the base and collector shot noise
 and the thermal noise of the base resistances, with two scale factors fitted
 to the cascode's simulated noise parameters. The undrawn blocks are lumped
 elements whose values are read from the netlist at the corner. Every inductor
-takes the loss that gives Q = 15 at 24 GHz. The mirror and reference, seen
+takes the loss that gives Q = 15 at 24 GHz. The cascode's strap estimates
+are read from the top level: the base and emitter straps lie in series with
+Lb and Le, and the fitted cascode is referred to its own ground node, which
+returns through the feed and return estimates (0.71 ohm and 5 pH). That
+return carries the cell's substrate, divider and cmim currents and moves S11
+by 2 dB at fast_cold. The mirror and reference, seen
 from the junction of Cin and Lb, are a resistance in parallel with a
 capacitance. The network is solved by nodal analysis, and scikit-rf converts
 it to S-parameters and writes the Touchstone files.
@@ -125,7 +132,7 @@ transistors.
 
 The bench prints ``s21_err_db``, the difference of the model's S21 from the
 transistors' at 24 GHz, with both S11 and both noise figures beside it. The
-fit leaves 0.2 to 0.4 % rms misfit on the block's Y and 1.7 to 2.8 % on the
+fit leaves 0.2 to 0.3 % rms misfit on the block's Y and 2.0 to 3.1 % on the
 noise factors. The figures below come from ``make records`` (its
 ``model-fits`` step), run on the extracted cells at the five corners.
 
@@ -133,28 +140,29 @@ noise factors. The figures below come from ``make records`` (its
 corner     Ic mA   S21 dB     error  S11 dB     S11 dB     NF dB   NF dB   gm over
                    model      dB     model      trans.     model   trans.  Ic/VT
 =========  ======  =========  =====  =========  =========  ======  ======  =======
-tt         6.01    18.06      0.025  -12.26     -12.25     1.43    1.45    0.68
-slow_cold  4.16    16.69      0.010  -10.63     -10.65     1.35    1.37    0.66
-slow_hot   6.27    15.84      0.010  -10.00     -10.03     2.20    2.19    0.67
-fast_cold  5.33    19.17      0.033  -13.66     -13.56     0.88    0.91    0.70
-fast_hot   8.15    18.76      0.034  -14.06     -13.98     1.44    1.45    0.69
+tt         5.97    14.83      0.042  -12.85     -12.83     1.68    1.68    0.68
+slow_cold  4.14    13.86      0.025  -11.43     -11.48     1.57    1.57    0.66
+slow_hot   6.09    12.97      0.026  -11.02     -11.11     2.51    2.49    0.67
+fast_cold  5.35    16.13      0.051  -12.38     -12.21     1.06    1.07    0.70
+fast_hot   8.08    15.58      0.054  -13.46     -13.31     1.70    1.70    0.69
 =========  ======  =========  =====  =========  =========  ======  ======  =======
 
 The effective gm is 0.66 to 0.70 of Ic/VT. A model that took gm = Ic/VT would
 read S21 several tenths of a dB high, and the fitted value keeps the error
-under 0.04 dB at every corner against the 0.5 dB limit. Over 18 to 30 GHz the
-same fits stay within 0.12 dB of the transistors' S21 and within 0.09 dB of
+under 0.06 dB at every corner against the 0.5 dB limit. Over 18 to 30 GHz the
+same fits stay within 0.16 dB of the transistors' S21 and within 0.08 dB of
 their noise figure, which the model reads low below 21 GHz.
 
 .. image:: model_spectra.png
 
 The model's sweeps at 24 GHz (``make records``) show how the amplifier moves
-with its bias. At a fixed current the supply changes S21 by at most 0.36 dB
+with its bias. At a fixed current the supply changes S21 by at most 0.31 dB
 from 1.35 to 1.65 V (slow_hot), through the cascode's Cmu. With the current
-proportional to absolute temperature, S21 falls by 0.7 to 1.2 dB from -40 C to
-85 C and the noise figure rises by 0.5 to 0.9 dB. Fitted at slow_cold and carried to 85 C, the model gives 15.52 dB
-and 2.28 dB, against 15.84 dB and 2.20 dB fitted at slow_hot, so the
-temperature law holds to about 0.3 dB over the whole range.
+proportional to absolute temperature, S21 falls by 0.7 to 1.1 dB from -40 C to
+85 C and the noise figure rises by 0.6 to 1.1 dB. Fitted at slow_cold and
+carried to 85 C, the model gives 12.72 dB and 2.65 dB at 6.36 mA, against
+12.97 dB and 2.51 dB fitted at slow_hot at 6.09 mA, so the temperature law
+holds to about 0.25 dB over the whole range.
 
 .. image:: model_sweeps.png
 
@@ -174,16 +182,18 @@ pessimistic of the two.
 corner     slope dB/mA  slope dB/mA  sd Ic   residual  yield, 95 %      worst of
            fitted       model        %       dB        interval         20000 dB
 =========  ===========  ===========  ======  ========  ===============  ==========
-slow_cold  0.36         0.78         7.1     0.15      99.98 to 100 %   15.46
-slow_hot   0.13         0.49         5.9     0.16      99.98 to 100 %   14.89
-fast_cold  0.40         0.53         7.9     0.19      99.98 to 100 %   17.67
-fast_hot   0.24         0.34         7.1     0.18      99.98 to 100 %   17.42
+slow_cold  0.63         0.73         10.5    0.17      99.98 to 100 %   11.95
+slow_hot   0.41         0.49         8.4     0.18      99.98 to 100 %   11.56
+fast_cold  0.41         0.48         11.6    0.10      99.98 to 100 %   14.11
+fast_hot   0.26         0.32         10.4    0.10      99.98 to 100 %   13.84
 =========  ===========  ===========  ======  ========  ===============  ==========
 
 Every one of the 20000 samples passes at every corner with either slope, so
 the yield is 100 % with an exact (Clopper-Pearson) 95 % interval of 99.98 to
 100 %. The worst sample is the lower of the two estimates. The collector
-current spreads by 6 to 8 % (one sigma). With 30 samples a corner the spreads
+current spreads by 8 to 12 % (one sigma), more than with the first core's two
+replica instances, because the replica is now one npn13G2 with its own 10 %
+area sigma. With 30 samples a corner the spreads
 themselves are known only to about 13 % of their value, so the interval
 states the sampling of the model alone.
 
@@ -222,8 +232,8 @@ the free knob for the real part of Zopt at a given current density, and the
 current density sets how low NFmin can go.
 
 The extracted core (Q1, Q2 and the divider) gives NFmin = 0.99 dB,
-Ropt = 42.6 ohm and Xopt = 48.7 ohm at tt in the same run, since the straps add
-capacitance at b and e. Xopt is inductive, and Lb provides that reactance,
+Ropt = 34.1 ohm and Xopt = 46.7 ohm at tt in the same run, since the straps add
+capacitance at b and e (the b trunk to the west port adds 15 fF). Xopt is inductive, and Lb provides that reactance,
 while Cin is large and only trims it.
 
 Base resistance in the match
@@ -233,55 +243,54 @@ With degeneration, the real part of the impedance looking into Q1's base is
 rb + re + wT Le to first order. The base resistance sits in series with the
 source, so it adds to the real part that the match must bring to 50 ohm, and
 it adds its thermal noise with no gain ahead of it. The model puts numbers on
-both at tt (fit of the extracted cascode, ``make records``). The fitted rb1 is
-2.87 ohm, and the base of the loaded stage shows 29.1 - j40.0 ohm at 24 GHz,
-well below wT Le = 75 ohm because Cmu and the wiring capacitances load it.
+both at tt (the tt fit of ``make records``, evaluated at 24 GHz with rb1 set
+to zero, its fitted value and twice that). The fitted rb1 is 2.82 ohm.
 
-======================  ===========  ======  =======  ======
-rb1 in the model        Re(Zb) ohm   S21 dB  S11 dB   NF dB
-======================  ===========  ======  =======  ======
-0                       26.7         18.31   -11.09   1.11
-2.87 (fitted)           29.1         18.06   -12.26   1.43
-5.73 (twice)            31.5         17.81   -13.53   1.73
-======================  ===========  ======  =======  ======
+======================  ======  =======  ======
+rb1 in the model        S21 dB  S11 dB   NF dB
+======================  ======  =======  ======
+0                       15.03   -11.92   1.43
+2.82 (fitted)           14.83   -12.85   1.68
+5.63 (twice)            14.64   -13.82   1.92
+======================  ======  =======  ======
 
-Each ohm of base resistance adds about 0.84 ohm to the real part at the base
-and 0.1 dB of noise figure, and takes 0.09 dB of gain. More base resistance
-brings the input closer to 50 ohm, which is why rb cannot be traded for Le
-without paying for it in noise. The fewer the emitters, the higher rb, which
-is one reason NFmin rises as the device shrinks. The base strap's 0.52 ohm
-(below) adds to rb1 in the same way. The bias resistor
-RB (2 kohm) lands at the junction of Cin and Lb, where the source impedance is
-near 50 ohm. There it makes 6.9 % of the output noise power at tt (``make
-diagnostics``, schematic, since extraction renumbers RB), about 0.1 dB of
-noise figure. At the base itself it would see a high, reactive source
-impedance. A hand estimate puts that at 0.4 to 0.6 dB, and the case was not
-simulated.
+Each ohm of base resistance adds about 0.09 dB of noise figure and takes
+0.07 dB of gain, while it brings the input closer to 50 ohm, which is why rb
+cannot be traded for Le without paying for it in noise. The fewer the
+emitters, the higher rb, which is one reason NFmin rises as the device
+shrinks. The base strap's 1.37 ohm (below) adds to rb1 in the same way. The
+bias resistor RB (2 kohm) lands at the junction of Cin and Lb, where the
+source impedance is near 50 ohm. There it makes 6.0 % of the output noise
+power at tt (``make diagnostics``, schematic, since extraction renumbers RB),
+about 0.1 dB of noise figure. At the base itself it would see a high, reactive
+source impedance. A hand estimate puts that at 0.4 to 0.6 dB, and the case was
+not simulated.
 
 PTAT bias and gm over temperature
 ---------------------------------
 
 gm = Ic / VT with VT = kT/q, so a collector current proportional to absolute
 temperature holds gm constant. The reference puts VT ln 8 across a 2.8 kohm
-rppd, whose TC is only 170 ppm/K, and the mirror scales it by 30 and then by
-10 into the core. The replica carries ten times RB on its base and ten times
-the DC loss of Le on its emitter, so the base-current drops of Q1 and the
-replica cancel whatever the beta (300 to 2600 over the corners). Over 1.35 to
+rppd, whose TC is only 170 ppm/K, and the mirror scales it by 15 and then by
+20 into the core. The replica carries twenty times RB on its base and twenty
+times the DC loss of Le and the emitter strap on its emitter, so the
+base-current drops of Q1 and the replica cancel whatever the beta (300 to 2600
+over the corners). Over 1.35 to
 1.65 V and -40 to 85 C, Ic/T stays within 2.97 % of its 27 C, 1.5 V value at
 every process corner (bias bench), against a 15 % limit.
 
-The model shows what this buys (tt fit, ``make records``). At a fixed 6.01 mA,
-gm would fall by a third from -40 C to 85 C and S21 with it, from 19.24 to
-17.14 dB. With the current proportional to T, S21 moves only from 18.53 to
-17.66 dB. The remaining 0.9 dB comes from the device parameters that move with
-the current, and the noise figure still rises from 1.11 to 1.74 dB as the
-noise sources grow with temperature and current.
+The model shows what this buys (tt fit of ``make records``). At a fixed
+5.97 mA, gm would fall by a third from -40 C to 85 C and S21 with it, from
+15.98 to 13.94 dB. With the current proportional to T, S21 moves only from
+15.30 to 14.45 dB. The remaining 0.85 dB comes from the device parameters
+that move with the current, and the noise figure still rises from 1.29 to
+2.04 dB as the noise sources grow with temperature and current.
 
 .. image:: bias.png
 
-At tt and 1.5 V the core runs 4.69 mA at -40 C and 7.13 mA at 85 C. The least
-Vce of Q1 is 0.440 V (slow process, 1.35 V, -40 C), inside the 0.4 to 2.0 V
-range for which the npn13G2 model was fitted.
+At tt and 1.5 V the core runs 4.63 mA at -40 C and 7.12 mA at 85 C (the
+model's PTAT sweep). The least Vce of Q1 is VCE_STATUS (slow process, 1.35 V,
+-40 C), inside the 0.4 to 2.0 V range for which the npn13G2 model was fitted.
 
 Start-up
 --------
@@ -292,10 +301,11 @@ an sg13_hv start-up pulls the PMOS mirror gate until a sense device sees the
 loop current. The reference settles during the 10 us ramp at every corner.
 Its output current is not probed directly, because extraction renumbers the
 output PMOS and the replica. The startup bench derives it from Q1's
-collector current, I(Le) - I(Lb), which the mirror holds at ten times it
-(601 uA at tt). The block testbench, which feeds the reference through its own
-supply and output sources, gives the reference's own supply current (its two
-legs and the start-up branch) as 41 uA at tt (schematic).
+collector current, I(Le) - I(Lb), which the mirror holds at twenty times it
+(IREF_STATUS at tt). The block testbench, which feeds the reference through its
+own supply and output sources, gives the reference's own supply current (its
+two legs and the start-up branch) as 40.7 uA at tt (reference extracted with
+wire resistance).
 
 Blocks
 ------
@@ -303,21 +313,23 @@ Blocks
 ================  =====================================================
 cell              contents
 ================  =====================================================
-iselna_match      Cin 2.10 pF cmim, Lb 305 pH (Q = 15), bias port between
+iselna_match      Cin 2.41 pF cmim, Lb 291 pH (Q = 15), bias port between
 iselna_cascode    Q1 and Q2 of four npn13G2 Nx=5 each, rppd divider and
-                  2.05 pF cmim on vcas
-iselna_degen      Le 49 pH (Q = 15)
-iselna_load       Lc 260 pH (Q = 15), C1 156 fF and C2 159 fF, 5 ohm in
-                  series with C2, 1.08 kohm shunt at rf_out
-iselna_mirror     two Nx=1 replicas with 6.45 ohm emitter resistor,
-                  ten RB units on their bases, RB of 2 kohm, 197 kohm bleed
+                  two 1.03 pF cmims on vcas over the Q2 pairs
+iselna_degen      Le 62 pH (Q = 15)
+iselna_load       Lc 327 pH (Q = 15) damped by 386 ohm, C1 80 fF and
+                  C2 15 fF, 2.6 ohm in series with C2, 622 ohm shunt at
+                  rf_out
+iselna_mirror     one Nx=1 replica with a 22.2 ohm emitter resistor,
+                  twenty RB units on its base, RB of 2 kohm, 197 kohm bleed
 iselna_ptat       npn13G2 1:8, 2.8 kohm rppd, sg13_lv PMOS mirror with a
-                  30:1 output leg, sg13_hv start-up
+                  15:1 output leg in three instances, sg13_hv start-up
 ================  =====================================================
 
-The passives were retuned on the extracted cascode, which adds 12.7 fF at c
-and 15 fF at b (``signoff extract``). Without the retune the gain peaked at 22.75 GHz at tt and gave
-14.88 dB at slow_hot.
+The passives were tuned on the redrawn cascode with the strap estimates in,
+at all five corners, for S22 and S11 under -10 dB over their bands with the
+most S21 at slow_hot. The redrawn cascode adds 24.7 fF at c and 30.6 fF at b
+(``signoff extract``), against 12.7 and 15.2 fF for the first core.
 
 Layout
 ------
@@ -332,44 +344,131 @@ cell passes the kit's DRC and LVS in its own configuration.
 ==============  ========  ====================================================
 cell            area um2  placement and matching
 ==============  ========  ====================================================
-iselna_cascode  4037      Q1's four Nx=5 in a row with Q2's four directly
+iselna_cascode  3225      Q1's four Nx=5 in a row with Q2's four directly
                           above on a shared mid strap; base and emitter trees
-                          symmetric for the four devices; vcas cmim beside
-                          Q2's bases with its bottom plate carried at full
-                          width to vss; divider beside the cmim
-iselna_mirror   1028      replica pair side by side at the west edge; RB and
-                          the ten base units in one row, one w, l and
-                          orientation; emitter rppd strapped along both heads;
-                          bent bleed along the top
-iselna_ptat     11053     1:8 pair as a 3 x 3 common centroid with the unit
-                          device in the centre; straight 2 um wide PTAT rppd;
-                          mirror halves A B B A; 60-finger output leg;
-                          start-up devices apart
+                          symmetric for the four devices; one cmim over each
+                          Q2 pair with its vcas plate over the bases; ptap1
+                          ring round the array; divider at the east edge
+iselna_mirror   594       replica at the west edge inside its own tie ring;
+                          RB in the middle of the twenty-one units, all of one
+                          w, l and orientation; emitter rppd strapped over its
+                          body; bent bleed along the top
+iselna_ptat     4472      1:8 pair as a 3 x 3 common centroid with the unit
+                          device in the centre and tie strips on three sides;
+                          straight 2 um wide PTAT rppd; mirror halves A B B A;
+                          output leg in three rows of ten fingers under Metal4
+                          vcc straps; start-up devices apart
 ==============  ========  ====================================================
 
-The plot shows the cascode and the mirror on the top row and the reference
-below (``make layout-plot``, from build/gds).
+The plot (``make layout-plot``, from build/gds) places the mirror with its
+west edge facing the cascode's east edge, as the floorplan needs, and the
+reference below. The dotted outline over the cascode is its no-fill cell.
+Port labels lie on the cell edges that face the blocks that they join.
+
+==============  ======  ==========  ====================  =====
+cell            port    layer       label (um)            edge
+==============  ======  ==========  ====================  =====
+iselna_cascode  b       TopMetal1   (-15.70, -9.10)       west
+iselna_cascode  e       TopMetal1   (23.50, -11.10)       south
+iselna_cascode  c       TopMetal1   (23.50, 27.60)        north
+iselna_cascode  vcas    TopMetal1   (63.90, 4.30)         east
+iselna_cascode  vcc     TopMetal1   (61.90, 22.10)        east
+iselna_cascode  vss     TopMetal1   (-6.67 and 53.68,     south
+                                    -11.10)
+iselna_mirror   vcas    Metal1      (0.15, 21.23)         west
+iselna_mirror   iref    Metal2      (4.87, 0.30)          south
+iselna_mirror   bias    Metal3      (18.93, 0.30)         south
+iselna_mirror   vss     Metal1      (11.18, 0.30)         south
+iselna_mirror   vcc     Metal1      (20.43, 0.25)         south
+iselna_ptat     iref    Metal3      (65.91, 46.90)        east
+iselna_ptat     vcc     Metal4      (48.80, 55.00)        north
+iselna_ptat     vss     Metal1      (-6.30, -5.60)        south
+==============  ======  ==========  ====================  =====
+
+The mirror's vcc port is unused inside the cell, since the bleed is taken
+from vcas.
+
+No-fill, antenna and density
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Fill over the cascode would load its RF nets, and each 10 fF at c costs about
+0.8 dB of S21 at slow_hot. The no-fill (datatype 23 on GatPoly, every metal
+and TopMetal2, and on Activ outside the PCells) covers the whole cascode cell,
+its array, straps, mid, c and both cmims. It is drawn as the cell
+iselna_cascode_nofill, which lies over iselna_cascode at the same origin,
+rather than inside the signed-off cell. Magic reads datatype 23 as an
+obstruction, and with the blockage inside the cell signoff's extraction gave
+c 6.0 fF against 24.6 fF, so every RF row would have been judged on
+optimistic parasitics (signoff/pending holds the row). ``make layout``
+checks that the blockage covers the cell on every metal and keeps Activ off
+the PCells. An integrator must merge the two cells.
+
+signoff runs neither the kit's antenna deck nor its density deck. ``make
+decks`` runs both on each cell with one thread. The antenna deck finds no
+violation in any cell. Every layer of every cell is below its density
+minimum, as any block without fill is, and chip-level fill settles that
+outside the no-fill.
+
+=========  =====  =======  ======  ======  ======  ======  ======  =========
+cell       Activ  GatPoly  Metal1  Metal2  Metal3  Metal4  Metal5  TopMetal1
+=========  =====  =======  ======  ======  ======  ======  ======  =========
+cascode    10.1   0.1      11.5    21.5    8.5     8.5     55.0    54.4
+mirror     7.0    2.9      10.5    7.3     3.3     0       0       0
+reference  44.9   37.5     12.2    6.2     3.1     12.1    0       0
+=========  =====  =======  ======  ======  ======  ======  ======  =========
+
+Densities are in percent of each cell's area (``make decks``).
+The cascode's Metal5 and TopMetal1 are the cmim plates and the vss straps.
+The density deck flags the metal minimum rules (M1.j to
+M5.j, TM1.c, TM2.c) in every cell, and Activ and GatPoly fill (AFil.g,
+GFil.g) in the cascode and the mirror.
 
 Strap estimates
 ~~~~~~~~~~~~~~~
 
 Extraction gives the npn13G2's wires no resistance and no wire any
-inductance. The straps of Q1 were estimated by hand from the drawn geometry,
-with the kit's typical sheet resistances (0.110 ohm/sq on Metal1, 0.088 on
-Metal2 to Metal5, 0.018 on TopMetal1), 9 ohm for each Via1 to Via4 cut and
-2.2 ohm for each TopVia1, and the partial self-inductance of flat bars.
+inductance. The cascode's straps were estimated by hand from the drawn
+geometry, with the sheet resistances and via resistances of the kit's tech
+LEF (0.135 ohm/sq on Metal1, 0.103 on Metal2 to Metal5, 0.021 on TopMetal1,
+20 ohm a Via1 to Via4 cut and 4 ohm a TopVia1 cut) and the partial
+self-inductance of flat bars. The LEF's via figures are about twice Magic's
+typical ones, so the resistances are on the high side. The working is beside
+the elements in circuits/iselna.sp, which places them at the cascode's ports,
+so every bench of the whole amplifier carries them.
 
-=====================================  =========  =======
-path                                   R (ohm)    L (pH)
-=====================================  =========  =======
-base strap, b label to four bases      0.52       4.4
-emitter strap, four emitters to e      0.21       4.3
-vcas cmim bottom plate to vss label    0.03       2.8
-=====================================  =========  =======
+=========================================  =========  =======
+path                                       R (ohm)    L (pH)
+=========================================  =========  =======
+Q1 base strap, b port to four bases        1.37       27
+Q1 emitter strap, four emitters to e       0.41       6.7
+one Q2 base feed, base bar to vcas plate   2.7        1.4
+four Q2 base feeds together                0.67       0.36
+cmim plates to the vss labels              0.04       4.6
+=========================================  =========  =======
 
-With these in series at the cascode's ports (``make straps``), S21 is
-17.86 dB and NF 1.50 dB at tt, and 15.70 dB and 2.25 dB at slow_hot, against
-18.08, 1.45, 15.85 and 2.19 dB without them.
+Most of the base strap is the 37 um trunk to the west port, which faces the
+input match. Its 27 pH is part of the base inductance that Lb completes, and
+Lb was tuned with it in place. Every Q2 base is decoupled under its own cmim
+plate through five short via stacks, so the feeds are equal and there is no
+ladder of feeds to place. Since the bases and the cmims are one net in the
+extraction, the feeds sit in series with the cell's return.
+
+Current density
+~~~~~~~~~~~~~~~
+
+Every strap and via array that carries bias current was sized from its
+current at fast_hot and 1.65 V, where the PTAT current and the rail are both
+highest, against the kit's DC limits (tech LEF: Metal1 1 mA/um, Metal2 to
+Metal5 2 mA/um, TopMetal1 15 mA/um, Via1 to Via4 0.4 mA a cut, TopVia1
+1.4 mA a cut). The layout script records each one with its current and
+refuses any that uses more than 80 % of its limit. The table is written by
+``make straps-table`` from those records. Q1's 8.2 mA comes from the sp
+bench's operating point at fast_hot (8.08 mA with the strap estimates), the
+reference's 0.40 mA from block_ptat at fast_hot, and the mirror's from the
+bias bench at fast_hot. The base and divider currents are bounds rather than
+measurements. The c riser to TopMetal1 is sized for 10 mA.
+
+.. include:: straps.rst
 
 Corner crossings
 ----------------
@@ -402,11 +501,12 @@ Mirror placement
 ~~~~~~~~~~~~~~~~
 
 The mirror cell must be placed against the cascode cell, with its west edge
-(the replica pair) facing Q1's row. Q1's current rises 1.35 %/K above the
-replica's (schematic runs of the first circuit's review), so each kelvin of
-gradient between them moves the core current by that much. On the schematic
-the replica runs 0.27 K hotter than Q1 at tt (``make diagnostics``), and the
-replica's emitter resistor trims that.
+(the replica and its vcas port) facing the cascode's east edge, where vcas
+leaves. Q1's current rises 1.35 %/K above the replica's (schematic runs of the
+first circuit's review), so each kelvin of gradient between them moves the
+core current by that much. On the schematic the replica runs 0.19 K hotter
+than Q1 at tt (``make diagnostics``), and the replica's emitter resistor trims
+that.
 
 Return inductance of the vcas cmim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

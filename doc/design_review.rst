@@ -196,3 +196,135 @@ the extracted netlists of the three drawn cells unless a row says otherwise.
        difference
      - the replica runs 0.27 K hotter than Q1 at tt (schematic), which the
        emitter resistor already trims
+
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed at its landing on the extracted cells: the GDS
+rendered and measured, the extracted netlists read, the kit's antenna and
+density decks run on each cell, and targeted simulations with hand-estimated
+feeds and returns. The findings below were fixed in revision B of the three
+cells. The statuses in the tables above are those of the first drawn core;
+revision B's figures are in the datasheet and in this table, which names the
+run behind each. Unless a row says otherwise, a status comes from the release
+run of revision B (``signoff run --release`` on every configuration), with
+the three cells extracted, the mirror and the reference with wire resistance,
+and the cascode's strap, feed and return estimates in the top level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 18 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R17
+     - Q2's bases fed from the vcas cmim along one bus (21 to 84 pH), which
+       breaks mu near 60 to 105 GHz and in band with 20 pH of return
+     - silicon risk (oscillation)
+     - two cmims of 1.03 pF over the Q2 pairs (2.07 pF together), their
+       Metal5 plate on vcas; each base bar fed through a Metal1 plate and
+       five via stacks, 2.7 ohm and 1.4 pH a base by hand; the 300 ohm tap
+       reaches the bases
+     - ``make stability`` to 200 GHz and ``make kick``, with the estimates
+     - STABILITY_STATUS
+   * - R18
+     - the mu row looks only from 1 to 60 GHz, and some feed geometries ring
+       above any S-parameter sweep
+     - the locked row can pass an unstable amplifier
+     - project rows mu_wide (least mu from 0.1 to 100 GHz) and kick (decay
+       of the slowest ringing after a 1 ps, 1 mA pulse into mid and into c,
+       0.2 ps steps over 2 ns) at every corner, in signoff/iselna.rows.toml
+     - sp and kick benches at every corner
+     - MUWIDE_STATUS
+   * - R19
+     - straps over the kit's DC density (Q2's collector bus 2.7 mA/um on
+       Metal2 at fast_hot, the c port about six Via2 cuts, iref and the
+       reference's vcc rail on narrow Metal1)
+     - reliability
+     - every strap and via array sized from its fast_hot, 1.65 V current and
+       recorded by the layout script, which refuses more than 80 % of the
+       limit; c rises to TopMetal1 at the north edge through 72 cuts of each
+       of Via2 to Via4 and 18 TopVia1 cuts, sized for 10 mA
+     - ``make straps-table`` (the datasheet's current-density table)
+     - every record within 80 %; the most used is the c bus on Metal2,
+       4.1 mA on 3.24 um (63 %)
+   * - R20
+     - no contacted substrate tie near the HBTs
+     - silicon risk
+     - a ptap1 ring round the cascode's 2 x 4 array, strapped to the vss
+       straps; a tie ring round the replica; tie strips west, north and east
+       of the reference's npn array
+     - drc and lvs in each cell's configuration
+     - drc and lvs pass in all three
+   * - R21
+     - antenna and density decks not run, and no no-fill over the RF nets
+     - silicon risk
+     - no-fill on every metal, Activ and GatPoly over the cascode, drawn as
+       the cell iselna_cascode_nofill in the cascode's coordinates, because
+       Magic reads the blockage as an obstruction and drops the RF nets'
+       coupling capacitance (pending row with a 'tool:' reason); antenna and
+       density decks by hand
+     - ``make decks``; ``make layout`` checks the blockage's coverage
+     - antenna clean in all three cells; every layer below its density
+       minimum, as for any unfilled block (table in the datasheet)
+   * - R22
+     - wire resistance lowers the reference current by 2.3 %, hidden by
+       capacitance-only extraction
+     - bias accuracy
+     - the output leg folded into three rows of ten fingers under Metal4
+       vcc straps; the reference and the mirror extracted with wire
+       resistance in their own configurations and in the whole one
+     - block_ptat at tt with and without wire resistance; every row
+     - 0.25 % (300.00 to 299.25 uA at tt); cell area 4472 um2 against
+       11053 um2
+   * - R23
+     - b and e ports at one point, c on Metal2 inside the cell, vcas at the
+       far edge
+     - integration risk
+     - ports on TopMetal1 at the edges that face their blocks: b west, e
+       south, c north, vcas east toward the mirror
+     - port table and layout plot in the datasheet
+     - done
+   * - R24
+     - RB at the end of the mirror's resistor row
+     - bias accuracy
+     - RB in the middle of the 21 units, at the centroid of the twenty
+       replica base units
+     - lvs and ic_over_t in the mirror's configuration
+     - ICT_STATUS
+   * - R25
+     - output match narrow and corner-dependent (S22 -5.2 dB at fast_cold)
+     - integration gap
+     - tank damped by 386 ohm across Lc; Lc, C1, C2 and the loss resistors
+       retuned with Lb, Cin and Le; project rows s22 (23 to 25 GHz) and
+       s11_wide (22 to 26 GHz)
+     - sp bench at every corner
+     - S22_STATUS
+   * - R26
+     - Touchstone file without noise data, and its header naming another
+       commit
+     - views gap
+     - the noise_band bench fits NFmin, Gamma opt and Rn from nine source
+       impedances over 18 to 30 GHz, and ``make touchstone`` writes them
+     - tests/test_touchstone.py reads a file back with scikit-rf and checks
+       doc/iselna_tt.s2p against the noise bench
+     - TOUCHSTONE_STATUS
+   * - R27
+     - npn13G2 pin geometry copied as literals in the layout script
+     - maintainability
+     - pin boxes and emitter windows read from the PCell, extents derived
+       from Nx
+     - layout script
+     - done
+
+Beside the findings, revision B halved the bias overhead. The replica is one
+Nx=1 instance at Q1's current density, the mirror ratio is 20, and the
+reference's output leg carries 300 uA. Supply power at tt is POWER_STATUS
+against 10.14 mW before, and short of the 9.5 mW aim. The return inductance
+that ``make stability`` allows stays below its 50 pH aim, for the reason and
+after the attempts recorded in doc/failures.rst.

@@ -4,7 +4,9 @@ Design failures
 Each note gives what failed, its cause and the fix. The notes up to the raw
 reader were met in schematic simulation at tt unless a corner is named. The
 later ones were met while drawing the core (DRC and LVS in the cells' own
-configurations) and on the extracted netlists of the drawn cells.
+configurations) and on the extracted netlists of the drawn cells. The notes
+under "Revision B" were met while redrawing the three cells and retuning the
+passives for the project's own rows.
 
 Reference never started at slow_cold
    The first start-up was an sg13_hv NMOS follower into the base node of the
@@ -127,3 +129,128 @@ Ripple transient stopped where two time grids met
    The first ripple_tone run stopped on a time step too small where the 50 ps
    grid of the ripple and the 2 ps grid of the tone came within a fraction of
    a picosecond. The tone grid is shifted by 1 ps.
+
+
+Revision B
+----------
+
+Output match narrow over the corners
+   With the lightly loaded tank of the first core, S22 from 23 to 25 GHz was
+   -3.3 dB at fast_cold and -10.9 dB at slow_hot, because the resonance moves
+   by about 2 GHz over the corners (25.3 GHz at fast_cold, 23.0 GHz at
+   slow_hot). For -10 dB over 23 to 25 GHz at every corner the loaded Q of the
+   tank must stay near 4. A 386 ohm rppd across Lc damps it, and Lc, C1, C2
+   and the two loss resistors were retuned with Lb, Cin and Le for S22 and S11
+   from 22 to 26 GHz at every corner. The damping costs about 2.5 dB of S21.
+
+No-fill hid the devices from LVS
+   Activ no-fill (1/23) over the cascode array made LVS find no npn13G2 and no
+   rppd, because the kit's Magic technology reads the blockage as an
+   obstruction painted over the device layers. The Activ blockage leaves out
+   the PCells, where the fill rules keep filler away anyway.
+
+No-fill hid the coupling capacitance from extraction
+   With the metal no-fill drawn in the cascode cell, signoff's extraction gave
+   c 6.0 fF against 24.6 fF without it, and b to e 0.6 fF against 9.3 fF,
+   because Magic reads datatype 23 as an obstruction in the gaps between the
+   wires. Every RF row would have been judged on optimistic parasitics. The
+   no-fill is drawn as a cell of its own, iselna_cascode_nofill, in the same
+   coordinates, and the signed-off cell holds none (signoff/pending).
+
+Core current 5 % low with the strap estimates
+   Once the cascode's strap estimates went into the top level, the emitter
+   strap's 0.41 ohm and Le's larger loss lowered Q1 from 5.99 to 5.69 mA at
+   tt. The replica's emitter resistor now copies both drops (22.2 ohm), and Q1
+   runs 5.97 mA at tt.
+
+Model S21 off by a third of a decibel
+   With the strap, feed and return estimates in the transistors' top level,
+   the model read S21 0.34 dB low and S11 2 dB low at fast_cold. The 0.71 ohm
+   and 5 pH under the cascode's ground carry its substrate, divider and cmim
+   currents. The model now refers the fitted cascode to its own ground node
+   and returns that node through the same estimates, and the error is 0.05 dB.
+
+Planted cmim fault no longer broke mu
+   With the output tank damped for S22, the planted fault that ties both
+   vcas cmims to vcc left mu at 1.14 to 1.17 at every corner, so the mu row
+   no longer caught it (``signoff run --only faults``). The fault takes S21 to
+   4.8 to 8.6 dB, so it now aims at the s21 row. The design was not changed to
+   catch it.
+
+Return inductance limit below its aim
+   ``make stability`` keeps mu above 1 from 0.1 to 200 GHz with at most
+   15 pH of return at fast_cold, against an aim of 50 pH. Three attempts were
+   recorded, each at fast_cold on the extracted cascode with the feed
+   estimates in:
+
+   - the first cut of the redrawn cell, with the light output load: 20 pH;
+   - the cmims halved to 1.03 pF: 15 pH, with mu at 20 pH 0.973 against
+     0.959;
+   - a 2 pF cmim with 3, 10 or 30 ohm in series across the divider's lower
+     leg: 10, 15 and 15 pH.
+
+   With the coupling of b and c to the cell's ground set to zero in a copy of
+   the extracted netlist, mu at 20 pH rose only from 0.959 to 0.970, and the
+   failing frequency moved from 55 to 73 GHz. The limit is set by the HBTs'
+   own substrate coupling, which returns through the same inductance as Q2's
+   decoupling, so the cell's ground must be tied to the ground that Le
+   returns to within 15 pH. The aim stays missed.
+
+Layout constants shadowed across cells
+   The mirror's ROW and the reference's NORTH took names that the cascode
+   section already used, and the later definition won at run time. The mirror
+   clash broke ``make layout`` in a fault's build copy. The reference's NORTH
+   ran the cascode's c trunk up to y = 55.4 um, which DRC and LVS passed but
+   which more than doubled the cell's area (5440 against 3225 um2). Each
+   section's names are now its own.
+
+Two layout scripts at once
+   Two ``make layout`` runs started together in one tree failed in the kit's
+   PCell library, which writes and removes /tmp/via_stack_code_pre.py when it
+   loads. Layout runs are kept one at a time.
+
+Reference tie strips too close
+   The west and north tie strips around the reference's npn array left
+   0.24 um of pSD gap against the 0.31 um of pSD.b. The west strip is shorter
+   and the two meet on Metal1 only.
+
+ne shorted to st
+   A full-width via stack on the PTAT resistor's top contact put Metal2 over
+   the st wire that rises past it. The stack now ends 0.3 um short of it.
+
+Wire resistance in series with the PTAT resistor
+   The rc extraction showed 13 ohm of contacts and vias in series with the
+   2.8 kohm PTAT resistor, 0.4 % of the reference current, from 2 x 2 via
+   stacks. Full via arrays at the resistor top and on the outer emitters
+   bring it to 9 ohm and the error to 0.25 %.
+
+Mirror tie ring against the replica
+   The replica's tie ring sat 0.22 um from its pSD, under pSD.b. Closing the
+   gap with a pSD box made Magic lose the npn13G2 (iref shorted to vss), so
+   the ring is spaced 0.34 um from the PCell's outline instead.
+
+Bent bleed length at fifteen bends
+   At b = 15 each bend extracts about 1.18 um, against 0.73 um at b = 7, so
+   l = 23.32 um extracted as 390.8 um. The bleed is drawn with l = 22.89 um,
+   which extracts as 384 um.
+
+Replica emitter strap in series with xre
+   A Metal2 plate only as wide as xre's head put 3.65 ohm of wire in series
+   with the 11.6 ohm xre in the rc extraction, and Q1 read 6.10 mA at tt. The
+   plate now covers xre's body too (2.54 ohm), and xre is tuned with it.
+
+Mirror vias off the resistor heads
+   Vias centred on a lengthened pad sat off an rppd head (V1.c1), and a
+   0.3 x 0.46 um Metal2 pad was under the least area (M2.d). The cuts are
+   centred on the heads and the pads lengthened away from them.
+
+Kick envelope wrapped round
+   A Hilbert envelope of the kick's ringing gave -38 dB/ns where the
+   half-cycle peaks gave -176 dB/ns, because its FFT wraps the early ring onto
+   the late tail. The post reads the peak of each half-cycle, and its tests
+   catch the wrap.
+
+vcas tail taken for a ring
+   The kick's slow tail through the 300 ohm divider and the cmims does not
+   oscillate, and it tripped the zero-crossing check. The post takes off a
+   100 ps moving average first, so it judges ringing above about 10 GHz.

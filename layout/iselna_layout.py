@@ -393,10 +393,20 @@ def draw_cascode_nofill(cascode):
     extent = cascode.top.dbbox()
     for layer in NOFILL:
         sheet.box(layer, extent.left, extent.bottom, extent.right, extent.top)
-    blockage = db.Region(extent.to_itype(cascode.layout.dbu))
+    devices = db.Region()
     for instance in cascode.top.each_inst():
-        blockage -= db.Region(instance.bbox())
+        devices += db.Region(instance.bbox())
+    blockage = db.Region(extent.to_itype(cascode.layout.dbu)) - devices
     sheet.top.shapes(sheet.layout.layer(*ACTIV_NOFILL)).insert(blockage)
+
+    # The cell is laid over the cascode by hand, so its coverage is checked here.
+    cell_area = db.Region(extent.to_itype(cascode.layout.dbu))
+    for layer in NOFILL:
+        covered = db.Region(sheet.top.shapes(sheet.layout.layer(*layer)))
+        if not (cell_area - covered).is_empty():
+            raise ValueError(f"no-fill {layer} leaves part of iselna_cascode open")
+    if not (blockage & devices).is_empty():
+        raise ValueError("Activ no-fill overlaps a PCell")
     return sheet
 
 

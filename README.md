@@ -7,7 +7,7 @@ Iselna is a 24 GHz low-noise amplifier IP for the receive front end of a short-r
                            │                │                      │
                     ┌──────┴──────┐  iref ┌─┴───────────┐   ┌──────┴──────┐
                     │ iselna_ptat │──────▶│iselna_mirror│   │ iselna_load │──▶ rf_out
-                    │ 600 uA PTAT │       │ replica, RB │   │ Lc, C1/C2   │    50 ohm
+                    │ 300 uA PTAT │       │ replica, RB │   │ Lc, C1/C2   │    50 ohm
                     └─────────────┘       └──────┬──────┘   └──────┬──────┘
                                       bias (RB) │                │ c
                     ┌───────────────────────────┘                │
@@ -66,7 +66,7 @@ Set-up installs the Python packages that the benches and tests import:
 
     python3 -m pip install numpy scipy scikit-rf matplotlib pytest
 
-The layout script needs the `klayout` Python module, which `$PYTHON_EXE` names (the design machines' EDA Python has it; CI installs it from PyPI into python3 where `$PYTHON_EXE` is not given). `make layout` draws the three cells into build/gds/. `make sim` simulates S-parameters, noise and the 24 GHz tone at typical. `make check` is the test command: it runs the pytest suite, draws the layout, then runs `signoff run` on each configuration in signoff/ (the three drawn cells, then the whole design).
+The layout script needs the `klayout` Python module, which `$PYTHON_EXE` names (the design machines' EDA Python has it; CI installs it from PyPI into python3 where `$PYTHON_EXE` is not given). `make layout` draws the three cells into build/gds/, with the cascode's no-fill as a cell of its own (iselna_cascode_nofill) in the same coordinates. `make sim` simulates S-parameters, noise and the 24 GHz tone at typical. `make check` is the test command: it runs the pytest suite, draws the layout, then runs `signoff run` on each configuration in signoff/ (the three drawn cells, then the whole design).
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. A design is signed off only when the last line of `signoff run` reads `SIGNOFF PASS`. While a row, a cell or a fault stands in signoff/pending, the last line reads `SIGNOFF OPEN`.
 
@@ -77,14 +77,16 @@ Other targets:
 | `make iip3` | two-tone intercept at typical, with the IM3 slope and floor |
 | `make p1db` | input 1 dB compression at tt and slow_cold |
 | `make ripple` | supply ripple at rf_out and the gain modulation it causes, at tt and slow_cold |
-| `make touchstone` | build/touchstone/iselna_CORNER.s2p at every corner, doc/iselna_tt.s2p and doc/sparams_corners.png |
+| `make touchstone` | build/touchstone/iselna_CORNER.s2p with the two-port noise parameters at every corner, doc/iselna_tt.s2p and doc/sparams_corners.png |
 | `make tables` | doc/corners.rst, the datasheet's corner table, from a whole run's values.csv |
 | `make model-fits` | the model bench at every corner, its parameters kept in build/model/ |
 | `make records` | the model's spectra, sweeps and S21 yield (after a 30-sample mismatch run of the sp bench at each slow and fast corner), and their plots |
 | `make noise-params` | the Q1 sizing sweep (in the datasheet's noise-match section), and the built core's noise parameters |
 | `make blocks` | block testbenches at typical |
-| `make stability` | mu from 1 to 100 GHz against inductance in the cascode cell's return, at fast_cold and slow_hot |
-| `make straps` | sp and noise at tt and slow_hot with hand estimates of Q1's strap resistance and inductance |
+| `make stability` | mu from 0.1 to 200 GHz against inductance in the cascode cell's return, at fast_cold and slow_hot |
+| `make kick` | ringing after a 1 ps current pulse into mid and into c, at fast_cold and slow_hot |
+| `make decks` | the kit's antenna and density decks on each drawn cell (signoff runs neither) |
+| `make straps-table` | doc/straps.rst, the current-density table, from the sizes that the layout script draws |
 | `make diagnostics` | RB's share of the output noise and Q1's temperature against the replica's, on the schematic |
 | `make tones` | regenerates the tone sources of the function, iip3 and p1db benches |
 | `make plots` | the datasheet plots, from the last whole run |
@@ -99,5 +101,5 @@ Other targets:
 | iselna/ | raw-file reader, the S-parameter, noise, tone and start-up measurements, the amplifier model, its records and the Touchstone writer |
 | tests/ | pytest suite; cases/ holds its own decks, faults/ the planted faults |
 | layout/ | the klayout.db script that draws the three cells |
-| signoff/ | the configurations, the shared bench list, the locked limits and the pending list |
+| signoff/ | the configurations, the shared bench list, the locked limits, the project's own rows (iselna.rows.toml) and the pending list |
 | doc/ | datasheet, design review table, failure notes and plots |
