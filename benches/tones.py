@@ -15,7 +15,7 @@ TONES = {
 # Sine sources whose level steps up every step_ns from start_ns, one level a step. The
 # posts take the same schedule (--start, --step) from signoff/benches.toml.
 STEPPED = {
-    "iip3_tones.inc": dict(start_ns=7940, step_ns=30, frequencies=[24.0e9, 24.1e9],
+    "iip3_tones.inc": dict(start_ns=10, step_ns=30, frequencies=[24.0e9, 24.1e9],
                            levels_dbm=[-36, -30], grid_ps=1),
     "p1db_tone.inc": dict(start_ns=7880, step_ns=15, frequencies=[24.0e9],
                           levels_dbm=[-30, -20, -16, -14, -13, -12, -11.5, -11], grid_ps=2),

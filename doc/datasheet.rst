@@ -508,15 +508,30 @@ core current by that much. On the schematic the replica runs 0.19 K hotter
 than Q1 at tt (``make diagnostics``), and the replica's emitter resistor trims
 that.
 
-Return inductance of the vcas cmim
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Return inductance of the cascode's ground
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ground return of the cascode cell must stay short. ``make stability``
-sweeps an inductance in series with the cell's vss (the vcas cmim's return)
-and keeps mu above 1 from 1 to 100 GHz up to 25 pH at fast_cold and 40 pH at
-slow_hot. At fast_cold, 30 pH gives mu = 0.994 at 28 GHz. The drawn
-plate-to-label path is 2.8 pH by hand, so the connection from the cell's vss
-to the ground that Le returns to must stay below about 22 pH.
+The cascode cell's ground must reach the ground that Le returns to through a
+short, wide path. ``make stability`` sweeps an inductance in series with the
+cell's vss, in place of the 4.6 pH estimate of its own straps, with the Q2
+feed estimates in, and finds the least mu from 0.1 to 200 GHz (extracted
+cells, 0.1 GHz steps).
+
+==========  =====  =====  =====  =====  =====  =====  =====
+return pH   0      10     15     20     25     30     40
+==========  =====  =====  =====  =====  =====  =====  =====
+fast_cold   1.039  1.043  1.003  0.959  0.910  0.855  0.538
+slow_hot    1.050  1.054  1.032  1.007  0.980  0.950  0.879
+==========  =====  =====  =====  =====  =====  =====  =====
+
+mu stays above 1 up to 15 pH at fast_cold and 20 pH at slow_hot. The first
+failure lies between 54 and 62 GHz, above the band, and beyond 35 pH it moves
+into the band (near 26 GHz). Since the cell's own straps take 4.6 pH of the
+15 pH, the connection from the two vss labels to the ground that Le returns
+to must stay below about 10 pH, which a TopMetal2 ground plane under the
+labels gives. The aim was 50 pH. Halving the cmims or damping vcas did not
+move the limit, because the HBTs' own substrate coupling returns through the
+same inductance (doc/failures.rst).
 
 Power over corners
 ~~~~~~~~~~~~~~~~~~
@@ -572,18 +587,19 @@ extracted cells).
 corner     small-signal    input P1dB   output P1dB   Q1 current
            gain
 =========  ==============  ===========  ============  ===========
-tt         17.91 dB        -14.59 dBm   2.32 dBm      6.01 mA
-slow_cold  16.51 dB        -13.62 dBm   1.89 dBm      4.16 mA
+tt         14.72 dB        -11.98 dBm   1.74 dBm      5.97 mA
+slow_cold  13.73 dB        -12.07 dBm   0.66 dBm      4.14 mA
 =========  ==============  ===========  ============  ===========
 
-Q2's collector sits only 8 to 24 mV above its base (vcas = 0.98 vcc), which
-leaves little room for the swing at its collector. Q2 was not probed in these
-runs. With the default trapezoidal integration, the tt run
-stopped on a time step too small in Q2, 0.3 ns into the -15 dBm level of this
-schedule and at -9 dBm in an earlier one whose last good level (-11 dBm) gave
--14.75 dBm. The bench therefore integrates with gear, which reads the
-small-signal gain 0.1 dB lower and P1dB about 0.16 dB higher. Levels above
--11 dBm were not run with gear. A receiver that must survive a strong
+Compression is set at the output, where Q2's collector sits only 8 to 24 mV
+above its base (vcas = 0.98 vcc) and leaves little room for the swing. The
+damped tank of revision B gives about 3 dB less gain than the first core, so
+the input P1dB rose by about 2.6 dB while the output P1dB fell by 0.6 dB. Q2
+was not probed in these runs. Near saturation Q2 stops the transient on a
+time step too small: with the strap estimates in, reltol 1e-4 stopped at
+-11 dBm and gear at second order at -10 dBm (tt), so the bench integrates
+with gear at the default reltol and its levels end at -11 dBm, above the
+1 dB point at both corners. A receiver that must survive a strong
 interferer at its input needs its own limiter ahead of Iselna.
 
 Supply rejection
