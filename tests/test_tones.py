@@ -108,4 +108,10 @@ def test_posts_read_the_schedule_that_the_sources_play(bench, filename):
     assert math.isclose(options["step"], schedule["step_ns"] * 1e-9, rel_tol=1e-12)
     stop_ns = schedule["start_ns"] + schedule["step_ns"] * len(schedule["levels_dbm"])
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-    assert re.search(rf"^tran \S+ {stop_ns / 1000:g}u ", deck, re.MULTILINE)
+    stops = re.findall(r"^\s*tran \S+ ([0-9.]+)([un]) ", deck, re.MULTILINE)
+    assert len(stops) == 1
+    value, unit = stops[0]
+    stop = float(value) * {"u": 1e-6, "n": 1e-9}[unit]
+    # The post accepts a stop within a millionth of a step past the last level.
+    step = schedule["step_ns"] * 1e-9
+    assert stop_ns * 1e-9 * (1 - 1e-12) <= stop <= stop_ns * 1e-9 + 1e-6 * step
