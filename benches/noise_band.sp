@@ -6,6 +6,10 @@ vs src 0 dc 0 ac 1
 rs src s1 50 noisy=0
 ls s1 s2 1e-15
 cs s2 rf_in 1
+* DC path for rf_in, which the series capacitors otherwise leave floating: at slow_cold the
+* operating point failed on a singular matrix without it. Noiseless and 1 Gohm, it is not
+* seen at 24 GHz.
+rdc rf_in 0 1g noisy=0
 rl rf_out 0 50 noisy=0
 .option num_threads=1
 

@@ -24,19 +24,21 @@ CORNERS = records.CORNERS
 
 
 def sparams_plot():
-    figure, (gain, stability) = plt.subplots(1, 2, figsize=(8, 3.2))
+    figure, (gain, stability) = plt.subplots(1, 2, figsize=(9, 3.4))
     for corner in CORNERS:
         network = network_from_raw(RUNS / "sp" / corner / "sp.raw")
         ghz = network.f / 1e9
         line, = gain.plot(ghz, network.s_db[:, 1, 0], label=f"S21 {corner}")
         gain.plot(ghz, network.s_db[:, 0, 0], color=line.get_color(), linestyle="--")
+        gain.plot(ghz, network.s_db[:, 1, 1], color=line.get_color(), linestyle=":")
         stability.plot(ghz, mu_factor(network), color=line.get_color(), label=corner)
-    gain.axhline(11, color="grey", linewidth=0.8)
-    gain.axhline(-7, color="grey", linewidth=0.8)
-    gain.set(xlabel="frequency (GHz)", ylabel="dB", xlim=(10, 40), ylim=(-30, 25),
-             title="S21 (solid) and S11 (dashed)")
+    for level in (11, -10):
+        gain.axhline(level, color="grey", linewidth=0.8)
+    gain.set(xlabel="frequency (GHz)", ylabel="dB", xlim=(10, 40), ylim=(-30, 20),
+             title="S21 (solid), S11 (dashed), S22 (dotted)")
     stability.axhline(1, color="grey", linewidth=0.8)
-    stability.set(xlabel="frequency (GHz)", ylabel="mu", ylim=(0.9, 3), title="stability factor")
+    stability.set(xlabel="frequency (GHz)", ylabel="mu", xlim=(0, 100), ylim=(0.9, 3),
+                  title="stability factor, 0.1 to 100 GHz")
     stability.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/sparams.png", dpi=90)

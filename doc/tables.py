@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff/iselna.limits.toml"
+LIMITS = [ROOT / "signoff/iselna.limits.toml", ROOT / "signoff/iselna.rows.toml"]
 CONFIG = ROOT / "signoff/iselna.toml"
 PENDING = ROOT / "signoff/pending"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -157,11 +157,18 @@ def row_label(spec):
 
 
 def build(values_path, limits_path=LIMITS, pending_path=PENDING):
-    limits = load_toml(limits_path)
-    corners = [corner["name"] for corner in limits.get("corner", [])]
-    specs = {spec["name"]: spec for spec in limits.get("spec", [])}
+    """The corner table from the locked limits and any further rows files."""
+    paths = [limits_path] if isinstance(limits_path, (str, Path)) else list(limits_path)
+    corners, specs = [], {}
+    for path in paths:
+        limits = load_toml(path)
+        corners += [corner["name"] for corner in limits.get("corner", [])]
+        for spec in limits.get("spec", []):
+            if spec["name"] in specs:
+                raise TableError(f"{path}: row {spec['name']} is given twice")
+            specs[spec["name"]] = spec
     if not corners or not specs:
-        raise TableError(f"{limits_path}: no corners or no rows")
+        raise TableError(f"{', '.join(map(str, paths))}: no corners or no rows")
     pending = pending_rows(pending_path)
 
     found = {name: {} for name in specs}
@@ -215,7 +222,8 @@ def render(values_path, header, rows, config=CONFIG):
     drawn, schematic = drawn_cells(config)
     if not drawn or not schematic:
         raise TableError(f"{config}: expected both drawn and schematic cells")
-    caption = ("Every row of the specification at each corner, from a whole ``signoff run "
+    caption = ("Every row of the specification and of the project's own rows at each corner, "
+               "from a whole ``signoff run "
                f"signoff/iselna.toml``. {words(drawn)} are simulated from their extracted "
                f"layouts and {words(schematic)} from their schematics. A mismatch cell gives "
                "the worst sample, its number and the sample count. A pending row is listed "
@@ -237,12 +245,14 @@ def main(argv=None):
                                      description="Corner table of the datasheet from values.csv.")
     parser.add_argument("values", help="spec/values.csv of a whole signoff run")
     parser.add_argument("output", help="the .rst file to write")
-    parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--limits", action="append",
+                        help="limits or rows file, repeated (default: the locked limits and "
+                             "signoff/iselna.rows.toml)")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--pending", default=PENDING)
     arguments = parser.parse_args(argv)
     try:
-        header, rows = build(arguments.values, arguments.limits, arguments.pending)
+        header, rows = build(arguments.values, arguments.limits or LIMITS, arguments.pending)
         text = render(arguments.values, header, rows, arguments.config)
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)

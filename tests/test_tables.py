@@ -17,8 +17,12 @@ tables = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(tables)
 
 
+LOCKED = ROOT / "signoff/iselna.limits.toml"
+
+
 def cells(path=VALUES, **options):
     options.setdefault("pending_path", PENDING)
+    options.setdefault("limits_path", LOCKED)
     header, rows = tables.build(path, **options)
     assert header == ["row", "unit", "limit"] + CORNERS
     return {row[0].split()[0]: dict(zip(header, row)) for row in rows}
@@ -35,7 +39,7 @@ def edited(tmp_path, change):
 
 def run(values, output):
     return subprocess.run([sys.executable, str(ROOT / "doc/tables.py"), str(values), str(output),
-                           "--pending", str(PENDING)], cwd=ROOT, capture_output=True, text=True, timeout=60)
+                           "--pending", str(PENDING), "--limits", str(LOCKED)], cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
 # KNOWN TABLE
@@ -186,3 +190,21 @@ def test_bad_header_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     result = run(tmp_path / "absent.csv", tmp_path / "corners.rst")
     assert result.returncode != 0 and "cannot read" in result.stderr
+
+
+def test_own_rows_file_adds_its_rows(tmp_path):
+    own = tmp_path / "rows.toml"
+    own.write_text('[[spec]]\nname = "s22"\nfigure = "sp.s22_max_db"\nmax = -10\nunit = "dB"\n')
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES.read_text() + "".join(
+        f"s22,{corner},{-12.5 - index},dB,schematic\n" for index, corner in enumerate(CORNERS)))
+    table = cells(values, limits_path=[LOCKED, own])
+    assert table["s22"]["tt"] == "-12.50"
+    assert table["s22"]["fast_hot"] == "-16.50"
+    with pytest.raises(tables.TableError, match="unknown row 's22'"):
+        cells(values)
+
+
+def test_row_given_in_two_files_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="given twice"):
+        cells(limits_path=[LOCKED, LOCKED])
