@@ -36,20 +36,33 @@ Performance
 =================================  ===========  ==========  ===============
 quantity (extracted)               typical      worst       limit
 =================================  ===========  ==========  ===============
-S21 at 24 GHz                      18.08 dB     15.85 dB    at least 11 dB
-noise figure at 24 GHz             1.45 dB      2.19 dB     at most 4.5 dB
-worst S11, 23 to 25 GHz            -11.96 dB    -10.02 dB   at most -7 dB
-least mu, 1 to 60 GHz              1.086        1.085       above 1
-IIP3 at -30 dBm per tone           -3.01 dBm                at least -10 dBm
-input P1dB (tt and slow_cold)      -14.59 dBm   -14.59 dBm
-supply power, 1.5 V, 27 C          10.14 mW                 at most 13 mW
-core current, 1.5 V, 27 C          6.01 mA
-model S21 against transistors      0.025 dB     0.034 dB    at most 0.5 dB
+S21 at 24 GHz                      14.88 dB     13.00 dB    at least 11 dB
+noise figure at 24 GHz             1.68 dB      2.49 dB     at most 4.5 dB
+worst S11, 23 to 25 GHz            -12.45 dB    -10.86 dB   at most -7 dB
+least mu, 1 to 60 GHz              1.112        1.101       above 1
+least mu, 0.1 to 100 GHz (own)     1.063        1.060       above 1
+worst S22, 23 to 25 GHz (own)      -15.31 dB    -10.52 dB   at most -10 dB
+worst S11, 22 to 26 GHz (own)      -11.91 dB    -10.51 dB   at most -10 dB
+kick decay (own)                   -258.6       -252.3      at most -20
+                                   dB/ns        dB/ns       dB/ns
+IIP3 at -30 dBm per tone           -1.13 dBm                at least -10 dBm
+input P1dB (tt and slow_cold)      -11.98 dBm   -12.07 dBm
+supply power, 1.5 V, 27 C          9.62 mW                  at most 13 mW
+core current, 1.5 V, 27 C          5.97 mA
+model S21 against transistors      0.042 dB     0.054 dB    at most 0.5 dB
 =================================  ===========  ==========  ===============
 
-The worst figures are at slow_hot (ss, 1.35 V, 85 C), where the sagged rail
-and the hot HBTs cost about 2 dB of gain. Over 30 mismatch samples at each
-slow and fast corner, S21 stays at 15.50 dB or more (slow_hot, 1.35 V).
+Rows marked (own) are the project's own, in signoff/iselna.rows.toml, and
+gate like the specification's. The worst figures are at slow_hot (ss,
+1.35 V, 85 C), where the sagged rail and the hot HBTs cost about 2 dB of
+gain, except the wide S11 (fast_cold) and the least wide mu (slow_cold).
+Over 30 mismatch samples at each slow and fast corner, S21 stays at 12.48 dB
+or more (slow_hot, 1.35 V). The same samples put S22 from 23 to 25 GHz as
+high as -8.76 dB (fast_cold at 1.35 V) and S11 from 22 to 26 GHz as high as
+-9.76 dB (slow_hot), so those two hold their -10 dB only for the nominal
+devices (``make records``, its mismatch step). The damped output tank costs
+about 2.5 dB of S21 against a lightly loaded one, which is the price of S22
+under -10 dB at every corner.
 
 The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss with the wcs
 resistor, capacitor and HBT models, 1.35 V, -40 C and 85 C), and fast_cold and
@@ -60,29 +73,30 @@ README names.
 .. include:: corners.rst
 
 =========  =========  =========  =========  =========  ========  =======
-corner     S21 dB     S21 dB     S21 dB     S22 dB     NF dB     mu
-           23 GHz     24 GHz     25 GHz     24 GHz     24 GHz
+corner     S21 dB     S21 dB     S21 dB     S22 dB     NF dB     mu, 0.1
+           23 GHz     24 GHz     25 GHz     24 GHz     24 GHz    to 100
 =========  =========  =========  =========  =========  ========  =======
-tt         17.71      18.08      17.79      -9.9       1.45      1.086
-slow_cold  16.95      16.70      15.82      -16.3      1.37      1.085
-slow_hot   16.24      15.85      14.85      -17.2      2.19      1.085
-fast_cold  18.32      19.20      19.67      -5.2       0.91      1.088
-fast_hot   17.95      18.79      19.17      -5.7       1.45      1.088
+tt         15.10      14.88      14.39      -26.8      1.68      1.063
+slow_cold  14.32      13.89      13.25      -16.2      1.57      1.060
+slow_hot   13.51      13.00      12.31      -15.0      2.49      1.066
+fast_cold  16.06      16.18      15.99      -17.1      1.07      1.066
+fast_hot   15.58      15.64      15.38      -19.2      1.70      1.069
 =========  =========  =========  =========  =========  ========  =======
 
-The gain peaks at 24.0 GHz at tt, 23.0 GHz at slow_hot and 25.25 GHz at
-fast_cold. The output match is good at the slow corners and poor at the fast
-ones (S22 of -5.2 dB at fast_cold), because the corners move the tank more
-than the divider. The input impedance at 24 GHz is 30.5 + j2.0 ohm at tt,
-27.6 + j10.4 ohm at slow_hot and 34.4 - j8.6 ohm at fast_cold. It is not
-50 ohm, because the match was tuned for gain at slow_hot under an S11 bound of
--10 dB rather than for the best S11.
+The band is flat within 0.7 dB from 23 to 25 GHz at tt and within 1.2 dB at
+slow_hot, where the tank peaks low. The least mu from 0.1 to 100 GHz lies at
+100 GHz at every corner, and the least from 1 to 60 GHz at 60 GHz. The kick
+bench sees the slowest ringing at 21.4 to 23.3 GHz, the output tank, decaying
+by 252 to 282 dB/ns.
 
 .. image:: sparams.png
 
 The band from 18 to 30 GHz at the five corners comes from ``make touchstone``,
 which writes one Touchstone file a corner from the sp bench on the extracted
-cells. The typical one is doc/iselna_tt.s2p.
+cells, with the two-port noise parameters from the noise_band bench (NFmin,
+Gamma opt and Rn / 50 from 18 to 30 GHz, fitted at each frequency from
+``.noise`` at nine source impedances and referred to a 290 K source). The
+typical one is doc/iselna_tt.s2p.
 
 .. image:: sparams_corners.png
 
@@ -289,7 +303,7 @@ that move with the current, and the noise figure still rises from 1.29 to
 .. image:: bias.png
 
 At tt and 1.5 V the core runs 4.63 mA at -40 C and 7.12 mA at 85 C (the
-model's PTAT sweep). The least Vce of Q1 is VCE_STATUS (slow process, 1.35 V,
+model's PTAT sweep). The least Vce of Q1 is 0.437 V (slow process, 1.35 V,
 -40 C), inside the 0.4 to 2.0 V range for which the npn13G2 model was fitted.
 
 Start-up
@@ -302,7 +316,7 @@ loop current. The reference settles during the 10 us ramp at every corner.
 Its output current is not probed directly, because extraction renumbers the
 output PMOS and the replica. The startup bench derives it from Q1's
 collector current, I(Le) - I(Lb), which the mirror holds at twenty times it
-(IREF_STATUS at tt). The block testbench, which feeds the reference through its
+(298.3 uA at tt, startup bench). The block testbench, which feeds the reference through its
 own supply and output sources, gives the reference's own supply current (its
 two legs and the start-up branch) as 40.7 uA at tt (reference extracted with
 wire resistance).
@@ -474,20 +488,20 @@ Corner crossings
 ----------------
 
 Outside CI, the block testbenches ran at crossings that the locked corners do
-not reach, with the three drawn cells extracted (``signoff sim
+not reach, with the three drawn cells extracted (revision B) (``signoff sim
 signoff/iselna.toml BENCH --corner CORNER --at vdd=V``). Nothing stopped
 working and no row was missed.
 
 ================================  =============================================
 case                              result
 ================================  =============================================
-block_core, slow_cold at 1.65 V   6.06 mA, S21 18.0 dB, S11 at 24 GHz -12.9 dB,
-                                  mu 1.085
-block_core, fast_hot at 1.35 V    5.98 mA, S21 17.8 dB, S11 at 24 GHz -11.8 dB,
-                                  mu 1.088
-block_mirror, same two cases      Ic/T error of the mirror alone 2.27 and
-                                  1.52 %
-block_ptat, same two cases        426 and 790 uA, settled during the ramp
+block_core, slow_cold at 1.65 V   6.28 mA, S21 15.5 dB, S11 at 24 GHz -13.2 dB,
+                                  mu 1.129
+block_core, fast_hot at 1.35 V    6.16 mA, S21 15.0 dB, S11 at 24 GHz -12.4 dB,
+                                  mu 1.168
+block_mirror, same two cases      Ic/T error of the mirror alone 4.91 and
+                                  2.96 %
+block_ptat, same two cases        212 and 394 uA, settled during the ramp
 ================================  =============================================
 
 The block_core and block_mirror cases run on an ideal bias current rather than
@@ -543,41 +557,57 @@ typical only.
 =========  =========  =========
 corner     own rail   1.65 V
 =========  =========  =========
-tt         10.14 mW   11.33 mW
-slow_cold  6.33 mW    8.04 mW
-slow_hot   9.51 mW    11.90 mW
-fast_cold  9.92 mW    9.92 mW
-fast_hot   15.06 mW   15.06 mW
+tt         9.62 mW    10.76 mW
+slow_cold  6.03 mW    7.68 mW
+slow_hot   8.83 mW    11.07 mW
+fast_cold  9.52 mW    9.52 mW
+fast_hot   14.28 mW   14.28 mW
 =========  =========  =========
 
-The most is 15.06 mW at fast_hot and 1.65 V, where the PTAT current and the
+The most is 14.28 mW at fast_hot and 1.65 V, where the PTAT current and the
 rail are both highest. A supply budget must allow for it.
 
 Linearity
 ~~~~~~~~~
 
-The two-tone intercept at tt is the iip3 row (``make iip3``). Two tones at
-24.0 and 24.1 GHz come on after the bias has settled, first at -36 dBm and
-then at -30 dBm per tone, each read over two beat periods. The post prints the
-intercept at -30 dBm, the IM3 slope between the two levels and the margin of
-IM3 over an empty bin, and refuses the figure when the slope lies outside 2.5
-to 3.5 dB/dB or the margin is under 10 dB. The time steps are fixed at 1 ps,
-because steps chosen by the truncation error follow the beat envelope and put
-their error on the IM3 bins (up to 4 dB at -36 dBm).
+The two-tone intercept at tt is the iip3 row (``make iip3``). The run starts
+from the operating point, which must put Q1 between 3 and 10 mA, and two tones
+at 24.0 and 24.1 GHz come on at 10 ns, first at -36 dBm and then at -30 dBm
+per tone, each read over the last two beat periods of its 30 ns. The post
+prints the intercept at -30 dBm, the IM3 slope between the two levels and the
+margin of IM3 over an empty bin, and refuses the figure when the slope lies
+outside 2.5 to 3.5 dB/dB or the margin is under 10 dB. The time steps are
+fixed at 1 ps, because steps chosen by the truncation error follow the beat
+envelope and put their error on the IM3 bins (up to 4 dB at -36 dBm). The
+first core's bench stepped the tones after a 1 us supply ramp and 7 us of
+settling, which on the extracted cells with wire resistance did not finish in
+30 minutes at these tolerances.
+
+The intercept follows the slope-3 convention: the fundamental (1 dB/dB) and
+the stronger IM3 product (3 dB/dB) are extrapolated from the -30 dBm level to
+where they meet. The post prints beside it the intercept with the IM3 product
+on its own measured slope between the two levels.
 
 ========================  ===============  ==================================
 figure                    tt, extracted    run
 ========================  ===============  ==================================
-IIP3 at -30 dBm per tone  -3.01 dBm        iip3 bench
-IIP3 at -36 dBm per tone  -2.68 dBm        iip3 bench
-IM3 slope                 3.11 dB/dB       iip3 bench
-IM3 over the empty bin    46.9 dB          iip3 bench
+IIP3 at -30 dBm per tone  -1.13 dBm        iip3 bench, release run
+IIP3 at -36 dBm per tone  -1.07 dBm        iip3 bench, release run
+IIP3, free slope          -1.55 dBm        iip3 bench, release run
+IM3 slope                 3.02 dB/dB       iip3 bench, release run
+IM3 over the empty bin    14.7 dB          iip3 bench, release run
+run length                275,368 points   iip3 bench, 5 minutes
 ========================  ===============  ==================================
 
-Near -24 dBm per tone the products are no longer third order. With the same
-fixed steps, -30 and -24 dBm gave slopes of 3.46 and 3.55 dB/dB and an
-intercept of -4.49 dBm at -24 dBm, which the post refuses, so the figure is
-taken at -30 dBm.
+The intercept is about 1.9 dB above the first core's -3.01 dBm, since the
+damped tank gives 3 dB less gain ahead of the same output swing. The margin
+over the empty bins is 14.7 dB against 46.9 dB in the first core's run: the
+bias now starts settled at t = 0 and the first level is read 10 ns after the
+tones come on, so what settles after their onset shows in the empty bins.
+The figure is still accepted by the 10 dB bound. Near -24 dBm per tone the
+first core's products were no longer third order (slopes of 3.46 and 3.55
+dB/dB from -30 to -24 dBm, refused by the post), so the figure is taken at
+-30 dBm. That level pair was not rerun on revision B.
 
 The input 1 dB compression point comes from one transient in which a 24 GHz
 tone steps from -30 to -11 dBm after the bias has settled (``make p1db``,
@@ -608,28 +638,31 @@ Supply rejection
 ``make ripple`` puts a small ripple on vcc at tt and slow_cold. An AC run gives
 the ripple's amplitude at rf_out, and a transient with a -30 dBm tone and 5 mV
 of ripple gives the amplitude and phase modulation of the 24 GHz gain from the
-sidebands (extracted cells).
+sidebands (extracted cells). That transient starts from the operating point,
+with the ripple on at once and the tone 80 ns later, against a quiet copy of
+the amplifier whose sidebands show the simulator's floor (41 to 45 dB under
+the rippled copy's).
 
-==========================================  ===============  ===============
-figure                                      tt               slow_cold
-==========================================  ===============  ===============
-rf_out over ripple, 1 MHz                   -86.5 dB         -85.7 dB
-rf_out over ripple, 10 MHz                  -66.5 dB         -65.7 dB
-rf_out over ripple, 100 MHz                 -46.6 dB         -45.7 dB
-rf_out over ripple, 1 GHz                   -26.6 dB         -25.7 dB
-gain against supply, static                 1.01 dB/V        1.79 dB/V
-gain modulation, 100 MHz and 1 GHz ripple   2.07, 1.67 dB/V  3.35, 2.81 dB/V
-phase modulation, 100 MHz and 1 GHz ripple  7.1, 8.3 deg/V   10.6, 8.1 deg/V
-sidebands of 5 mV ripple, 100 MHz, 1 GHz    -63.1, -62.8 dBc -59.4, -60.3 dBc
-==========================================  ===============  ===============
+=========================================  ================  ================
+figure                                     tt                slow_cold
+=========================================  ================  ================
+rf_out over ripple, 1 MHz                  -92.7 dB          -91.8 dB
+rf_out over ripple, 10 MHz                 -72.7 dB          -71.8 dB
+rf_out over ripple, 100 MHz                -52.7 dB          -51.9 dB
+rf_out over ripple, 1 GHz                  -32.7 dB          -31.9 dB
+gain against supply, static                0.97 dB/V         1.63 dB/V
+gain modulation, 100 MHz / 1 GHz ripple    1.89 / 1.71 dB/V  2.91 / 2.56 dB/V
+phase modulation, 100 MHz / 1 GHz ripple   6.5 / 6.7 deg/V   9.5 / 6.4 deg/V
+sidebands of 5 mV ripple, 100 MHz / 1 GHz  -64.0 / -63.7     -60.5 / -61.3
+                                           dBc               dBc
+=========================================  ================  ================
 
-The ripple at rf_out rises 20 dB a decade, as from a high-pass path. The gain
-modulation at 100 MHz and above is about twice the static figure, because
-vcas lags vcc while the collector follows it, so Q2's collector-base voltage
-carries 0.41 of the ripple at 100 MHz and 0.95 at 1 GHz (slow_cold) against
-0.02 at 1 MHz. Since 5 mV of ripple puts sidebands at -59 to -63 dBc, the
-supply must be decoupled close to the cell to the level that the receiver
-can accept.
+The ripple at rf_out rises 20 dB a decade, as from a high-pass path, and lies
+6 dB under the first core's, which had 3 dB more gain and no damping across
+Lc. The gain modulation at 100 MHz and above is about twice the static
+figure at tt, because vcas lags vcc while Q2's collector follows it. Since
+5 mV of ripple puts sidebands at -60 to -64 dBc, the supply must be decoupled
+close to the cell to the level that the receiver can accept.
 
 What is not drawn
 ~~~~~~~~~~~~~~~~~

@@ -259,3 +259,21 @@ def test_cells_file_without_labels_fails(tmp_path):
     (tmp_path / "run" / "cells.spice").write_text(".subckt iselna_match a b c\n.ends\n")
     result, output = convert(tmp_path, raw)
     assert result.returncode != 0 and "no labelled cell" in result.stderr
+
+
+# THE COMMITTED FILE
+
+# The noise bench's figure at 24 GHz at tt in the release run that doc/iselna_tt.s2p was
+# written at (extracted cells, signoff run --release signoff/iselna.toml).
+NF_TT_24GHZ_DB = 1.6806
+
+
+def test_committed_file_noise_against_the_noise_bench():
+    network, commit = touchstone.read(touchstone.ROOT / "doc/iselna_tt.s2p", "tt")
+    assert not commit.endswith("dirty")
+    at = np.flatnonzero(np.isclose(network.f, 24e9))
+    assert at.size == 1
+    with np.errstate(invalid="ignore", divide="ignore"):
+        nf_db = 10 * np.log10(network.nf(50)[at[0]])
+    assert nf_db == pytest.approx(NF_TT_24GHZ_DB, abs=0.01)
+    assert network.nfmin_db[at[0]] <= nf_db

@@ -27,38 +27,44 @@ Iselna is a 24 GHz low-noise amplifier IP for the receive front end of a short-r
 
 ## Results
 
-The three drawn cells (cascode, bias mirror, reference) are simulated from their extracted layouts, and the undrawn passives (input match, emitter inductor, load) from their schematics. Every figure below comes from the release run at commit b654274 (below), `signoff run --release signoff/iselna.toml`, at the five locked corners, with 30 fixed-seed mismatch samples at each slow and fast corner for the mismatch row. signoff's own table labels these rows "met on the schematic", because the undrawn blocks stay schematic. The worst corner is given for each row; doc/corners.rst (in the datasheet) gives every corner of that run.
+This is revision B of the drawn core. The three drawn cells (cascode, bias mirror, reference) are simulated from their extracted layouts, the mirror and the reference with wire resistance, and the undrawn passives (input match, emitter inductor, load) from their schematics. The cascode's strap resistance and inductance, which its extraction leaves out, are hand estimates placed at its ports in circuits/iselna.sp. Every figure below comes from the release run at commit 0fa3375 (below), `signoff run --release signoff/iselna.toml`, at the five locked corners, with 30 fixed-seed mismatch samples at each slow and fast corner for the mismatch row. signoff's own table labels these rows "met on the schematic", because the undrawn blocks stay schematic. The worst corner is given for each row; doc/corners.rst (in the datasheet) gives every corner of that run.
 
 | row | figure | limit | worst at | status |
 |---|---|---|---|---|
-| S21 at 24 GHz | 15.85 dB | at least 11 dB | slow_hot | met, extracted |
-| noise figure at 24 GHz | 2.19 dB | at most 4.5 dB | slow_hot | met, extracted |
-| worst S11, 23 to 25 GHz | -10.02 dB | at most -7 dB | slow_hot | met, extracted |
-| S21, every mismatch sample | 15.50 dB | at least 11 dB | slow_hot, 1.35 V, sample 13 | met, extracted |
-| Ic/T deviation over supply and temperature | 2.97 % | at most 15 % | slow_cold, slow_hot | met, extracted |
-| least mu, 1 to 60 GHz | 1.085 | above 1 | slow_hot | met, extracted |
-| supply power | 10.14 mW | at most 13 mW | tt | met, extracted |
+| S21 at 24 GHz | 13.00 dB | at least 11 dB | slow_hot | met, extracted |
+| noise figure at 24 GHz | 2.49 dB | at most 4.5 dB | slow_hot | met, extracted |
+| worst S11, 23 to 25 GHz | -10.86 dB | at most -7 dB | slow_hot | met, extracted |
+| S21, every mismatch sample | 12.48 dB | at least 11 dB | slow_hot, 1.35 V, sample 2 | met, extracted |
+| Ic/T deviation over supply and temperature | 4.60 % | at most 15 % | slow_cold, slow_hot | met, extracted |
+| least mu, 1 to 60 GHz | 1.101 | above 1 | slow_cold | met, extracted |
+| supply power | 9.62 mW | at most 13 mW | tt | met, extracted |
 | largest sg13_lv terminal voltage at 1.65 V | 0.970 V | at most 1.32 V | fast_hot | met, extracted |
-| IIP3 at -30 dBm per tone (stretch) | -3.01 dBm | at least -10 dBm | tt | met, extracted |
-| noise figure at typical (stretch) | 1.45 dB | at most 3.5 dB | tt | met, extracted |
-| tone gain from the supply ramp, typical | 18.05 dB | at least 11 dB | tt | met, extracted |
-| tone gain from the supply ramp, every corner | 15.81 dB | at least 11 dB | slow_hot | met, extracted |
+| IIP3 at -30 dBm per tone (stretch) | -1.13 dBm | at least -10 dBm | tt | met, extracted |
+| noise figure at typical (stretch) | 1.68 dB | at most 3.5 dB | tt | met, extracted |
+| tone gain from the supply ramp, typical | 14.84 dB | at least 11 dB | tt | met, extracted |
+| tone gain from the supply ramp, every corner | 12.96 dB | at least 11 dB | slow_hot | met, extracted |
 | reference start-up after the ramp | 0 us | at most 20 us | every corner | met, extracted |
-| model S21 against the transistors | 0.034 dB | at most 0.5 dB | fast_hot | met, extracted |
+| model S21 against the transistors | 0.054 dB | at most 0.5 dB | fast_hot | met, extracted |
+| least mu, 0.1 to 100 GHz (own row) | 1.060 | above 1 | slow_cold | met, extracted |
+| worst S22, 23 to 25 GHz (own row) | -10.52 dB | at most -10 dB | slow_hot | met, extracted |
+| worst S11, 22 to 26 GHz (own row) | -10.51 dB | at most -10 dB | fast_cold | met, extracted |
+| decay of the slowest ringing after a kick (own row) | -252.3 dB/ns | at most -20 dB/ns | slow_hot | met, extracted |
 
-The sp bench also prints figures that have no row. At tt, S21 is 17.71 dB at 23 GHz and 17.79 dB at 25 GHz, and S22 is -9.9 dB at 24 GHz. S22 is -5.2 dB at fast_cold and -17.2 dB at slow_hot. The input impedance at 24 GHz is 30.5 + j2.0 ohm at tt, not 50 ohm.
+The last four rows are the project's own, in signoff/iselna.rows.toml, which signoff/iselna.toml includes beside the locked limits; they gate like the others. The output tank is damped so that S22 stays under -10 dB at every corner, which costs about 2.5 dB of S21 against the first drawn core (15.85 dB at slow_hot). Over the 30 mismatch samples S22 reaches -8.76 dB (fast_cold, 1.35 V), since that row is judged on the nominal devices. The return inductance that keeps mu above 1 to 200 GHz (`make stability`) is 15 pH at fast_cold and 20 pH at slow_hot, short of the 50 pH aim; supply power is 9.62 mW at tt, short of the 9.5 mW aim. doc/failures.rst gives the attempts.
 
 Each drawn cell also has a configuration of its own (signoff/iselna_cascode.toml, iselna_mirror.toml, iselna_ptat.toml, of kind analog), which runs DRC, LVS and extraction and holds its one row with that cell alone extracted. All three read SIGNOFF PASS in the same release run.
 
 | cell | area | its own row, worst corner |
 |---|---|---|
-| iselna_cascode | 4037 um2 | S21 15.84 dB (slow_hot) |
-| iselna_mirror | 1028 um2 | Ic/T deviation 2.97 % (slow_cold, slow_hot) |
-| iselna_ptat | 11053 um2 | start-up 0 us (every corner) |
+| iselna_cascode | 3225 um2 | S21 13.00 dB (slow_hot) |
+| iselna_mirror | 594 um2 | Ic/T deviation 4.60 % (slow_cold, slow_hot) |
+| iselna_ptat | 4472 um2 | start-up 0 us (every corner) |
 
-The model (iselna/model.py, doc/datasheet.rst) is fitted at each corner from the extracted cascode block and the bias blocks by the `model` bench, and its S21 is compared there with the whole amplifier's transistors. Three planted faults are caught. The cascode's decoupling cmim tied to vcc (tests/faults/vcas_cmim_on_vcc.patch, schematic and layout alike) fails the mu row at mu = 0.977 (fast_cold). The emitter inductor entered ten times too large (tests/faults/le_ten_times.patch) fails the s11 row at -2.33 dB (fast_cold). It moves the model's S21 and S11 with the transistors' (the model bench in a patched copy at fast_cold: model 6.88 dB and -2.59 dB, transistors 7.00 dB and -2.49 dB, against 19.17 dB and -13.66 dB intact). A replica HBT drawn with Nx = 2 (tests/faults/replica_three_emitters.patch) fails the mirror's LVS.
+The cascode's no-fill is drawn as a cell of its own, iselna_cascode_nofill, laid over it: with the blockage inside the cell, signoff's extraction reads it as an obstruction and drops most of the RF nets' coupling capacitance. signoff/pending keeps that item open with a 'tool:' reason.
 
-The release run was made on the design machine at commit b654274, with the locked files beside the project: `signoff run --release` on signoff/iselna_cascode.toml, iselna_mirror.toml, iselna_ptat.toml and iselna.toml, in that order. Each ended SIGNOFF PASS, with the lock check passed and signoff/pending empty (iselna.toml: spec 12 of 12 items in 725 s, faults 2 of 2, 736 s in all). CI runs the same four configurations without --release on a fresh clone, where there is no lock to compare. A whole `.ci/run` on a fresh clone of b654274 with HOME unset took 819 s on an 8-core machine, 692 s of it in the spec check of signoff/iselna.toml, and every configuration ended SIGNOFF PASS. After a clean-up of the model bench and the records code that left every printed figure unchanged, a second fresh-clone run at fc521c2 took 812 s and ended the same way. Only documentation changed after that.
+The model (iselna/model.py, doc/datasheet.rst) is fitted at each corner from the extracted cascode block and the bias blocks by the `model` bench, and its S21 is compared there with the whole amplifier's transistors. Three planted faults are caught. The cascode's decoupling cmims tied to vcc (tests/faults/vcas_cmim_on_vcc.patch, schematic and layout alike) fail the s21 row (S21 4.8 to 8.6 dB); mu stays above 1 under it, because the damped tank keeps the amplifier stable. The emitter inductor entered ten times too large (tests/faults/le_ten_times.patch) fails the s11 row. It moves the model's S21 and S11 with the transistors' (the model bench in a patched copy at fast_cold: model 4.10 dB and -2.56 dB, transistors 4.23 dB and -2.42 dB, against 16.13 dB and -12.38 dB intact). A replica HBT drawn with Nx = 3 (tests/faults/replica_three_emitters.patch) fails the mirror's LVS.
+
+The release run was made on the design machine at commit 0fa3375, with the locked files beside the project: `signoff run --release` on signoff/iselna_cascode.toml, iselna_mirror.toml, iselna_ptat.toml and iselna.toml, in that order. Each ended SIGNOFF PASS with the lock check passed (iselna.toml: spec 16 of 16 items in 326 s, faults 2 of 2). signoff/pending holds only the no-fill row, whose key names no check. doc/iselna_tt.s2p and the corner Touchstone files were written by `make touchstone` at the same commit. CI runs the same four configurations without --release on a fresh clone, where there is no lock to compare. CI_TIME_STATUS
 
 ## Use
 
