@@ -182,13 +182,18 @@ def factor_at(parameters: dict, source_impedance: complex) -> float:
                  * abs(admittance - parameters["y_opt"]) ** 2)
 
 
+def gamma_opt(parameters: dict, z0: float = RS) -> complex:
+    """Reflection coefficient of the optimum source impedance against z0."""
+    return complex((parameters["z_opt"] - z0) / (parameters["z_opt"] + z0))
+
+
 def band_figures(path: str | os.PathLike, frequency: float = F_NOISE) -> dict[str, float]:
     frequencies, fits = band_parameters(path)
     match = np.flatnonzero(np.isclose(frequencies, frequency, rtol=1e-9, atol=0))
     if match.size != 1:
         raise NoiseError(f"{frequency / 1e9:g} GHz is not a point of the noise sweeps")
     fit = fits[int(match[0])]
-    gamma = (fit["z_opt"] - RS) / (fit["z_opt"] + RS)
+    gamma = gamma_opt(fit)
     return {
         "nfmin_db": fit["nf_min_db"],
         "gamma_opt_mag": float(abs(gamma)),
@@ -219,22 +224,19 @@ def main(argv: list[str] | None = None) -> int:
             return 2
         shares.append((figure, device))
 
+    if arguments.band and shares:
+        print("error: --share does not go with --band", file=sys.stderr)
+        return 2
+
     frequency = arguments.frequency_ghz * 1e9
-    if arguments.band:
-        if shares:
-            print("error: --share does not go with --band", file=sys.stderr)
-            return 2
-        try:
-            figures = band_figures(bench_raw(arguments.rawfile, "noise_band.raw"), frequency)
-        except (RawFileError, NoiseError) as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
-        return report(figures)
     try:
-        plot = spectrum_plot(bench_raw(arguments.rawfile, "noise.raw"))
-        figures = {"nf_db": nf_db(plot, frequency)}
-        for figure, device in shares:
-            figures[figure] = 100 * device_share(plot, device, frequency)
+        if arguments.band:
+            figures = band_figures(bench_raw(arguments.rawfile, "noise_band.raw"), frequency)
+        else:
+            plot = spectrum_plot(bench_raw(arguments.rawfile, "noise.raw"))
+            figures = {"nf_db": nf_db(plot, frequency)}
+            for figure, device in shares:
+                figures[figure] = 100 * device_share(plot, device, frequency)
     except (RawFileError, NoiseError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

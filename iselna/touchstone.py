@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from iselna.noise import NoiseError, band_parameters
+from iselna.noise import NoiseError, band_parameters, gamma_opt
 from iselna.rawfile import RawFileError, read_raw
 from iselna.sparams import S_NAMES, Z0, SParameterError, network_from_raw
 
@@ -162,10 +162,9 @@ def add_noise(network: skrf.Network, noise: str | os.PathLike) -> None:
     frequency, fits = band_parameters(noise)
     if frequency[0] < network.f[0] or frequency[-1] > network.f[-1]:
         raise TouchstoneError(f"{os.fspath(noise)}: noise band lies outside the S-parameters")
-    z_opt = np.array([fit["z_opt"] for fit in fits])
     network.set_noise_a(skrf.Frequency.from_f(frequency, unit="hz"),
                         nfmin_db=np.array([fit["nf_min_db"] for fit in fits]),
-                        gamma_opt=(z_opt - Z0) / (z_opt + Z0),
+                        gamma_opt=np.array([gamma_opt(fit, Z0) for fit in fits]),
                         rn=np.array([fit["rn"] for fit in fits]))
 
 
