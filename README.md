@@ -64,7 +64,7 @@ The cascode's no-fill is drawn as a cell of its own, iselna_cascode_nofill, laid
 
 The model (iselna/model.py, doc/datasheet.rst) is fitted at each corner from the extracted cascode block and the bias blocks by the `model` bench, and its S21 is compared there with the whole amplifier's transistors. Three planted faults are caught. The cascode's decoupling cmims tied to vcc (tests/faults/vcas_cmim_on_vcc.patch, schematic and layout alike) fail the s21 row (S21 4.8 to 8.6 dB); mu stays above 1 under it, because the damped tank keeps the amplifier stable. The emitter inductor entered ten times too large (tests/faults/le_ten_times.patch) fails the s11 row. It moves the model's S21 and S11 with the transistors' (the model bench in a patched copy at fast_cold: model 4.10 dB and -2.56 dB, transistors 4.23 dB and -2.42 dB, against 16.13 dB and -12.38 dB intact). A replica HBT drawn with Nx = 3 (tests/faults/replica_three_emitters.patch) fails the mirror's LVS.
 
-The release run was made on the design machine at commit 0fa3375, with the locked files beside the project: `signoff run --release` on signoff/iselna_cascode.toml, iselna_mirror.toml, iselna_ptat.toml and iselna.toml, in that order. Each ended SIGNOFF PASS with the lock check passed (iselna.toml: spec 16 of 16 items in 326 s, faults 2 of 2). signoff/pending holds only the no-fill row, whose key names no check. doc/iselna_tt.s2p and the corner Touchstone files were written by `make touchstone` at the same commit. CI runs the same four configurations without --release on a fresh clone. A whole `.ci/run` on a fresh clone of ed18f15 with HOME unset and the locked files beside it took 376 s on an 8-core machine, 327 s of it in the spec check of signoff/iselna.toml, and every configuration ended SIGNOFF PASS. Only this paragraph changed after it.
+The release run was made on the design machine at commit 0fa3375, with the locked files beside the project: `signoff run --release` on signoff/iselna_cascode.toml, iselna_mirror.toml, iselna_ptat.toml and iselna.toml, in that order. Each ended SIGNOFF PASS with the lock check passed (iselna.toml: spec 16 of 16 items in 326 s, faults 2 of 2). signoff/pending holds only the no-fill row, whose key names no check. doc/iselna_tt.s2p and the corner Touchstone files were written by `make touchstone` at the same commit. CI runs the same four configurations without --release on a fresh clone. A whole `.ci/run` on a fresh clone of ed18f15 with HOME unset and the locked files beside it took 376 s on an 8-core machine, 327 s of it in the spec check of signoff/iselna.toml, and every configuration ended SIGNOFF PASS. After a clean-up of the noise post that left its figures unchanged, a fresh-clone run at f7786b0 (without the locked files beside it) took 372 s and ended the same way. Only this paragraph changed after that.
 
 ## Use
 
