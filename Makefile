@@ -9,7 +9,7 @@ MODELS := build/model
 MISMATCH_CORNERS := slow_cold slow_hot fast_cold fast_hot
 VALUES := build/signoff/iselna/spec/values.csv
 
-.PHONY: sim check test signoff iip3 p1db ripple noise-params blocks diagnostics stability kick \
+.PHONY: sim check test signoff iip3 p1db ripple noise-params blocks diagnostics stability tolerance kick \
 	touchstone tables model-fits records tones plots layout layout-plot straps-table decks
 
 # sp, noise and the 24 GHz tone at typical
@@ -49,9 +49,27 @@ blocks: layout
 	$(SIM) block_mirror $(TT)
 	$(SIM) block_core $(TT)
 
-# mu from 0.1 to 200 GHz against inductance in the cascode cell's return, drawn feeds in
+# mu from 0.1 to 200 GHz against the common ground inductance, the rest of the chip's allowance in
+# place; each corner's table is kept in build/stability. Both corners run when one fails.
 stability: layout
-	status=0; for corner in fast_cold slow_hot; do $(SIM) stability --corner $$corner --samples 0 || status=1; done; exit $$status
+	mkdir -p build/stability
+	status=0; for corner in fast_cold slow_hot; do \
+	  rm -f build/stability/$$corner.txt; \
+	  $(SIM) stability --corner $$corner --samples 0 && \
+	  cp build/signoff/iselna.sim.stability/spec/stability/$$corner/stability.txt build/stability/$$corner.txt && \
+	  cat build/stability/$$corner.txt || status=1; \
+	done; exit $$status
+
+# each element of the chip's allowance stepped alone until an environment row breaks, at every
+# corner in turn; each corner's table is kept in build/tolerance. All run when one fails.
+tolerance: layout
+	mkdir -p build/tolerance
+	status=0; for corner in $(CORNERS); do \
+	  rm -f build/tolerance/$$corner.txt; \
+	  $(SIM) tolerance --corner $$corner --samples 0 && \
+	  cp build/signoff/iselna.sim.tolerance/spec/tolerance/$$corner/tolerance.txt build/tolerance/$$corner.txt && \
+	  cat build/tolerance/$$corner.txt || status=1; \
+	done; exit $$status
 
 # ringing after a current pulse into mid and into c, with the drawn estimates
 kick: layout

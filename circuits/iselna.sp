@@ -1,4 +1,5 @@
 * iselna
+.include iselna_esd.sp
 .include iselna_match.sp
 .include iselna_cascode.sp
 .include iselna_degen.sp
@@ -7,6 +8,7 @@
 .include iselna_ptat.sp
 
 .subckt iselna rf_in rf_out vcc vss
+xesd rf_in vcc vss iselna_esd
 xmatch rf_in bias b_port iselna_match
 xcore b e c vcas vcc core_vss iselna_cascode
 xdegen e_port vss iselna_degen
@@ -44,5 +46,7 @@ remitter e_strap e_port 0.41
 rfeed core_vss feed 0.67             ; four Q2 base feeds in parallel
 lfeed feed return 0.36p
 lreturn return return_strap 4.6p     ; cmim plates to the vss labels
-rreturn return_strap vss 0.04
+rreturn return_strap join 0.04
+ljoin join join_strap 8.3p
+rjoin join_strap vss 0.07
 .ends iselna

@@ -7,10 +7,11 @@
 xqr1 iref base emit vss npn13G2 Nx=1
 
 * The emitter resistor copies the DC drop of Le's series loss and Q1's emitter strap estimate
-* (0.62 and 0.41 ohm at twenty times the current), raised to make up for the base currents taken
-* out of iref and for the replica running hotter than Q1. The drawn strap from the replica's
-* emitter to xre adds 2.5 ohm in the rc extraction, and with it xre puts the core at 5.97 mA
-* at tt (5.92 mA on this schematic alone).
+* at twenty times the current, raised to make up for the base currents taken out of iref and for
+* the replica running hotter than Q1. It was set against a 62 pH Le (0.62 ohm of loss). With
+* the 38 pH Le (0.38 ohm) the core runs 6.11 mA at tt on the extracted sp bench, which the power
+* budget allows, so the drawn resistor is kept. The drawn strap from the replica's emitter to
+* xre adds 2.5 ohm in the rc extraction.
 xre emit vss vss rppd w=9u l=0.5u                  ; 22.2 ohm
 
 * REPLICA BASE RESISTOR

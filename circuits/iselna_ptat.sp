@@ -26,6 +26,11 @@ xmouta iref pg vcc vcc sg13_lv_pmos w=150u l=3u ng=10 as=33p ad=28.5p ps=184.4u 
 xmoutb iref pg vcc vcc sg13_lv_pmos w=150u l=3u ng=10 as=33p ad=28.5p ps=184.4u pd=153.8u
 xmoutc iref pg vcc vcc sg13_lv_pmos w=150u l=3u ng=10 as=33p ad=28.5p ps=184.4u pd=153.8u
 
+* IREF FILTER
+* TopMetal1 plate (the first terminal) on iref, Metal5 plate on vss beneath it, so the grounded
+* plate screens iref from the vcc straps under the cmim. 1.95 pF on the kit's typical card.
+xciref iref vss cap_cmim w=36u l=36u   ; filters iref against vcc, so supply ringing on the bond wire does not reach the input bias
+
 * START-UP
 * xmsense carries a quarter of the leg current into a weak sink, so sn rises only once the core runs.
 * Until then the hv inverter holds st at vcc and xmkick pulls pg down, which also feeds na through xm2.

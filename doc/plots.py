@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the runs of the last whole `signoff run signoff/iselna.toml`, from the
-Touchstone files of `make touchstone` for sparams_corners.png, and from the model fits of
-`make records` for model_spectra.png and model_sweeps.png."""
+"""Datasheet plots: sparams.png and bias.png from the runs of the last whole `signoff run
+signoff/iselna.toml` (make signoff), sparams_corners.png from the Touchstone files of
+`make touchstone`, and model_spectra.png, model_sweeps.png and model_yield.png from the model
+fits and mismatch records of `make records`."""
 
 import re
 import sys

@@ -648,6 +648,8 @@ REFERENCE_NORTH = ROW_BOTTOMS[-1] + 16.0
 PG_TRUNK = 30.2  # Metal2, west of the rows
 IREF_TRUNK = EAST - 1.7  # Metal3, along the east edge
 VCC_STRAPS = (ROW_LEFT + 2.0, ROW_LEFT + 17.0, ROW_LEFT + 30.5)  # Metal4, over the rows
+FILTER = {"w": "36u", "l": "36u"}  # xciref, as in circuits/iselna_ptat.sp
+FILTER_FEED = (13.0, 29.0)  # y span of the iref stack on the trunk
 
 # WORST CURRENTS
 # block_ptat at fast_hot (1.65 V, 85 C) on this cell extracted with rc gave iref 0.399 mA and
@@ -846,6 +848,21 @@ def draw_ptat():
     sheet.box(METAL2, inverter_n_left + 0.69, -0.72, sink_left + 0.3, -0.42)
     sheet.box(METAL2, sink_left, -1.9, sink_left + 0.3, -0.42)
 
+    # IREF FILTER
+    # xciref lies over the start-up and the two lower output rows. Its Metal5 plate (vss) reaches
+    # down onto the ground rail, where a full stack joins them, and a stack on the trunk carries
+    # iref up to a short TopMetal1 link onto the top plate. The plate keeps 0.8 um from the trunk's
+    # Metal5 (M5.f) and the TopVia1 column 0.42 um inside the link (TV1.d), so the cell keeps its
+    # outline.
+    outline = sheet.layout.create_cell("cmim", "SG13_dev", FILTER).dbbox()
+    plate = sheet.place("cmim", FILTER, IREF_TRUNK - 0.8 - outline.right, -6.0 - outline.bottom)
+    filter_ground = (plate.left, -6.0, 55.7, -4.4)
+    stack(sheet, METAL1, METAL5, *filter_ground)
+    filter_feed = (IREF_TRUNK, FILTER_FEED[0], EAST, FILTER_FEED[1])
+    stack(sheet, METAL3, METAL5, *filter_feed)
+    cut_array(sheet, TOPVIA1, IREF_TRUNK, FILTER_FEED[0] + 0.32, EAST - 0.42, FILTER_FEED[1] - 0.32)
+    sheet.box(TOPMETAL1, plate.right - 2.0, FILTER_FEED[0], EAST, FILTER_FEED[1])
+
     # STRAP RECORDS
     # A row's rail, bus and vias are taken to carry the whole row, a Metal4 strap the whole cell.
     row_current = round(IREF_MA / len(ROW_BOTTOMS), 3)
@@ -877,6 +894,11 @@ def draw_ptat():
     for cut in (VIA1, VIA2):
         sheet.cuts("xqa emitter stack onto the ground rail", cut, 4, leg)
     sheet.strap("vss rail", METAL1, 1.6, LEGS_MA)
+
+    # The filter's stacks run along the trunk and the rail and share their current, so each is
+    # taken to carry all of it, though the cmim itself carries none.
+    record_stack(sheet, "iref stack to the filter cmim", METAL3, TOPMETAL1, filter_feed, IREF_MA)
+    record_stack(sheet, "vss stack under the filter cmim", METAL1, METAL5, filter_ground, LEGS_MA)
 
     return sheet
 

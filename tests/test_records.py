@@ -1,4 +1,6 @@
 import json
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -63,7 +65,7 @@ def test_read_mismatch_samples(tmp_path):
     path.write_text("6.0e-3 15.9\n6.1e-3 garbled\n")
     with pytest.raises(records.RecordError):
         records.read_mismatch(path)
-    with pytest.raises(records.RecordError):
+    with pytest.raises(records.RecordError, match="make records"):
         records.read_mismatch(tmp_path / "missing.txt")
 
 
@@ -107,3 +109,14 @@ def test_collect_mismatch_samples(tmp_path):
         records.collect_mismatch(tmp_path, "slow_hot")
     with pytest.raises(records.RecordError):
         records.collect_mismatch(tmp_path, "fast_hot")
+
+
+def test_named_make_targets_exist():
+    root = Path(__file__).parent.parent
+    makefile = (root / "Makefile").read_text()
+    targets = set(re.findall(r"^([a-z][a-z0-9_-]*):(?!=)", makefile, re.MULTILINE))
+    assert {"records", "model-fits", "touchstone", "tables"} <= targets
+    for name in ("iselna/records.py", "doc/plots.py", "doc/tables.py"):
+        named = re.findall(r"\bmake ([a-z][a-z0-9_-]*)", (root / name).read_text())
+        assert named, name
+        assert set(named) <= targets, f"{name} names {sorted(set(named) - targets)}"
