@@ -2,6 +2,11 @@ Iselna kick: ringing after a 1 ps, 1 mA current pulse into mid and into c
 
 .option num_threads=1
 
+* FIGURE
+* The post reads the decay of the slowest ringing with 50 ohm at both ports, including modes
+* above the top of any S-parameter sweep. It is not a stability margin, which stays with mu. A
+* return inductance or a reactive source that takes mu below 1 can still ring down here.
+
 * AMPLIFIER
 * The drawn strap, feed and return estimates, with their working, are in circuits/iselna.sp.
 * 50 ohm at both ports.

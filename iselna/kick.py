@@ -18,6 +18,7 @@ DYNAMIC_DB = 100.0    # below the envelope's peak, the floor of a usable ring
 NOISE_FLOOR = 1e-9    # V
 BASELINE = 100e-12    # moving average taken off, so a non-oscillating tail (vcas's RC) is not read as a ring
 MIN_CROSSINGS = 4
+MAX_GAP = 2.0         # longest step after the pulse, in output-grid steps
 
 
 class KickError(Exception):
@@ -30,6 +31,39 @@ class QuietError(KickError):
 
 # ONE TRACE
 
+def output_grid(time, first: float, last: float) -> np.ndarray:
+    """Even grid from first to last at the trace's usual step there, starting on a trace point.
+
+    The simulator cuts its step below the output step at breakpoints, so the usual (median)
+    step is the output grid. A trace with a gap longer than MAX_GAP of those steps is refused,
+    because the resample would bridge it with a straight line."""
+    inside = time[(time >= first) & (time <= last)]
+    if inside.size < 3:
+        raise KickError(f"fewer than 3 points between {first:g} and {last:g} s")
+    steps = np.diff(inside)
+    step = float(np.median(steps))
+    if steps.max() > MAX_GAP * step:
+        raise KickError(f"a step of {steps.max():.3g} s after the pulse, more than {MAX_GAP:g} "
+                        f"times the output step of {step:.3g} s")
+    return inside[0] + step * np.arange(int(np.floor((inside[-1] - inside[0]) / step + 1e-6)) + 1)
+
+
+def centred_average(value, half: int) -> np.ndarray:
+    """Trapezoid mean of value over 2 * half steps centred on each point that has a whole
+    window, value[half:-half], from a cumulative sum.
+
+    The trapezoid ends and exact centring give the mean of the linear interpolant. The late
+    peaks are a few nV beside a ring far larger at the window's early end, so a plain sum of
+    2 * half points moves them by tenths of a dB."""
+    value = np.asarray(value, dtype=float)
+    if half < 1 or value.size <= 2 * half:
+        raise KickError(f"cannot average {value.size} points over {2 * half} steps")
+    total = np.concatenate(([0.0], np.cumsum(value)))
+    inside = total[2 * half + 1:] - total[:-2 * half - 1]
+    ends = (value[2 * half:] + value[:-2 * half]) / 2
+    return (inside - ends) / (2 * half)
+
+
 def ring(time, value, start: float) -> tuple[float, float]:
     """Decay in dB/ns and frequency in Hz of the late ringing after a pulse at start.
 
@@ -40,14 +74,15 @@ def ring(time, value, start: float) -> tuple[float, float]:
     if not np.any(before) or start + PULSE + SETTLE >= time[-1] - EDGE:
         raise KickError(f"pulse at {start:g} s leaves no trace before or after it")
 
-    step = np.min(np.diff(time))
-    grid = np.arange(start + PULSE + SETTLE, time[-1] - EDGE, step)
+    grid = output_grid(time, start + PULSE + SETTLE, time[-1] - EDGE)
     deviation = np.interp(grid, time, value) - value[before][-1]
-    width = max(int(round(BASELINE / step)), 1)
-    if grid.size <= 2 * width:
+    half = max(int(round(BASELINE / (2 * (grid[1] - grid[0])))), 1)
+    if grid.size <= 4 * half:
         raise KickError("trace after the pulse is shorter than two baseline windows")
-    deviation = deviation - np.convolve(deviation, np.ones(width) / width, mode="same")
-    grid, deviation = grid[width:-width], deviation[width:-width]
+    baseline = centred_average(deviation, half)
+    grid = grid[2 * half:-2 * half]
+    deviation = deviation[2 * half:-2 * half] - baseline[half:half + grid.size]
+
     # envelope from the peak of each half-cycle, between zero crossings
     signs = np.signbit(deviation)
     crossings = np.nonzero(signs[1:] != signs[:-1])[0] + 1

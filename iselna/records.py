@@ -140,7 +140,7 @@ def read_mismatch(path: str | Path) -> tuple[np.ndarray, np.ndarray]:
     """Collector current (A) and S21 (dB) of every mismatch sample, one 'ic_a s21_db' line each."""
     path = Path(path)
     if not path.exists():
-        raise RecordError(f"{path}: no mismatch samples (run make yield)")
+        raise RecordError(f"{path}: no mismatch samples (run make records)")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.startswith("#"):

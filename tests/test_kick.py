@@ -66,6 +66,52 @@ def test_pulse_outside_trace_fails():
         kick.ring(*trace((-50, 26e9)), 0.0)
 
 
+def test_centred_average_known_answers():
+    time = np.arange(0, 300e-12, STEP)
+    ramp = 2.0 + 1e9 * time
+    assert kick.centred_average(ramp, 250) == pytest.approx(ramp[250:-250], rel=1e-12)
+
+    # a 100 ps mean of a 25 GHz sine is sin(pi f W) / (pi f W) of it, sin(2.5 pi) = 1, and
+    # the trapezoid rule at 0.2 ps reads it 0.008 % low
+    sine = np.sin(2 * np.pi * 25e9 * time)
+    expected = sine[250:-250] / (2.5 * np.pi)
+    assert kick.centred_average(sine, 250) == pytest.approx(expected, abs=2e-5)
+
+
+def test_centred_average_equals_a_direct_average():
+    generator = np.random.default_rng(3)
+    value = generator.standard_normal(2000) + np.linspace(0, 5, 2000)
+    kernel = np.ones(101)
+    kernel[[0, -1]] = 0.5
+    direct = np.convolve(value, kernel / 100, mode="valid")
+    assert kick.centred_average(value, 50) == pytest.approx(direct, rel=1e-9, abs=1e-12)
+
+
+def test_centred_average_refuses_a_short_trace():
+    with pytest.raises(kick.KickError):
+        kick.centred_average(np.ones(100), 50)
+    with pytest.raises(kick.KickError):
+        kick.centred_average(np.ones(100), 0)
+
+
+def test_uneven_grid_reads_as_the_even_one():
+    even = kick.ring(*trace((-50, 26e9)), START)
+    generator = np.random.default_rng(5)
+    time = np.arange(0, STOP, STEP)
+    extra = time[:-1] + STEP * generator.uniform(0.05, 0.95, time.size - 1)
+    time = np.sort(np.concatenate([time, extra[generator.random(extra.size) < 0.2]]))
+    uneven = kick.ring(time, 1.2 + damped(-50, 26e9, time=time), START)
+    assert uneven[0] == pytest.approx(even[0], abs=0.2)
+    assert uneven[1] == pytest.approx(even[1], rel=1e-3)
+
+
+def test_gap_after_the_pulse_fails():
+    time, value = trace((-50, 26e9))
+    kept = (time < 600e-12) | (time > 601e-12)
+    with pytest.raises(kick.KickError, match="step"):
+        kick.ring(time[kept], value[kept], START)
+
+
 # RAW FILES
 
 def kick_file(path, value, current=6e-3):
