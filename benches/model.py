@@ -141,6 +141,13 @@ FEED_CONTROL = """ac {sweep}
 write feed.raw i(vbias)
 """
 
+# INPUT ESD
+
+ESD = """xesd rf_in vcc 0 iselna_esd
+vcc vcc 0 {vdd}
+vin rf_in 0 dc 0 ac 1
+"""
+
 # PASSIVE ELEMENTS
 # Every kit capacitor and resistor of the undrawn blocks alone, one port each.
 
@@ -224,8 +231,8 @@ RESISTORS = {"r2": ("iselna_load", "xr2"), "r_shunt": ("iselna_load", "xrsh"),
 # The cascode's strap estimates, plain R and L in the top level; the Q2 base feeds and the
 # return lie in series under the cell's ground.
 STRAPS = {"r_base_strap": ["rbase"], "l_base_strap": ["lbase"], "r_emitter_strap": ["remitter"],
-          "l_emitter_strap": ["lemitter"], "r_return": ["rfeed", "rreturn"],
-          "l_return": ["lfeed", "lreturn"]}
+          "l_emitter_strap": ["lemitter"], "r_return": ["rfeed", "rreturn", "rjoin"],
+          "l_return": ["lfeed", "lreturn", "ljoin"]}
 
 
 def passive_values(folder, netlist):
@@ -359,6 +366,16 @@ def cascode_noise(folder, vdd, bias, ve):
     return frequency, parameters
 
 
+def esd(folder, vdd):
+    """Series C and R of the ESD block at rf_in, held at 0 V with vcc at the supply."""
+    run(folder, "esd", "input ESD", ESD.format(vdd=vdd), "ac lin 1 24G 24G\nwrite esd.raw i(vin)\n")
+    plots = [plot for plot in read_raw(folder / "esd.raw") if plot.has("i(vin)")]
+    if len(plots) != 1:
+        raise ModelBenchError("esd.raw holds no single AC plot")
+    impedance = -1 / complex(plots[0]["i(vin)"][0])
+    return {"c_esd": -1 / (2 * np.pi * 24e9 * impedance.imag), "r_esd": impedance.real}
+
+
 def bias_feed(folder, vdd, bias):
     """Admittance of the mirror and reference at the Cin-Lb junction."""
     run(folder, "feed", "bias feed", FEED.format(vdd=vdd, vcas=bias["vcas"], vbias=bias["vbias"]),
@@ -371,6 +388,7 @@ def bias_feed(folder, vdd, bias):
 
 def fit(folder, vdd, temp, netlist):
     values = passive_values(folder, netlist)
+    values.update(esd(folder, vdd))
     bias, network, noise_frequency, nf = amplifier(folder, vdd)
     ib = bias["i_lb"]
 

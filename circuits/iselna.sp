@@ -39,6 +39,11 @@ xptat iref vcc vss iselna_ptat
 *   the bases and cmims are one net in the extraction, so the feeds join the cell's return.
 * Return, cmim TopMetal1 plates to the two vss labels: each side 2.8 pH across the plate and a
 *   TopMetal1 strap 15.2 x 4.65 um (6.4 pH, 0.07 ohm); both sides in parallel 4.6 pH, 0.04 ohm.
+* Join, the two vss labels to the amplifier's joined ground: the labels sit 30 um either side of
+*   e, so each side needs a TopMetal1 strap about 30.2 x 4.65 um to reach the join (16.6 pH,
+*   6.5 squares, 0.14 ohm); both sides in parallel 8.3 pH and 0.07 ohm. Not drawn yet: the
+*   straps belong to the macro, which gives each return its own pin. The load's, the mirror's
+*   and the reference's grounds meet at the joined node with no estimate of their own.
 rbase b_port b_strap 1.37            ; Q1 base, b label to the four bases
 lbase b_strap b 27p
 lemitter e e_strap 6.7p              ; Q1 emitter, four emitters to the e label

@@ -338,6 +338,8 @@ class Passives:
     l_emitter_strap: float  # H
     r_return: float  # ohm, from the cascode's ground to the ground that Le returns to
     l_return: float  # H
+    c_esd: float = 0.0  # F, ESD diodes at rf_in at the input's bias
+    r_esd: float = 0.0  # ohm, in series with them
 
     def inductor(self, omega, inductance: float, strap_r: float = 0.0, strap_l: float = 0.0):
         """Series L with the loss that gives Q = 15 at 24 GHz, and a strap in series."""
@@ -351,13 +353,16 @@ def series_capacitor(omega, capacitance: float, resistance: float = 0.0):
 
 def amplifier(frequency, device: Cascode, passives: Passives,
               temp: float | None = None) -> tuple[skrf.Network, np.ndarray]:
-    """S-parameters (50 ohm) and noise figure of the whole amplifier.
+    """S-parameters (50 ohm) and noise figure of the whole amplifier from an ideal supply, as
+    on the sp bench, so the load's supply decoupling plays no part.
 
     The passives make thermal noise at temp (default: the devices' own)."""
     temp = device.temp if temp is None else temp
     net = Nodal(frequency, ["rf_in", "bias", "b", "e", "c", "rf_out", "core_vss"])
     omega, p = net.omega, passives
 
+    if p.c_esd > 0:
+        net.admittance("rf_in", GROUND, series_capacitor(omega, p.c_esd, p.r_esd), temp)
     net.admittance("rf_in", "bias", series_capacitor(omega, p.cin, p.cin_r), temp)
     net.admittance("bias", GROUND, 1j * omega * p.c_bias)
     net.admittance("bias", GROUND, p.g_feed + 1j * omega * p.c_feed, temp)
