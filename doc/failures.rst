@@ -254,3 +254,84 @@ vcas tail taken for a ring
    The kick's slow tail through the 300 ohm divider and the cmims does not
    oscillate, and it tripped the zero-crossing check. The post takes off a
    100 ps moving average first, so it judges ringing above about 10 GHz.
+
+Revision C
+----------
+
+The chip's surroundings broke the amplifier's rows
+   Revision B met every row on its own bench, but with the allowance of the
+   environment bench (10 pH of ground shared by the amplifier and both ports,
+   vcc through 1 nH, 40 fF at rf_in, +5 fF at c, +5 ohm at Q1's base and
+   +20 pH at Le) mu fell below 1 near 60 GHz, S11 at 24 GHz rose to
+   -8.7 dB, and the input reflected with gain near 1.4 GHz. The amplifier now
+   carries its own ESD (iselna_esd), damped supply decoupling and a filter
+   on iref, with the match and load retuned, and the environment rows hold
+   at every corner (environment bench).
+
+Input reflected with gain at 1.2 to 2.5 GHz with a 1 nH supply feed
+   The fed vcc reaches the input through the reference's output leg, iref and
+   RB, and through diodevdd's 21 fF, while the input is nearly lossless
+   there. The environment bench gave mu -1.19 at 1.2 to 1.3 GHz at
+   fast_cold. Either 2 pF on iref or about 30 pF of damped decoupling alone
+   cleared it in scratch runs; both went in at the sizes that fit: a 1.95 pF
+   cmim from iref to vss drawn in the reference, and 9.6 pF in series with
+   10 ohm beside the 1.9 pF cmim that holds the tank's supply end. With the
+   damping branch removed from a copy of the tree, the stability bench reads
+   mu -1.21 at 2.4 GHz at fast_cold with no common ground at all.
+
+Shared ground took mu below 1 near 60 GHz
+   The output current through an inductance that the input loop shares
+   feeds the input near 60 GHz. After the retune, ``make stability`` keeps
+   mu above 1 up to 30 pH of common ground at fast_cold (35 pH breaks at
+   39 GHz) and 55 pH at slow_hot, against the 20 pH aim. Runs on copies of
+   the tree with one part removed each, stability bench at fast_cold, show
+   what holds it:
+
+   - without the ESD diodes: 5 pH (mu 0.970 at 57 GHz with 10 pH, R33's
+     loop); the diodes' 6 to 8 ohm in series with their 54 fF is the loss
+     far out of band at the input that the loop needed;
+   - without the tank's damping resistor xrc: 10 pH (mu 0.989 at 38 GHz
+     with 15 pH);
+   - without the damping branch of the decoupling: below 1 at every value,
+     from the low-frequency loop above.
+
+   The limit therefore rests on the ESD block as drawn in iselna_esd; the
+   datasheet's integration notes say so.
+
+Gain budget at slow_hot missed
+   The budget asks 14 dB of S21 at slow_hot on the sp bench and the stretch
+   row 12 dB in the environment. Three attempts were recorded:
+
+   - a joint Nelder-Mead search over the eight undrawn values (Cin, Lb, Le,
+     Lc, the tank's damping, C1, C2 and the shunt) with S22 and S11 held
+     under -10 dB at every corner: 13.84 dB on the sp bench and 11.54 dB in
+     the environment at slow_hot;
+   - the tank's damping resistor lengthened from 0.8 to 1.6 um: the
+     environment's S21 rose from 11.24 to 12.36 dB at slow_hot and the sp
+     bench's from 13.54 to 14.70 dB, but worst S22 on the sp bench rose from
+     -10.91 to -8.26 dB, against the s22 row's -10 dB;
+   - analysis: the tank's capacitance spreads by about 10 % (cmim) and 13 %
+     (the HBTs' collector junction) over the corners, so its resonance moves
+     by about 1 GHz either way and the damping must widen the band to hold
+     S22. The lever left is a smaller Q2 collector, which is a redraw of the
+     cascode and goes with the hard macro.
+
+   The rows stay as they are: S21 13.84 dB at slow_hot on the sp bench
+   (budget 14 dB, not gated) and the environment stretch row printed as
+   missed at 11.54 dB.
+
+Model without the ESD
+   The model bench failed in CI once iselna_esd entered the top level, since
+   its list of cells did not name the new block and ngspice found no
+   subcircuit. The list now names it, and the model takes the ESD as a
+   series RC at rf_in fitted from the block's own AC run.
+
+Kick post on a trapezoid grid
+   The kick bench's post resampled each trace onto the 2 fs minimum step and
+   convolved 50,000 taps, about 70 s a corner. It now averages on the
+   0.2 ps output grid with a cumulative sum, and a corner takes seconds.
+   The decay is fitted on peaks of 1 to 50 nV, below ngspice's vntol, so
+   the figure may move with the simulator's tolerances, which was not run;
+   the row reads
+   the decay of ringing above any sweep in the 50 ohm bench, not a stability
+   margin, which stays with mu.

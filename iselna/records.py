@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import json
 import re
 import sys
@@ -38,9 +39,14 @@ class Corner:
     transistors: dict
 
     def amplifier(self, frequency, ic: float | None = None, temp: float | None = None,
-                  vdd: float | None = None):
+                  vdd: float | None = None, rb1_scale: float = 1.0):
+        """rb1_scale multiplies Q1's fitted base resistance, to show what it costs."""
+        if rb1_scale < 0:
+            raise RecordError(f"rb1_scale must not be negative, got {rb1_scale}")
         ic = self.ic if ic is None else ic
         device = self.fitted.device(ic, temp, vdd)
+        # a micro-ohm stands for none, since the nodal network takes a conductance
+        device = dataclasses.replace(device, rb1=max(device.rb1 * rb1_scale, 1e-6))
         return model.amplifier(frequency, device, self.passives)
 
     def ptat_current(self, temp: float) -> float:
@@ -229,6 +235,15 @@ def sweep_table(corners: list[Corner]) -> list[str]:
         for vdd in (1.35, 1.5, 1.65):
             s21, _, nf = corner.at_24ghz(vdd=vdd)
             lines.append(f"{corner.name:<10} {vdd:.2f} V            {s21:6.2f} {nf:6.2f}")
+        # the same temperatures at the corner's own current, as a fixed bias would hold it
+        for temp in (-40, 27, 85):
+            s21, _, nf = corner.at_24ghz(temp=temp)
+            lines.append(f"{corner.name:<10} {temp:4d} C, fixed Ic   {s21:6.2f} {nf:6.2f}")
+        rb1 = corner.fitted.device(corner.ic).rb1
+        for scale in (0.0, 1.0, 2.0):
+            s21, s11, nf = corner.at_24ghz(rb1_scale=scale)
+            lines.append(f"{corner.name:<10} rb1 {scale * rb1:5.2f} ohm      {s21:6.2f} {nf:6.2f}"
+                         f"  S11 {s11:6.2f} dB")
     return lines
 
 

@@ -120,3 +120,42 @@ def test_named_make_targets_exist():
         named = re.findall(r"\bmake ([a-z][a-z0-9_-]*)", (root / name).read_text())
         assert named, name
         assert set(named) <= targets, f"{name} names {sorted(set(named) - targets)}"
+
+
+def test_base_resistance_costs_noise_and_gain_and_a_negative_scale_fails(tmp_path):
+    data = {"corner": "tt", "vdd": 1.5, "temp": 27.0, "ic": 6e-3,
+            "fitted": fitted_set().to_json(), "passives": passives().__dict__,
+            "transistors": {"frequency": [24e9], "s21_db": [18.0], "s11_db": [-12.0],
+                            "nf_frequency": [24e9], "nf_db": [1.4]}}
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(data))
+    corner = records.load_corner(path)
+    figures = [corner.at_24ghz(rb1_scale=scale) for scale in (0.0, 1.0, 2.0)]
+    s21 = [f[0] for f in figures]
+    nf = [f[2] for f in figures]
+    # each ohm of base resistance adds thermal noise ahead of all gain and takes gain
+    assert nf[0] < nf[1] < nf[2]
+    assert s21[0] > s21[1] > s21[2]
+    # rb1 of about 3 ohm in series with a 50 ohm source: 10 log10(1 + rb/50) is about 0.25 dB
+    # of noise figure before any other effect, far from twice or half that
+    assert 0.12 < nf[1] - nf[0] < 0.6
+    # the unscaled device is the one the corner gives
+    assert figures[1] == pytest.approx(corner.at_24ghz())
+    with pytest.raises(records.RecordError):
+        corner.at_24ghz(rb1_scale=-1.0)
+
+
+def test_fixed_current_loses_gain_with_temperature(tmp_path):
+    data = {"corner": "tt", "vdd": 1.5, "temp": 27.0, "ic": 6e-3,
+            "fitted": fitted_set().to_json(), "passives": passives().__dict__,
+            "transistors": {"frequency": [24e9], "s21_db": [18.0], "s11_db": [-12.0],
+                            "nf_frequency": [24e9], "nf_db": [1.4]}}
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(data))
+    corner = records.load_corner(path)
+    cold = corner.at_24ghz(temp=-40.0)[0]
+    hot = corner.at_24ghz(temp=85.0)[0]
+    ptat_hot = corner.at_24ghz(temp=85.0, ic=corner.ptat_current(85.0))[0]
+    assert cold > hot
+    # with the current proportional to T, gm holds and the gain falls far less
+    assert hot < ptat_hot < cold

@@ -165,6 +165,8 @@ def test_header_names_generator_corner_and_netlist(tmp_path):
     assert "Extracted from layout: iselna_cascode (Magic)" in text
     assert "Schematic: iselna_match" in text
     assert "at commit " in text
+    assert "lumped" in text and "Q = 15" in text
+    assert "No pad" in text
 
 
 def test_read_checks_corner(tmp_path):
