@@ -8,8 +8,9 @@ rl rf_out 0 50
 
 * Gear integration at the default reltol, because Q2 stops the run on "timestep too small" once
 * the drive nears saturation. With the strap estimates in, reltol 1e-4 stopped at -11 dBm and
-* gear at second order with gmin of 1e-11 S at -10 dBm (tt), so the levels end at -11 dBm,
-* above the 1 dB point at tt and slow_cold.
+* gear at second order with gmin of 1e-11 S at -10 dBm (tt). With revision C's 1 dB more gain
+* at tt the run stopped in its -12 dBm level, so the levels end at -12.5 dBm, where the gain
+* has fallen 1.01 dB at tt and 1.11 dB at slow_cold.
 .option num_threads=1 reltol=1e-3 method=gear
 
 * The tone is zero until 7.88 us and steps up every 15 ns, read over the last 3 ns of each

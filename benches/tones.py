@@ -18,7 +18,7 @@ STEPPED = {
     "iip3_tones.inc": dict(start_ns=10, step_ns=30, frequencies=[24.0e9, 24.1e9],
                            levels_dbm=[-36, -30], grid_ps=1),
     "p1db_tone.inc": dict(start_ns=7880, step_ns=15, frequencies=[24.0e9],
-                          levels_dbm=[-30, -20, -16, -14, -13, -12, -11.5, -11], grid_ps=2),
+                          levels_dbm=[-30, -20, -17, -15, -14, -13.5, -13, -12.5], grid_ps=2),
 }
 
 

@@ -138,8 +138,8 @@ def header(corner: dict, raw: str | os.PathLike, extracted: list[str],
         lines.append(f"Schematic: {', '.join(schematic)}")
     lines += [
         "Inductors Lb, Le and Lc are lumped, each with the series loss that gives Q = 15 at 24 GHz",
-        "No pad, bond wire or chip ground is included: the ports are at rf_in and rf_out, and the "
-        "kit's ESD diodes at rf_in are",
+        "No pad, bond wire or chip ground is included (the ports are rf_in and rf_out); the kit's "
+        "ESD diodes at rf_in are included",
     ]
     return lines
 

@@ -267,7 +267,7 @@ def test_cells_file_without_labels_fails(tmp_path):
 
 # The noise bench's figure at 24 GHz at tt in the release run that doc/iselna_tt.s2p was
 # written at (extracted cells, signoff run --release signoff/iselna.toml).
-NF_TT_24GHZ_DB = 1.6806
+NF_TT_24GHZ_DB = 1.8289
 
 
 def test_committed_file_noise_against_the_noise_bench():
