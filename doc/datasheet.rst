@@ -4,19 +4,24 @@ Iselna datasheet
 Iselna is a 24 GHz low-noise amplifier for IHP SG13G2. An npn13G2 cascode with
 inductive emitter degeneration is matched to 50 ohm for noise and power at the
 same time, and a PTAT reference biases it through a replica mirror. It runs
-from 1.35 to 1.65 V over -40 to 85 C and drives a 50 ohm mixer input.
+from 1.35 to 1.65 V over -40 to 85 C and drives a 50 ohm mixer input. This is
+revision C: the amplifier carries its own input ESD, a damped supply
+decoupling and a filter on its bias current, and holds the specification's
+rows with the chip's allowance of ground, supply feed, pad and wiring around
+it (section "In the chip").
 
 The cascode pair, the bias mirror and the reference are drawn. Unless another
-run is named, every figure here comes from the release run
+run is named, every figure here comes from the release run of revision C
 (``signoff run --release signoff/iselna.toml``) that the README names, at the
 five locked corners, with those three cells simulated from their extracted
-layouts and the undrawn passives (input match, emitter inductor, load) from
-their schematics. Figures named as the model's come from the Python model
-fitted at the same corners.
+layouts and the undrawn blocks (ESD, input match, emitter inductor, load with
+its decoupling) from their schematics. Figures named as the model's come from
+the Python model fitted at the same corners (``make records``).
 The mirror and the reference are extracted with wire resistance, the cascode
 with capacitance only (Magic writes no resistor for a cell of npn13G2 alone).
-The cascode's strap resistance and inductance are estimated by hand below and
-placed at its ports in circuits/iselna.sp, so every bench carries them.
+The cascode's strap resistance and inductance, and the join of its ground to
+the amplifier's, are estimated by hand below and placed at its ports in
+circuits/iselna.sp, so every bench carries them.
 
 Ports
 -----
@@ -24,9 +29,11 @@ Ports
 ======  ======  =====================================================
 port    kind    function
 ======  ======  =====================================================
-rf_in   input   50 ohm RF input, DC-blocked by Cin inside iselna_match
+rf_in   input   50 ohm RF input with the kit's 2 kV ESD diodes to vcc
+                and vss, DC-blocked by Cin inside iselna_match
 rf_out  output  50 ohm output, DC-blocked by C1 inside iselna_load
-vcc     supply  1.35 to 1.65 V
+vcc     supply  1.35 to 1.65 V, decoupled at the tank inside
+                iselna_load
 vss     ground  substrate and return
 ======  ======  =====================================================
 
@@ -34,41 +41,59 @@ Performance
 -----------
 
 =================================  ===========  ==========  ===============
-quantity (extracted)               typical      worst       limit
+quantity                           typical      worst       limit
 =================================  ===========  ==========  ===============
-S21 at 24 GHz                      14.88 dB     13.00 dB    at least 11 dB
-noise figure at 24 GHz             1.68 dB      2.49 dB     at most 4.5 dB
-worst S11, 23 to 25 GHz            -12.45 dB    -10.86 dB   at most -7 dB
-least mu, 1 to 60 GHz              1.112        1.101       above 1
-least mu, 0.1 to 100 GHz (own)     1.063        1.060       above 1
-worst S22, 23 to 25 GHz (own)      -15.31 dB    -10.52 dB   at most -10 dB
-worst S11, 22 to 26 GHz (own)      -11.91 dB    -10.51 dB   at most -10 dB
-kick decay (own)                   -258.6       -252.3      at most -20
+S21 at 24 GHz                      15.95 dB     13.84 dB    at least 11 dB
+noise figure at 24 GHz             1.83 dB      2.65 dB     at most 4.5 dB
+worst S11, 23 to 25 GHz            -11.82 dB    -10.60 dB   at most -7 dB
+least mu, 1 to 60 GHz              1.088        1.081       above 1
+least mu, 0.1 to 100 GHz (own)     1.087        1.080       above 1
+worst S22, 23 to 25 GHz (own)      -13.80 dB    -10.48 dB   at most -10 dB
+worst S11, 22 to 26 GHz (own)      -11.22 dB    -10.33 dB   at most -10 dB
+kick decay (own)                   -322.9       -313.2      at most -20
                                    dB/ns        dB/ns       dB/ns
-IIP3 at -30 dBm per tone           -1.13 dBm                at least -10 dBm
-input P1dB (tt and slow_cold)      -11.98 dBm   -12.07 dBm
-supply power, 1.5 V, 27 C          9.62 mW                  at most 13 mW
-core current, 1.5 V, 27 C          5.97 mA
-model S21 against transistors      0.042 dB     0.054 dB    at most 0.5 dB
+in the chip's allowance (own):
+least mu, 0.1 to 200 GHz           1.106        1.105       above 1
+S21 at 24 GHz                      13.11 dB     11.54 dB    at least 11 dB
+worst S11, 23 to 25 GHz            -13.60 dB    -10.34 dB   at most -7 dB
+worst S22, 23 to 25 GHz            -14.19 dB    -10.90 dB   at most -7 dB
+noise figure at 24 GHz             2.50 dB      3.38 dB     at most 4.5 dB
+IIP3 at -30 dBm per tone           -2.06 dBm                at least -10 dBm
+input P1dB (tt and slow_cold)      -12.55 dBm   -13.12 dBm
+supply power, 1.5 V, 27 C          9.84 mW                  at most 13 mW
+supply current, 1.5 V, 27 C        6.56 mA
+Q1 collector current, 1.5 V, 27 C  6.11 mA
+model S21 against transistors      0.035 dB     0.040 dB    at most 0.5 dB
 =================================  ===========  ==========  ===============
 
-Rows marked (own) are the project's own, in signoff/iselna.rows.toml, and
-gate like the specification's. The worst figures are at slow_hot (ss,
-1.35 V, 85 C), where the sagged rail and the hot HBTs cost about 2 dB of
-gain, except the wide S11 (fast_cold) and the least wide mu (slow_cold).
-Over 30 mismatch samples at each slow and fast corner, S21 stays at 12.48 dB
-or more (slow_hot, 1.35 V). The same samples put S22 from 23 to 25 GHz as
-high as -8.76 dB (fast_cold at 1.35 V) and S11 from 22 to 26 GHz as high as
--9.76 dB (slow_hot), so those two hold their -10 dB only for the nominal
-devices (``make records``, its mismatch step). The damped output tank costs
-about 2.5 dB of S21 against a lightly loaded one, which is the price of S22
-under -10 dB at every corner.
+All figures are from the extracted cells with the undrawn blocks as schematic.
+Rows marked (own) are the project's own, in signoff/iselna.rows.toml, and gate
+like the specification's. The worst S21, noise figure and environment S21
+and S22 are at slow_hot (ss, 1.35 V, 85 C), where the sagged rail and the hot
+HBTs cost about 2 dB of gain. The worst S11 from 23 to 25 GHz is at slow_cold,
+S22 and the environment's S11 at fast_cold, the wide S11 at slow_hot and the
+least mu at slow_cold. The supply current is the supply power over 1.5 V
+(startup bench); Q1's current is the sp bench's operating point.
+
+Over 30 mismatch samples at 1.35 V at each slow and fast corner, S21 stays at
+13.48 dB or more (slow_hot, sample 16). Two stretch rows carry the same
+samples for the output and the wide input match. S22 from 23 to 25 GHz
+reaches -8.81 dB (fast_cold, sample 21), and 8 of the 120 samples lie above
+-10 dB (6 at fast_cold, 2 at fast_hot). S11 from 22 to 26 GHz reaches
+-9.51 dB (slow_hot, sample 14), and 12 of 120 lie above -10 dB (6 at
+slow_cold, 5 at slow_hot, 1 at fast_cold). Those two rows hold their -10 dB
+only for the nominal devices.
+
+The output tank is damped by xrc (311 ohm across Lc) so that S22 stays under
+-10 dB at every corner while the tank's resonance moves over them. In a copy
+of the tree without xrc, the sp bench gives S21 19.13 dB at tt and 16.45 dB
+at slow_hot, against 15.95 and 13.84 dB, with worst S22 near -4.0 dB: the
+damping costs 3.18 dB of S21 at tt and 2.61 dB at slow_hot.
 
 The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss with the wcs
 resistor, capacitor and HBT models, 1.35 V, -40 C and 85 C), and fast_cold and
 fast_hot (ff with the bcs models, 1.65 V, -40 C and 85 C). The table below is
-written by ``make tables`` from the values.csv of the whole run that the
-README names.
+written by ``make tables`` from the values.csv of the release run.
 
 .. include:: corners.rst
 
@@ -76,18 +101,18 @@ README names.
 corner     S21 dB     S21 dB     S21 dB     S22 dB     NF dB     mu, 0.1
            23 GHz     24 GHz     25 GHz     24 GHz     24 GHz    to 100
 =========  =========  =========  =========  =========  ========  =======
-tt         15.10      14.88      14.39      -26.8      1.68      1.063
-slow_cold  14.32      13.89      13.25      -16.2      1.57      1.060
-slow_hot   13.51      13.00      12.31      -15.0      2.49      1.066
-fast_cold  16.06      16.18      15.99      -17.1      1.07      1.066
-fast_hot   15.58      15.64      15.38      -19.2      1.70      1.069
+tt         16.14      15.95      15.53      -16.7      1.83      1.087
+slow_cold  15.20      14.83      14.28      -13.8      1.69      1.080
+slow_hot   14.28      13.84      13.24      -13.9      2.65      1.093
+fast_cold  17.51      17.59      17.42      -14.8      1.19      1.085
+fast_hot   16.88      16.89      16.67      -16.3      1.89      1.097
 =========  =========  =========  =========  =========  ========  =======
 
-The band is flat within 0.7 dB from 23 to 25 GHz at tt and within 1.2 dB at
-slow_hot, where the tank peaks low. The least mu from 0.1 to 100 GHz lies at
-100 GHz at every corner, and the least from 1 to 60 GHz at 60 GHz. The kick
-bench sees the slowest ringing at 21.4 to 23.3 GHz, the output tank, decaying
-by 252 to 282 dB/ns.
+The band is flat within 0.6 dB from 23 to 25 GHz at tt and within 1.1 dB at
+slow_hot, where the tank peaks low (sp bench, release run). The least mu
+from 0.1 to 100 GHz lies at 61 to 64 GHz at every corner, and the least from
+1 to 60 GHz at 60 GHz. The kick bench's slowest ringing decays by 313 to
+326 dB/ns.
 
 .. image:: sparams.png
 
@@ -96,11 +121,147 @@ which writes one Touchstone file a corner from the sp bench on the extracted
 cells, with the two-port noise parameters from the noise_band bench (NFmin,
 Gamma opt and Rn / 50 from 18 to 30 GHz, fitted at each frequency from
 ``.noise`` at nine source impedances and referred to a 290 K source). The
-typical one is doc/iselna_tt.s2p.
+typical one is doc/iselna_tt.s2p. Its header says what it holds: the ESD
+diodes are in, the inductors are lumped with Q = 15 at 24 GHz, and no pad,
+bond wire or chip ground is included.
 
 .. image:: sparams_corners.png
 
 Supply power over the corners is given in the application notes.
+
+In the chip
+-----------
+
+The rows above hold in the sp bench's ideal surroundings: 50 ohm ports whose
+ground is the amplifier's own, and an ideal vcc. On a die, the amplifier's
+joined ground reaches the ports' ground through a shared inductance, vcc
+arrives through a bond wire, and the pads and wiring add capacitance. The
+environment bench (benches/environment.sp, with the allowance in
+benches/chip.inc) puts the chip's allowance around the same top level:
+
+=====================================  ==========================================
+element                                allowance
+=====================================  ==========================================
+common ground                          10 pH from the amplifier's joined ground to
+                                       the ground of both 50 ohm ports
+vcc feed                               1 nH (a bond wire and pad)
+rf_in                                  40 fF to ground (an RF pad)
+c                                      +5 fF (extraction error at Q2's collector)
+Q1's base                              +5 ohm in series
+Le                                     +20 pH
+=====================================  ==========================================
+
+It sweeps S-parameters from 0.1 to 200 GHz on a log grid of 200 points a
+decade and the noise figure at 24 GHz. Five project rows gate it at every
+corner (the Performance table), with stretch rows printed beside them: S21 at
+least 12 dB, and S11 and S22 at most -10 dB.
+
+==========  ======  ======  =======  =======  ======  ===========
+corner      S21 dB  NF dB   S11 dB   S22 dB   mu      at GHz
+==========  ======  ======  =======  =======  ======  ===========
+tt          13.11   2.50    -13.60   -14.19   1.106   120
+slow_cold   12.38   2.25    -17.07   -11.21   1.105   115
+slow_hot    11.54   3.38    -18.62   -10.90   1.110   116
+fast_cold   14.27   1.76    -10.34   -14.18   1.105   124
+fast_hot    13.69   2.66    -11.09   -15.15   1.109   124
+==========  ======  ======  =======  =======  ======  ===========
+
+Every environment row is met. The S21 stretch row of 12 dB is missed at
+slow_hot (11.54 dB), and the S11 and S22 stretch rows are met. The
+allowance takes 2.3 to 3.3 dB of S21 and adds 0.6 to 0.8 dB of noise
+figure.
+
+Tolerance
+~~~~~~~~~
+
+``make tolerance`` steps each element of the allowance alone, with the rest
+at its allowance, until one of the five environment rows breaks (the
+tolerance bench, extracted cells, every corner; each corner's table is kept in
+build/tolerance). The table gives the largest value that kept every row and
+the row that broke at the next step.
+
+=============  =========  =====================  =====================  ===================
+element        allowance  largest passing,       first to break there   at tt
+                          worst corner
+=============  =========  =====================  =====================  ===================
+common ground  10 pH      22 pH (slow_hot)       S21 10.98 dB           42 pH (mu)
+vcc feed       1 nH       5 nH (fast_cold)       mu -1.18               12 nH (mu)
+rf_in          40 fF      88 fF (fast_cold)      S11 -6.98 dB           116 fF (S11)
+c              +5 fF      +24 fF (slow_hot)      S21 10.97 dB           +34 fF (S22)
+rf_out         0 fF       84 fF (slow_hot)       S22 -6.90 dB           112 fF (S22)
+Q1's base      +5 ohm     +9 ohm (slow_hot)      S21 10.94 dB           +26 ohm (S21)
+=============  =========  =====================  =====================  ===================
+
+================  =======  =========  ========  =========  ========
+element           tt       slow_cold  slow_hot  fast_cold  fast_hot
+================  =======  =========  ========  =========  ========
+common ground pH  42       40         22        33         39
+vcc feed nH       12       17.5       none      5          7
+                                      to 20
+rf_in fF          116      130        110       88         94
+c fF (added)      34       27         24        43         42
+rf_out fF         112      92         84        122        124
+base ohm (added)  26       17         9         37         24
+================  =======  =========  ========  =========  ========
+
+The gain at slow_hot is what the surroundings spend first: the shared ground,
+the collector's capacitance and the base resistance all break the S21 row
+there. The vcc feed breaks mu at the fast corners, where a bond wire longer
+than 5 nH brings back the low-frequency loop of the next section.
+
+Stability with a shared ground
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output current through a ground inductance that the input loop shares
+feeds the input near 40 to 60 GHz. ``make stability`` sweeps the common
+ground from 0 to 100 pH in 5 pH steps at fast_cold and slow_hot, with the
+rest of the allowance in, and records the largest value that keeps mu above 1
+from 0.1 to 200 GHz (stability bench, extracted cells).
+
+==========  =====  =====  =====  =====  =====  =====  =====  =====
+common pH   0      10     20     30     35     40     50     60
+==========  =====  =====  =====  =====  =====  =====  =====  =====
+fast_cold   1.099  1.105  1.106  1.029  0.988  0.946  0.863  0.780
+slow_hot    1.103  1.110  1.109  1.101  1.094  1.085  1.032  0.976
+==========  =====  =====  =====  =====  =====  =====  =====  =====
+
+mu stays above 1 up to 30 pH at fast_cold, where 35 pH breaks it at 39 GHz,
+and up to 55 pH at slow_hot (60 pH breaks it at 37 GHz), against an aim of
+20 pH. This margin rests on loss far out of band at the input: in copies of
+the tree with one part removed (stability bench at fast_cold), the limit was
+5 pH without the ESD diodes, whose 6 to 8 ohm in series with their 54 fF
+load the input loop near 60 GHz, and 10 pH without the tank's damping
+resistor (doc/failures.rst).
+
+Integration notes
+~~~~~~~~~~~~~~~~~
+
+ESD
+   iselna_esd places the kit's diodevdd_2kv from rf_in to vcc and
+   diodevss_2kv from vss to rf_in, about 54 fF at the input's bias with 6 to
+   8 ohm in series. Cin, Lb and Le are tuned with them in, and the
+   shared-ground margin above depends on their loss, so the ESD must not be
+   changed without rerunning the environment and stability benches. signoff
+   extracts no ESD device, so the block stays schematic.
+Pad allowance
+   The match holds the environment rows with up to 88 fF at rf_in at every
+   corner (40 fF allowed) and up to 84 fF at rf_out. A pad and its wiring at
+   rf_in larger than that must be absorbed by retuning Lb and Cin.
+Ground
+   The amplifier's grounds (the cascode's return, Le, the load and its
+   decoupling, the mirror and the reference) join in one node, which must
+   reach the ground of the two ports through at most 22 pH at every corner,
+   about 30 pH for mu alone. The cascode's own join is estimated at 8.3 pH and
+   0.07 ohm (Strap estimates). Ground pins beside rf_in and rf_out, where the
+   ports' grounds meet the amplifier's, keep the shared part short.
+Supply decoupling
+   iselna_load holds the tank's supply end with a 1.9 pF cmim (3.4 ohm at
+   24 GHz) and damps the 1 nH feed with 9.6 pF in series with 10 ohm, near
+   sqrt(L/C) of the feed and the cmim. A plain cmim rings with the feed near
+   1.4 GHz, and the input then reflects with gain. A 1.95 pF cmim from iref to
+   vss, drawn in the reference, keeps the fed vcc off the bias node through
+   the reference's output leg and RB. The feed may reach 5 nH at every corner
+   before mu breaks. The decoupling carries no DC.
 
 Model
 -----
@@ -119,9 +280,11 @@ elements whose values are read from the netlist at the corner. Every inductor
 takes the loss that gives Q = 15 at 24 GHz. The cascode's strap estimates
 are read from the top level: the base and emitter straps lie in series with
 Lb and Le, and the fitted cascode is referred to its own ground node, which
-returns through the feed and return estimates (0.71 ohm and 5 pH). That
-return carries the cell's substrate, divider and cmim currents and moves S11
-by 2 dB at fast_cold. The mirror and reference, seen
+returns through the feed, return and join estimates (0.78 ohm and 13.3 pH).
+That return carries the cell's substrate, divider and cmim currents. The ESD
+block is a series RC from rf_in to ground, fitted from its own AC run at the
+corner with vcc at the corner's supply. The model takes vcc as ideal, so the
+supply decoupling plays no part in it. The mirror and reference, seen
 from the junction of Cin and Lb, are a resistance in parallel with a
 capacitance. The network is solved by nodal analysis, and scikit-rf converts
 it to S-parameters and writes the Touchstone files.
@@ -146,7 +309,7 @@ transistors.
 
 The bench prints ``s21_err_db``, the difference of the model's S21 from the
 transistors' at 24 GHz, with both S11 and both noise figures beside it. The
-fit leaves 0.2 to 0.3 % rms misfit on the block's Y and 2.0 to 3.1 % on the
+fit leaves 0.18 to 0.34 % rms misfit on the block's Y and 2.0 to 3.1 % on the
 noise factors. The figures below come from ``make records`` (its
 ``model-fits`` step), run on the extracted cells at the five corners.
 
@@ -154,29 +317,31 @@ noise factors. The figures below come from ``make records`` (its
 corner     Ic mA   S21 dB     error  S11 dB     S11 dB     NF dB   NF dB   gm over
                    model      dB     model      trans.     model   trans.  Ic/VT
 =========  ======  =========  =====  =========  =========  ======  ======  =======
-tt         5.97    14.83      0.042  -12.85     -12.83     1.68    1.68    0.68
-slow_cold  4.14    13.86      0.025  -11.43     -11.48     1.57    1.57    0.66
-slow_hot   6.09    12.97      0.026  -11.02     -11.11     2.51    2.49    0.67
-fast_cold  5.35    16.13      0.051  -12.38     -12.21     1.06    1.07    0.70
-fast_hot   8.08    15.58      0.054  -13.46     -13.31     1.70    1.70    0.69
+tt         6.11    15.91      0.035  -12.29     -12.27     1.82    1.83    0.68
+slow_cold  4.24    14.80      0.025  -10.66     -10.70     1.68    1.69    0.66
+slow_hot   6.18    13.82      0.026  -10.83     -10.89     2.67    2.65    0.67
+fast_cold  5.55    17.55      0.037  -12.21     -12.07     1.17    1.19    0.69
+fast_hot   8.32    16.85      0.040  -13.29     -13.16     1.88    1.88    0.69
 =========  ======  =========  =====  =========  =========  ======  ======  =======
 
-The effective gm is 0.66 to 0.70 of Ic/VT. A model that took gm = Ic/VT would
+The effective gm is 0.66 to 0.69 of Ic/VT. A model that took gm = Ic/VT would
 read S21 several tenths of a dB high, and the fitted value keeps the error
-under 0.06 dB at every corner against the 0.5 dB limit. Over 18 to 30 GHz the
-same fits stay within 0.16 dB of the transistors' S21 and within 0.08 dB of
-their noise figure, which the model reads low below 21 GHz.
+under 0.04 dB at every corner against the 0.5 dB limit. Over 18 to 30 GHz the
+same fits stay within 0.15 dB of the transistors' S21 and within 0.11 dB of
+their noise figure, which the model reads low below 21 GHz and high above
+27 GHz (``make records``, its spectra).
 
 .. image:: model_spectra.png
 
 The model's sweeps at 24 GHz (``make records``) show how the amplifier moves
-with its bias. At a fixed current the supply changes S21 by at most 0.31 dB
+with its bias. At a fixed current the supply changes S21 by at most 0.32 dB
 from 1.35 to 1.65 V (slow_hot), through the cascode's Cmu. With the current
-proportional to absolute temperature, S21 falls by 0.7 to 1.1 dB from -40 C to
-85 C and the noise figure rises by 0.6 to 1.1 dB. Fitted at slow_cold and
-carried to 85 C, the model gives 12.72 dB and 2.65 dB at 6.36 mA, against
-12.97 dB and 2.51 dB fitted at slow_hot at 6.09 mA, so the temperature law
-holds to about 0.25 dB over the whole range.
+proportional to absolute temperature, S21 falls by 0.9 to 1.4 dB from -40 C to
+85 C and the noise figure rises by 0.6 to 1.1 dB. Each corner is fitted at its
+own temperature, and the model carries gm to another temperature as 1/T at a
+fixed current. How well that law holds against the transistors at one
+current across the range is not quoted here: the earlier comparison set fits
+at two different currents side by side, one outside its fitted span.
 
 .. image:: model_sweeps.png
 
@@ -196,18 +361,17 @@ pessimistic of the two.
 corner     slope dB/mA  slope dB/mA  sd Ic   residual  yield, 95 %      worst of
            fitted       model        %       dB        interval         20000 dB
 =========  ===========  ===========  ======  ========  ===============  ==========
-slow_cold  0.63         0.73         10.5    0.17      99.98 to 100 %   11.95
-slow_hot   0.41         0.49         8.4     0.18      99.98 to 100 %   11.56
-fast_cold  0.41         0.48         11.6    0.10      99.98 to 100 %   14.11
-fast_hot   0.26         0.32         10.4    0.10      99.98 to 100 %   13.84
+slow_cold  0.71         0.89         7.0     0.15      99.98 to 100 %   13.44
+slow_hot   0.47         0.58         5.7     0.16      99.98 to 100 %   12.79
+fast_cold  0.52         0.61         7.9     0.10      99.98 to 100 %   15.95
+fast_hot   0.32         0.39         7.0     0.10      99.98 to 100 %   15.48
 =========  ===========  ===========  ======  ========  ===============  ==========
 
 Every one of the 20000 samples passes at every corner with either slope, so
 the yield is 100 % with an exact (Clopper-Pearson) 95 % interval of 99.98 to
 100 %. The worst sample is the lower of the two estimates. The collector
-current spreads by 8 to 12 % (one sigma), more than with the first core's two
-replica instances, because the replica is now one npn13G2 with its own 10 %
-area sigma. With 30 samples a corner the spreads
+current spreads by 5.7 to 7.9 % (one sigma). With 30 samples a corner the
+spreads
 themselves are known only to about 13 % of their value, so the interval
 states the sampling of the model alone.
 
@@ -246,7 +410,8 @@ the free knob for the real part of Zopt at a given current density, and the
 current density sets how low NFmin can go.
 
 The extracted core (Q1, Q2 and the divider) gives NFmin = 0.99 dB,
-Ropt = 34.1 ohm and Xopt = 46.7 ohm at tt in the same run, since the straps add
+Ropt = 34.1 ohm and Xopt = 46.7 ohm at tt in the same run (made on the
+cascode cell that revision C keeps unchanged), since the straps add
 capacitance at b and e (the b trunk to the west port adds 15 fF). Xopt is inductive, and Lb provides that reactance,
 while Cin is large and only trims it.
 
@@ -257,26 +422,27 @@ With degeneration, the real part of the impedance looking into Q1's base is
 rb + re + wT Le to first order. The base resistance sits in series with the
 source, so it adds to the real part that the match must bring to 50 ohm, and
 it adds its thermal noise with no gain ahead of it. The model puts numbers on
-both at tt (the tt fit of ``make records``, evaluated at 24 GHz with rb1 set
-to zero, its fitted value and twice that). The fitted rb1 is 2.82 ohm.
+both at tt (``make records``, its sweeps: the tt fit evaluated at 24 GHz with
+rb1 set to zero, its fitted value and twice that). The fitted rb1 is
+2.79 ohm.
 
 ======================  ======  =======  ======
 rb1 in the model        S21 dB  S11 dB   NF dB
 ======================  ======  =======  ======
-0                       15.03   -11.92   1.43
-2.82 (fitted)           14.83   -12.85   1.68
-5.63 (twice)            14.64   -13.82   1.92
+0                       16.17   -11.18   1.53
+2.79 (fitted)           15.91   -12.29   1.82
+5.59 (twice)            15.66   -13.47   2.10
 ======================  ======  =======  ======
 
-Each ohm of base resistance adds about 0.09 dB of noise figure and takes
-0.07 dB of gain, while it brings the input closer to 50 ohm, which is why rb
+Each ohm of base resistance adds about 0.10 dB of noise figure and takes
+0.09 dB of gain, while it brings the input closer to 50 ohm, which is why rb
 cannot be traded for Le without paying for it in noise. The fewer the
 emitters, the higher rb, which is one reason NFmin rises as the device
 shrinks. The base strap's 1.37 ohm (below) adds to rb1 in the same way. The
 bias resistor RB (2 kohm) lands at the junction of Cin and Lb, where the
-source impedance is near 50 ohm. There it makes 6.0 % of the output noise
+source impedance is near 50 ohm. There it makes 5.4 % of the output noise
 power at tt (``make diagnostics``, schematic, since extraction renumbers RB),
-about 0.1 dB of noise figure. At the base itself it would see a high, reactive
+about 0.24 dB of noise figure (10 log10 of 1 / (1 - 0.054)). At the base itself it would see a high, reactive
 source impedance. A hand estimate puts that at 0.4 to 0.6 dB, and the case was
 not simulated.
 
@@ -290,20 +456,22 @@ rppd, whose TC is only 170 ppm/K, and the mirror scales it by 15 and then by
 times the DC loss of Le and the emitter strap on its emitter, so the
 base-current drops of Q1 and the replica cancel whatever the beta (300 to 2600
 over the corners). Over 1.35 to
-1.65 V and -40 to 85 C, Ic/T stays within 2.97 % of its 27 C, 1.5 V value at
-every process corner (bias bench), against a 15 % limit.
+1.65 V and -40 to 85 C, Ic/T stays within 5.16 % of its 27 C, 1.5 V value at
+every process corner (bias bench, release run; 4.01 % at tt, 5.16 % at the
+slow corners), against a 15 % limit.
 
-The model shows what this buys (tt fit of ``make records``). At a fixed
-5.97 mA, gm would fall by a third from -40 C to 85 C and S21 with it, from
-15.98 to 13.94 dB. With the current proportional to T, S21 moves only from
-15.30 to 14.45 dB. The remaining 0.85 dB comes from the device parameters
-that move with the current, and the noise figure still rises from 1.29 to
-2.04 dB as the noise sources grow with temperature and current.
+The model shows what this buys (``make records``, its sweeps, tt fit). At a
+fixed 6.11 mA, gm falls by a third from -40 C to 85 C, since VT rises from
+20.1 to 30.9 mV, and S21 falls with it from 17.32 to 14.84 dB. With the
+current proportional to T, S21 moves only from 16.49 to 15.43 dB. The
+remaining 1.06 dB comes from the device parameters that move with the
+current, and the noise figure still rises from 1.42 to 2.19 dB as the noise
+sources grow with temperature and current.
 
 .. image:: bias.png
 
-At tt and 1.5 V the core runs 4.63 mA at -40 C and 7.12 mA at 85 C (the
-model's PTAT sweep). The least Vce of Q1 is 0.437 V (slow process, 1.35 V,
+With the PTAT law applied to tt's 6.11 mA at 27 C, the core runs 4.75 mA at
+-40 C and 7.29 mA at 85 C. The least Vce of Q1 is 0.437 V (slow process, 1.35 V,
 -40 C), inside the 0.4 to 2.0 V range for which the npn13G2 model was fitted.
 
 Start-up
@@ -316,10 +484,20 @@ loop current. The reference settles during the 10 us ramp at every corner.
 Its output current is not probed directly, because extraction renumbers the
 output PMOS and the replica. The startup bench derives it from Q1's
 collector current, I(Le) - I(Lb), which the mirror holds at twenty times it
-(298.3 uA at tt, startup bench). The block testbench, which feeds the reference through its
-own supply and output sources, gives the reference's own supply current (its
-two legs and the start-up branch) as 40.7 uA at tt (reference extracted with
-wire resistance).
+(305.6 uA at tt, startup bench, release run). The block testbench, which
+feeds the reference through its own supply and output sources, gives the
+reference's own supply current (its two legs and the start-up branch) as
+40.7 uA at tt (``make blocks``, reference extracted with wire resistance).
+
+Without the kick the reference starts by itself only slowly, and not at all
+at some corners. A planted fault ties xmkick's gate to vss
+(tests/faults/kick_gate_on_vss.patch, in the reference's own configuration).
+At the end of the startup bench's 40 us the reference then carries 3.8 uA at
+tt, 2.5 uA at slow_cold and 4.7 uA at fast_cold against about 300 uA, so the
+row gives no figure there and the fault is caught; the hot corners start by
+themselves within the run. The design review measured the self-start at
+47 us after the ramp at tt and none within 2 ms at slow_cold, so the kick is
+what meets the 20 us row.
 
 Blocks
 ------
@@ -327,30 +505,39 @@ Blocks
 ================  =====================================================
 cell              contents
 ================  =====================================================
-iselna_match      Cin 2.41 pF cmim, Lb 291 pH (Q = 15), bias port between
+iselna_esd        the kit's diodevdd_2kv from rf_in to vcc and
+                  diodevss_2kv from vss to rf_in (schematic)
+iselna_match      Cin 5.9 pF cmim, Lb 369 pH (Q = 15), bias port between
+                  (schematic)
 iselna_cascode    Q1 and Q2 of four npn13G2 Nx=5 each, rppd divider and
-                  two 1.03 pF cmims on vcas over the Q2 pairs
-iselna_degen      Le 62 pH (Q = 15)
-iselna_load       Lc 327 pH (Q = 15) damped by 386 ohm, C1 80 fF and
-                  C2 15 fF, 2.6 ohm in series with C2, 622 ohm shunt at
-                  rf_out
+                  two 1.03 pF cmims on vcas over the Q2 pairs (drawn)
+iselna_degen      Le 38 pH (Q = 15) (schematic)
+iselna_load       Lc 307 pH (Q = 15) damped by 311 ohm, C1 99 fF and
+                  C2 19 fF, 2.6 ohm in series with C2, 510 ohm shunt at
+                  rf_out; vcc decoupled by 1.9 pF, and by 9.6 pF in series
+                  with 10 ohm (schematic)
 iselna_mirror     one Nx=1 replica with a 22.2 ohm emitter resistor,
                   twenty RB units on its base, RB of 2 kohm, 197 kohm bleed
+                  (drawn)
 iselna_ptat       npn13G2 1:8, 2.8 kohm rppd, sg13_lv PMOS mirror with a
-                  15:1 output leg in three instances, sg13_hv start-up
+                  15:1 output leg in three instances, sg13_hv start-up,
+                  1.95 pF cmim from iref to vss (drawn)
 ================  =====================================================
 
-The passives were tuned on the redrawn cascode with the strap estimates in,
-at all five corners, for S22 and S11 under -10 dB over their bands with the
-most S21 at slow_hot. The redrawn cascode adds 24.7 fF at c and 30.6 fF at b
-(``signoff extract``), against 12.7 and 15.2 fF for the first core.
+The passives were retuned for revision C with the ESD in, on the extracted
+cells with the strap estimates in, at all five corners: a joint search over
+Cin, Lb, Le, Lc, the tank's damping, C1, C2 and the shunt for S22 and S11
+under -10 dB over their bands with the most S21 at slow_hot
+(doc/failures.rst). The cascode adds 24.7 fF at c and 30.6 fF at b
+(``signoff extract``).
 
 Layout
 ------
 
 One script, ``layout/iselna_layout.py`` (``make layout``), draws the three
 cells from the kit's SG13_dev PCells, one PCell for each schematic instance.
-Pads, inductors and ESD are not drawn, and neither is the top level. Each
+Pads, inductors, the ESD, the match and load capacitors, the decoupling and
+the top level are not drawn. Each
 cell passes the kit's DRC and LVS in its own configuration.
 
 .. image:: layout.png
@@ -371,7 +558,9 @@ iselna_ptat     4472      1:8 pair as a 3 x 3 common centroid with the unit
                           device in the centre and tie strips on three sides;
                           straight 2 um wide PTAT rppd; mirror halves A B B A;
                           output leg in three rows of ten fingers under Metal4
-                          vcc straps; start-up devices apart
+                          vcc straps; start-up devices apart; the iref
+                          filter cmim over the start-up and the two lower
+                          output rows
 ==============  ========  ====================================================
 
 The plot (``make layout-plot``, from build/gds) places the mirror with its
@@ -413,29 +602,34 @@ iselna_cascode_nofill, which lies over iselna_cascode at the same origin,
 rather than inside the signed-off cell. Magic reads datatype 23 as an
 obstruction, and with the blockage inside the cell signoff's extraction gave
 c 6.0 fF against 24.6 fF, so every RF row would have been judged on
-optimistic parasitics (signoff/pending holds the row). ``make layout``
-checks that the blockage covers the cell on every metal and keeps Activ off
-the PCells. An integrator must merge the two cells.
+optimistic parasitics (signoff/pending holds the row). The cause is the
+kit's Magic tech file, which reads each datatype-23 layer into an
+obstruction type on the metal's plane. ``make layout`` checks that the
+blockage covers the cell on every metal and keeps Activ off the PCells. No
+delivery cell places the two together yet, so an integrator must merge
+them.
 
 signoff runs neither the kit's antenna deck nor its density deck. ``make
-decks`` runs both on each cell with one thread. The antenna deck finds no
-violation in any cell. Every layer of every cell is below its density
-minimum, as any block without fill is, and chip-level fill settles that
-outside the no-fill.
+decks`` runs both on each cell with one thread (run on revision C's cells).
+The antenna deck finds no violation in any cell. The density deck flags the
+layers below their minimum, as in any block without fill, and chip-level
+fill settles that outside the no-fill.
 
 =========  =====  =======  ======  ======  ======  ======  ======  =========
 cell       Activ  GatPoly  Metal1  Metal2  Metal3  Metal4  Metal5  TopMetal1
 =========  =====  =======  ======  ======  ======  ======  ======  =========
 cascode    10.1   0.1      11.5    21.5    8.5     8.5     55.0    54.4
 mirror     7.0    2.9      10.5    7.3     3.3     0       0       0
-reference  44.9   37.5     12.2    6.2     3.1     12.1    0       0
+reference  44.9   37.5     12.2    7.2     4.2     13.8    31.6    29.1
 =========  =====  =======  ======  ======  ======  ======  ======  =========
 
 Densities are in percent of each cell's area (``make decks``).
-The cascode's Metal5 and TopMetal1 are the cmim plates and the vss straps.
-The density deck flags the metal minimum rules (M1.j to
-M5.j, TM1.c, TM2.c) in every cell, and Activ and GatPoly fill (AFil.g,
-GFil.g) in the cascode and the mirror.
+The cascode's Metal5 and TopMetal1 are the cmim plates and the vss straps,
+and the reference's are the iref filter cmim. The density deck flags M1.j to
+M4.j and TM2.c in every cell, M5.j in the mirror and the reference, TM1.c in
+the mirror, and Activ and GatPoly fill (AFil.g, GFil.g) in the cascode and
+the mirror. The cascode's Metal5 and TopMetal1 and the reference's
+TopMetal1 pass.
 
 Strap estimates
 ~~~~~~~~~~~~~~~
@@ -476,9 +670,9 @@ highest, against the kit's DC limits (tech LEF: Metal1 1 mA/um, Metal2 to
 Metal5 2 mA/um, TopMetal1 15 mA/um, Via1 to Via4 0.4 mA a cut, TopVia1
 1.4 mA a cut). The layout script records each one with its current and
 refuses any that uses more than 80 % of its limit. The table is written by
-``make straps-table`` from those records. Q1's 8.2 mA comes from the sp
-bench's operating point at fast_hot (8.08 mA with the strap estimates), the
-reference's 0.40 mA from block_ptat at fast_hot, and the mirror's from the
+``make straps-table`` from those records. Q1's 8.4 mA comes from the sp
+bench's operating point at fast_hot (8.32 mA with the strap estimates,
+release run), the reference's 0.40 mA from block_ptat at fast_hot, and the mirror's from the
 bias bench at fast_hot. The base and divider currents are bounds rather than
 measurements. The c riser to TopMetal1 is sized for 10 mA.
 
@@ -488,9 +682,11 @@ Corner crossings
 ----------------
 
 Outside CI, the block testbenches ran at crossings that the locked corners do
-not reach, with the three drawn cells extracted (revision B) (``signoff sim
-signoff/iselna.toml BENCH --corner CORNER --at vdd=V``). Nothing stopped
-working and no row was missed.
+not reach, with the three drawn cells extracted (``signoff sim
+signoff/iselna.toml BENCH --corner CORNER --at vdd=V``). These runs were made
+on revision B and not repeated on revision C, whose drawn cells differ only
+by the reference's iref cmim and whose block testbenches do not hold the
+undrawn passives. Nothing stopped working and no row was missed.
 
 ================================  =============================================
 case                              result
@@ -518,54 +714,30 @@ The mirror cell must be placed against the cascode cell, with its west edge
 (the replica and its vcas port) facing the cascode's east edge, where vcas
 leaves. Q1's current rises 1.35 %/K above the replica's (schematic runs of the
 first circuit's review), so each kelvin of gradient between them moves the
-core current by that much. On the schematic the replica runs 0.19 K hotter
+core current by that much. On the schematic the replica runs 0.11 K hotter
 than Q1 at tt (``make diagnostics``), and the replica's emitter resistor trims
 that.
-
-Return inductance of the cascode's ground
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The cascode cell's ground must reach the ground that Le returns to through a
-short, wide path. ``make stability`` sweeps an inductance in series with the
-cell's vss, in place of the 4.6 pH estimate of its own straps, with the Q2
-feed estimates in, and finds the least mu from 0.1 to 200 GHz (extracted
-cells, 0.1 GHz steps).
-
-==========  =====  =====  =====  =====  =====  =====  =====
-return pH   0      10     15     20     25     30     40
-==========  =====  =====  =====  =====  =====  =====  =====
-fast_cold   1.039  1.043  1.003  0.959  0.910  0.855  0.538
-slow_hot    1.050  1.054  1.032  1.007  0.980  0.950  0.879
-==========  =====  =====  =====  =====  =====  =====  =====
-
-mu stays above 1 up to 15 pH at fast_cold and 20 pH at slow_hot. The first
-failure lies between 54 and 62 GHz, above the band, and beyond 35 pH it moves
-into the band (near 26 GHz). Since the cell's own straps take 4.6 pH of the
-15 pH, the connection from the two vss labels to the ground that Le returns
-to must stay below about 10 pH, which a TopMetal2 ground plane under the
-labels gives. The aim was 50 pH. Halving the cmims or damping vcas did not
-move the limit, because the HBTs' own substrate coupling returns through the
-same inductance (doc/failures.rst).
 
 Power over corners
 ~~~~~~~~~~~~~~~~~~
 
 The startup bench gives the supply power after start-up at every corner
-(extracted cells, the whole run that the README names). The row holds it at
-typical only.
+(extracted cells, release run), and the supply current is that power over
+the rail. The row holds the power at typical only.
 
-=========  =========  =========
-corner     own rail   1.65 V
-=========  =========  =========
-tt         9.62 mW    10.76 mW
-slow_cold  6.03 mW    7.68 mW
-slow_hot   8.83 mW    11.07 mW
-fast_cold  9.52 mW    9.52 mW
-fast_hot   14.28 mW   14.28 mW
-=========  =========  =========
+=========  ==================  ==================
+corner     own rail            1.65 V
+=========  ==================  ==================
+tt         9.84 mW, 6.56 mA    11.01 mW, 6.67 mA
+slow_cold  6.16 mW, 4.56 mA    7.85 mW, 4.76 mA
+slow_hot   8.94 mW, 6.62 mA    11.22 mW, 6.80 mA
+fast_cold  9.86 mW, 5.97 mA    9.86 mW, 5.97 mA
+fast_hot   14.68 mW, 8.90 mA   14.68 mW, 8.90 mA
+=========  ==================  ==================
 
-The most is 14.28 mW at fast_hot and 1.65 V, where the PTAT current and the
-rail are both highest. A supply budget must allow for it.
+The most is 14.68 mW (8.90 mA) at fast_hot and 1.65 V, where the PTAT current
+and the rail are both highest. A supply budget must allow for it. The fast
+corners run at 1.65 V, so their two columns are one run.
 
 Linearity
 ~~~~~~~~~
@@ -591,45 +763,41 @@ on its own measured slope between the two levels.
 ========================  ===============  ==================================
 figure                    tt, extracted    run
 ========================  ===============  ==================================
-IIP3 at -30 dBm per tone  -1.13 dBm        iip3 bench, release run
-IIP3 at -36 dBm per tone  -1.07 dBm        iip3 bench, release run
-IIP3, free slope          -1.55 dBm        iip3 bench, release run
-IM3 slope                 3.02 dB/dB       iip3 bench, release run
-IM3 over the empty bin    14.7 dB          iip3 bench, release run
-run length                275,368 points   iip3 bench, 5 minutes
+IIP3 at -30 dBm per tone  -2.06 dBm        iip3 bench, release run
+IIP3 at -36 dBm per tone  -2.08 dBm        ``make iip3``
+IIP3, free slope          -2.62 dBm        ``make iip3``
+IM3 slope                 2.99 dB/dB       ``make iip3``
+IM3 over the empty bin    19.5 dB          ``make iip3``
+run length                275,310 points   ``make iip3``
 ========================  ===============  ==================================
 
-The intercept is about 1.9 dB above the first core's -3.01 dBm, since the
-damped tank gives 3 dB less gain ahead of the same output swing. The margin
-over the empty bins is 14.7 dB against 46.9 dB in the first core's run: the
-bias now starts settled at t = 0 and the first level is read 10 ns after the
-tones come on, so what settles after their onset shows in the empty bins.
-The figure is still accepted by the 10 dB bound. Near -24 dBm per tone the
-first core's products were no longer third order (slopes of 3.46 and 3.55
-dB/dB from -30 to -24 dBm, refused by the post), so the figure is taken at
--30 dBm. That level pair was not rerun on revision B.
+The intercept is about 0.9 dB below revision B's -1.13 dBm, since revision C
+has about 1 dB more gain ahead of the same output swing. Near -24 dBm per
+tone the first core's products were no longer third order (slopes of 3.46
+and 3.55 dB/dB from -30 to -24 dBm, refused by the post), so the figure is
+taken at -30 dBm. That level pair was not rerun on revision C.
 
 The input 1 dB compression point comes from one transient in which a 24 GHz
-tone steps from -30 to -11 dBm after the bias has settled (``make p1db``,
+tone steps from -30 to -12.5 dBm after the bias has settled (``make p1db``,
 extracted cells).
 
 =========  ==============  ===========  ============  ===========
 corner     small-signal    input P1dB   output P1dB   Q1 current
            gain
 =========  ==============  ===========  ============  ===========
-tt         14.72 dB        -11.98 dBm   1.74 dBm      5.97 mA
-slow_cold  13.73 dB        -12.07 dBm   0.66 dBm      4.14 mA
+tt         15.79 dB        -12.55 dBm   2.24 dBm      6.11 mA
+slow_cold  14.66 dB        -13.12 dBm   0.54 dBm      4.24 mA
 =========  ==============  ===========  ============  ===========
 
 Compression is set at the output, where Q2's collector sits only 8 to 24 mV
-above its base (vcas = 0.98 vcc) and leaves little room for the swing. The
-damped tank of revision B gives about 3 dB less gain than the first core, so
-the input P1dB rose by about 2.6 dB while the output P1dB fell by 0.6 dB. Q2
-was not probed in these runs. Near saturation Q2 stops the transient on a
-time step too small: with the strap estimates in, reltol 1e-4 stopped at
--11 dBm and gear at second order at -10 dBm (tt), so the bench integrates
-with gear at the default reltol and its levels end at -11 dBm, above the
-1 dB point at both corners. A receiver that must survive a strong
+above its base (vcas = 0.98 vcc) and leaves little room for the swing. With
+about 1 dB more gain than revision B, the input P1dB fell by 0.6 dB at tt
+and 1.1 dB at slow_cold, and the output P1dB rose by 0.5 dB at tt. Q2 was not
+probed in these runs. Near saturation Q2 stops the transient on a time step
+too small, so the bench integrates with gear at the default reltol; at tt
+it stopped in a -12 dBm level, so the levels end at -12.5 dBm, where the gain
+has fallen 1.01 dB at tt and 1.11 dB at slow_cold. The tt figure therefore
+lies at the top of the stepped range. A receiver that must survive a strong
 interferer at its input needs its own limiter ahead of Iselna.
 
 Supply rejection
@@ -640,37 +808,40 @@ the ripple's amplitude at rf_out, and a transient with a -30 dBm tone and 5 mV
 of ripple gives the amplitude and phase modulation of the 24 GHz gain from the
 sidebands (extracted cells). That transient starts from the operating point,
 with the ripple on at once and the tone 80 ns later, against a quiet copy of
-the amplifier whose sidebands show the simulator's floor (41 to 45 dB under
-the rippled copy's).
+the amplifier whose sidebands show the simulator's floor (24.6 to 24.9 dB
+under the rippled copy's). The ripple source drives the vcc port itself, so
+the on-chip decoupling filters none of it; behind a bond wire it would (not
+run).
 
 =========================================  ================  ================
 figure                                     tt                slow_cold
 =========================================  ================  ================
-rf_out over ripple, 1 MHz                  -92.7 dB          -91.8 dB
-rf_out over ripple, 10 MHz                 -72.7 dB          -71.8 dB
-rf_out over ripple, 100 MHz                -52.7 dB          -51.9 dB
-rf_out over ripple, 1 GHz                  -32.7 dB          -31.9 dB
-gain against supply, static                0.97 dB/V         1.63 dB/V
-gain modulation, 100 MHz / 1 GHz ripple    1.89 / 1.71 dB/V  2.91 / 2.56 dB/V
-phase modulation, 100 MHz / 1 GHz ripple   6.5 / 6.7 deg/V   9.5 / 6.4 deg/V
-sidebands of 5 mV ripple, 100 MHz / 1 GHz  -64.0 / -63.7     -60.5 / -61.3
+rf_out over ripple, 1 MHz                  -90.9 dB          -90.0 dB
+rf_out over ripple, 10 MHz                 -70.9 dB          -70.0 dB
+rf_out over ripple, 100 MHz                -50.9 dB          -50.0 dB
+rf_out over ripple, 1 GHz                  -30.9 dB          -30.0 dB
+gain against supply, static                1.05 dB/V         1.80 dB/V
+gain modulation, 100 MHz / 1 GHz ripple    1.45 / 0.71 dB/V  2.27 / 0.95 dB/V
+phase modulation, 100 MHz / 1 GHz ripple   7.4 / 7.0 deg/V   10.4 / 6.6 deg/V
+sidebands of 5 mV ripple, 100 MHz / 1 GHz  -65.0 / -67.3     -61.8 / -66.4
                                            dBc               dBc
 =========================================  ================  ================
 
 The ripple at rf_out rises 20 dB a decade, as from a high-pass path, and lies
-6 dB under the first core's, which had 3 dB more gain and no damping across
-Lc. The gain modulation at 100 MHz and above is about twice the static
-figure at tt, because vcas lags vcc while Q2's collector follows it. Since
-5 mV of ripple puts sidebands at -60 to -64 dBc, the supply must be decoupled
-close to the cell to the level that the receiver can accept.
+about 2 dB above revision B's (-32.7 dB at 1 GHz at tt). The gain modulation at 100 MHz is about 1.4
+times the static figure at tt and at 1 GHz about 0.7 times it. Since 5 mV of
+ripple puts sidebands at -62 to -67 dBc, the supply must be decoupled to the
+level that the receiver can accept.
 
 What is not drawn
 ~~~~~~~~~~~~~~~~~
 
-Pads, the three inductors (Lb, Le and Lc), ESD and the top
-level are not drawn, and neither are the match, degeneration and load blocks.
-Every figure here takes the inductors as lumped elements with Q = 15 at
-24 GHz and the cmim and rppd of the undrawn blocks from the kit's models. An
-input pad and its ESD add capacitance at rf_in, which the match (Cin and Lb)
-must absorb, and the rf_out pad adds to C2. The strap estimates above give the
-resistance and inductance that extraction leaves out of the drawn cells.
+Pads, the three inductors (Lb, Le and Lc), the ESD and the top level are not
+drawn, and neither are the match, degeneration and load blocks with the
+supply decoupling. Every figure here takes the inductors as lumped elements
+with Q = 15 at 24 GHz, and the cmim, rppd and ESD diodes of the undrawn blocks
+from the kit's models. The pad, the wiring and the chip's ground and supply
+feed are the environment bench's allowance (In the chip), not drawn
+elements. The strap estimates above give the resistance and inductance that
+extraction leaves out of the drawn cells; the decoupling's and the ESD's
+own wiring have no estimate yet, since they are drawn with the hard macro.

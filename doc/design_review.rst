@@ -8,10 +8,12 @@ The plan was reviewed before any circuit work by reviewers who had only the
 requirements and the plan. They looked for faults they could show with a
 concrete case, by hand calculation from the kit's model cards. The table keeps
 each finding, the fix that went into the design, the run that covers it and
-its status. Unless a row says otherwise, the status comes from the whole
-``signoff run signoff/iselna.toml`` in CI, where the three drawn cells are
-simulated from their extracted layouts and the undrawn passives (match,
-degeneration, load) from their schematics.
+its status. Every status in this file is that of revision C: unless a row
+says otherwise, it comes from the release run of revision C (``signoff run
+--release`` on every configuration, the run that the README names), where
+the three drawn cells are simulated from their extracted layouts and the
+undrawn blocks (ESD, match, degeneration, load) from their schematics. A fix
+column keeps the fix as it was made; later changes are in the status.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +33,8 @@ degeneration, load) from their schematics.
        over the last 3 ns, TMAX of 2 ns, 1 us ramp; the iip3 tones are SIN
        sources on a fixed 1 ps grid over their two 30 ns levels (R13)
      - function bench at every corner, tran_points printed beside gain_db
-     - 17,206 points at tt; iip3 265,934 points (release run), 10 min 45 s
-       in one iip3 bench run at tt on the extracted reference
+     - function 17,207 points at tt; iip3 275,310 points (``make iip3``,
+       tt)
    * - R2
      - start-up figure that reads 0 us for a dead reference and negative for a
        live one
@@ -49,22 +51,27 @@ degeneration, load) from their schematics.
      - Q1 sized from a sweep of NFmin and Ropt against emitter count at 6 mA
      - ``make noise-params`` at tt
      - 20 emitters (four Nx=5) give Ropt 48.7 ohm on bare devices; the
-       extracted core gives NFmin 0.99 dB, Ropt 42.6 ohm, Xopt 48.7 ohm
+       extracted core gives NFmin 0.99 dB, Ropt 34.1 ohm, Xopt 46.7 ohm
+       (``make noise-params``, tt), and Lb supplies Xopt
    * - R4
      - lossless output network leaves mu near 1.0003 off band
      - risks the mu row
      - 1.08 kohm rppd shunt at rf_out, 5 ohm rppd in series with C2
      - sp bench (mu_min and its frequency) at every corner; planted fault
        moving the vcas cmim to vcc must fail mu
-     - mu_min 1.085 at worst (slow_hot, 11 GHz); the fault, now in the
-       schematic and the layout alike, is caught at mu = 0.977 (fast_cold)
+     - revision C has a 510 ohm shunt and 2.6 ohm with C2, and a damped
+       tank; mu from 1 to 60 GHz 1.081 at worst (slow_cold, at 60 GHz). The
+       fault, in the schematic and the layout alike, aims at the s21 row
+       since the tank was damped (S21 5.46 to 9.81 dB under it); it also
+       takes mu to 0.940 at fast_cold
    * - R5
      - RB at the base of Q1 adds 0.4 to 0.6 dB of noise figure
      - minor
      - RB lands at the junction of Cin and Lb
      - ``make diagnostics`` prints rb_share_pct on the schematic, since
        extraction renumbers RB
-     - 6.9 % of the output noise power at tt, about 0.1 dB
+     - 5.4 % of the output noise power at tt, about 0.24 dB of noise figure
+       (``make diagnostics``, schematic)
    * - R6
      - no HBT conducts until the start-up does, and VBIC self-heating stalls
        at zero current when cold
@@ -80,7 +87,7 @@ degeneration, load) from their schematics.
      - minor
      - vcas = 0.98 vcc
      - bias bench prints vce1_min_v over its grid
-     - 0.440 V at slow process, 1.35 V, -40 C
+     - 0.438 V at slow process, 1.35 V, -40 C
    * - R8
      - a model with gm = Ic/VT reads S21 0.3 to 0.5 dB high at this current
        density
@@ -90,17 +97,18 @@ degeneration, load) from their schematics.
        extracted cascode block's three-port Y at each corner, at three
        currents and three supplies
      - model bench at every corner
-     - met: the model's S21 is within 0.010 to 0.034 dB of the transistors;
-       the fitted gm is 0.66 to 0.70 of Ic/VT
+     - met: the model's S21 is within 0.025 to 0.040 dB of the
+       transistors; the fitted gm is 0.66 to 0.69 of Ic/VT
    * - R9
      - a resistor in Q2's base lead appears as inductance at its emitter and
        takes margin off mu
      - minor
      - no resistor in Q2's base lead
      - sp bench mu at fast_cold
-     - mu_min 1.088 at fast_cold
+     - mu_min 1.085 at fast_cold
 
-Two facts changed from the plan during the first cut. Ropt crossed 50 ohm at 20
+Two facts changed from the plan during the first cut (figures of the first
+cut). Ropt crossed 50 ohm at 20
 emitters rather than 24, and the replica is two Nx=1 instances at Q1's density
 (0.6 mA) rather than one at 0.3 mA, so each replica instance draws its own
 mismatch. Supply power is 10.14 mW at tt against the plan's 9.9 mW budget and
@@ -111,8 +119,8 @@ Review of the first circuit
 
 The first circuit was reviewed on the schematic when it landed, by reading the
 netlists and benches and by targeted simulations at tt, slow_hot, slow_cold and
-fast_cold. The findings below were fixed with the drawn core. Figures are from
-the extracted netlists of the three drawn cells unless a row says otherwise.
+fast_cold. The findings below were fixed with the drawn core. Each fix column
+gives the values of that fix; the statuses are revision C's, as above.
 
 .. list-table::
    :header-rows: 1
@@ -132,8 +140,9 @@ the extracted netlists of the three drawn cells unless a row says otherwise.
        156 fF, 159 fF, 305 pH, 2.10 pF, 49 pH)
      - sp bench on the extracted netlist at every corner, with S21 at 23 and
        25 GHz and S22 at 24 GHz printed
-     - tt gain peak at 24.0 GHz (0.25 GHz steps); S21 18.08 dB at tt and
-       15.85 dB at slow_hot, against 17.81 and 14.88 dB before the retune
+     - retuned again for revisions B and C (Lc 307 pH, C1 99 fF, C2 19 fF,
+       Lb 369 pH, Cin 5.9 pF, Le 38 pH); S21 16.14, 15.95 and 15.53 dB at
+       23, 24 and 25 GHz at tt, 13.84 dB at 24 GHz at slow_hot
    * - R11
      - mu hangs on the inductance in the vcas cmim's return (at fast_cold,
        50 pH gave mu 1.012 and 70 pH gave 0.72 on the schematic)
@@ -142,8 +151,10 @@ the extracted netlists of the three drawn cells unless a row says otherwise.
        the vss label at the south edge (2.8 pH by hand)
      - ``make stability``: mu from 1 to 100 GHz with 0 to 100 pH in the
        cascode cell's return, at fast_cold and slow_hot
-     - mu stays above 1 up to 25 pH at fast_cold (0.994 at 28 GHz with 30 pH)
-       and up to 40 pH at slow_hot; the limit is in the datasheet
+     - ``make stability`` now sweeps the ground that the amplifier shares
+       with both ports (R33), with the chip's allowance in: mu above 1 up to
+       30 pH at fast_cold and 55 pH at slow_hot; the limit is in the
+       datasheet
    * - R12
      - extraction gives the HBTs' straps no R or L, yet 5 ohm of base wiring
        adds 0.47 dB of NF at slow_hot
@@ -151,9 +162,11 @@ the extracted netlists of the three drawn cells unless a row says otherwise.
      - Q1's bases and emitters strapped by symmetric trees (Metal2 and
        TopMetal1); hand estimates 0.52 ohm and 4.4 pH (base), 0.21 ohm and
        4.3 pH (emitter)
-     - ``make straps``: sp and noise at tt and slow_hot with the estimates
-     - S21 17.86 dB and NF 1.50 dB at tt, 15.70 dB and 2.25 dB at slow_hot,
-       against 18.08, 1.45, 15.85 and 2.19 dB without them
+     - the estimates sit in circuits/iselna.sp, so every bench of the whole
+       amplifier carries them
+     - revision B's redrawn straps: 1.37 ohm and 27 pH (base), 0.41 ohm and
+       6.7 pH (emitter); with them S21 15.95 dB and NF 1.83 dB at tt,
+       13.84 dB and 2.65 dB at slow_hot
    * - R13
      - IIP3 reads about 1 dB optimistic at -30 dBm per tone, and the IM3 floor
        is close to IM3
@@ -164,7 +177,8 @@ the extracted netlists of the three drawn cells unless a row says otherwise.
        or a margin under 10 dB. Near -24 dBm the slope is 3.46 to 3.55 dB/dB
        (-4.49 dBm at -24 dBm, refused), so the figure is taken at -30 dBm
      - iip3 bench at tt
-     - -3.01 dBm at -30 dBm per tone, slope 3.11 dB/dB, margin 46.9 dB
+     - -2.06 dBm at -30 dBm per tone (release run); at -36 dBm -2.08 dBm, slope 2.99 dB/dB,
+       margin over the empty bin 19.5 dB (``make iip3``)
    * - R14
      - benches probe devices by instance name, which extraction renumbers, so
        every run would void
@@ -182,10 +196,11 @@ the extracted netlists of the three drawn cells unless a row says otherwise.
        datasheet's application notes; no change to the circuit
      - ``make p1db`` and ``make ripple`` at tt and slow_cold; startup bench
        power at every corner
-     - input P1dB -14.59 dBm (tt) and -13.62 dBm (slow_cold); ripple at
-       rf_out -26.6 dB at 1 GHz, gain modulation 1.0 to 3.4 dB/V; power
-       15.06 mW at fast_hot, 1.65 V. The trapezoidal tt run failed to converge
-       at -15 dBm, so the bench integrates with gear
+     - input P1dB -12.55 dBm (tt) and -13.12 dBm (slow_cold); ripple at
+       rf_out -30.9 dB (tt) and -30.0 dB (slow_cold) at 1 GHz, gain
+       modulation 0.7 to 2.3 dB/V; power 14.68 mW at fast_hot, 1.65 V. The
+       bench integrates with gear, and its levels end at -12.5 dBm, where
+       the run still converges
    * - R16
      - Q1's current rises 1.35 %/K above the replica's, and the replica sits in
        another cell
@@ -194,7 +209,7 @@ the extracted netlists of the three drawn cells unless a row says otherwise.
        pair at the edge that faces Q1's row (floorplan note in the datasheet)
      - datasheet; ``make diagnostics`` gives the schematic's temperature
        difference
-     - the replica runs 0.27 K hotter than Q1 at tt (schematic), which the
+     - the replica runs 0.11 K hotter than Q1 at tt (schematic), which the
        emitter resistor already trims
 
 
@@ -231,7 +246,7 @@ and the cascode's strap, feed and return estimates in the top level.
        five via stacks, 2.7 ohm and 1.4 pH a base by hand; the 300 ohm tap
        reaches the bases
      - ``make stability`` to 200 GHz and ``make kick``, with the estimates
-     - with the drawn estimates mu stays above 1 from 0.1 to 200 GHz up to 15 pH of return at fast_cold (1.003 at 61 GHz) and 20 pH at slow_hot; the 50 pH aim is missed after three recorded attempts (doc/failures.rst); the kick decays by 252 to 282 dB/ns at every corner
+     - revision B: mu above 1 up to 15 pH of the cell's own return at fast_cold, the 50 pH aim missed after three recorded attempts (doc/failures.rst); R34 corrects the cause. Revision C: with the chip's allowance in, mu stays above 1 up to 30 pH of shared ground at fast_cold and 55 pH at slow_hot (``make stability``); the kick decays by 313 to 326 dB/ns at every corner
    * - R18
      - the mu row looks only from 1 to 60 GHz, and some feed geometries ring
        above any S-parameter sweep
@@ -240,7 +255,7 @@ and the cascode's strap, feed and return estimates in the top level.
        of the slowest ringing after a 1 ps, 1 mA pulse into mid and into c,
        0.2 ps steps over 2 ns) at every corner, in signoff/iselna.rows.toml
      - sp and kick benches at every corner
-     - met at every corner: mu_wide 1.060 to 1.069 (least at 100 GHz), kick -252 to -282 dB/ns (slowest ringing at 21.4 to 23.3 GHz, the output tank)
+     - met at every corner: mu_wide 1.080 to 1.097 (least at 61 to 64 GHz), kick -313 to -326 dB/ns; the kick row's text says what it measures (R36)
    * - R19
      - straps over the kit's DC density (Q2's collector bus 2.7 mA/um on
        Metal2 at fast_hot, the c port about six Via2 cuts, iref and the
@@ -251,8 +266,9 @@ and the cascode's strap, feed and return estimates in the top level.
        limit; c rises to TopMetal1 at the north edge through 72 cuts of each
        of Via2 to Via4 and 18 TopVia1 cuts, sized for 10 mA
      - ``make straps-table`` (the datasheet's current-density table)
-     - every record within 80 %; the most used is the c bus on Metal2,
-       4.1 mA on 3.24 um (63 %)
+     - every record within 80 %, with Q1's current taken as 8.4 mA
+       (8.32 mA at fast_hot); the most used is the c bus on Metal2, 4.2 mA on
+       3.24 um (65 %)
    * - R20
      - no contacted substrate tie near the HBTs
      - silicon risk
@@ -270,8 +286,9 @@ and the cascode's strap, feed and return estimates in the top level.
        coupling capacitance (pending row with a 'tool:' reason); antenna and
        density decks by hand
      - ``make decks``; ``make layout`` checks the blockage's coverage
-     - antenna clean in all three cells; every layer below its density
-       minimum, as for any unfilled block (table in the datasheet)
+     - antenna clean in all three cells; the layers below their density
+       minimum listed in the datasheet (``make decks`` on revision C's
+       cells); R40 adds the delivery cell
    * - R22
      - wire resistance lowers the reference current by 2.3 %, hidden by
        capacitance-only extraction
@@ -280,8 +297,9 @@ and the cascode's strap, feed and return estimates in the top level.
        vcc straps; the reference and the mirror extracted with wire
        resistance in their own configurations and in the whole one
      - block_ptat at tt with and without wire resistance; every row
-     - 0.25 % (300.00 to 299.25 uA at tt); cell area 4472 um2 against
-       11053 um2
+     - 0.25 % (300.00 to 299.25 uA at tt, revision B's run); cell area
+       4472 um2 against 11053 um2; block_ptat gives 299.2 uA at tt with the
+       iref cmim in (``make blocks``)
    * - R23
      - b and e ports at one point, c on Metal2 inside the cell, vcas at the
        far edge
@@ -296,7 +314,7 @@ and the cascode's strap, feed and return estimates in the top level.
      - RB in the middle of the 21 units, at the centroid of the twenty
        replica base units
      - lvs and ic_over_t in the mirror's configuration
-     - lvs passes; ic_over_t 2.78 to 4.60 % over the corners
+     - lvs passes; ic_over_t 3.27 to 5.16 % over the corners
    * - R25
      - output match narrow and corner-dependent (S22 -5.2 dB at fast_cold)
      - integration gap
@@ -304,7 +322,7 @@ and the cascode's strap, feed and return estimates in the top level.
        retuned with Lb, Cin and Le; project rows s22 (23 to 25 GHz) and
        s11_wide (22 to 26 GHz)
      - sp bench at every corner
-     - met at every corner: S22 at most -10.52 dB (slow_hot), S11 from 22 to 26 GHz at most -10.51 dB (fast_cold); S21 13.00 dB at slow_hot against 15.85 dB for the first core; over the 30 mismatch samples S22 reaches -8.76 dB (fast_cold, 1.35 V, make records)
+     - met at every corner: S22 at most -10.48 dB (fast_cold), S11 from 22 to 26 GHz at most -10.33 dB (slow_hot); S21 13.84 dB at slow_hot; the stretch rows over 30 mismatch samples at 1.35 V give S22 -8.81 dB (8 of 120 above -10 dB) and wide S11 -9.51 dB (12 of 120)
    * - R26
      - Touchstone file without noise data, and its header naming another
        commit
@@ -313,7 +331,7 @@ and the cascode's strap, feed and return estimates in the top level.
        impedances over 18 to 30 GHz, and ``make touchstone`` writes them
      - tests/test_touchstone.py reads a file back with scikit-rf and checks
        doc/iselna_tt.s2p against the noise bench
-     - every corner regenerated by ``make touchstone`` at the release commit; the noise data of doc/iselna_tt.s2p give the noise bench's 1.681 dB at 24 GHz
+     - every corner regenerated by ``make touchstone`` on revision C (commit 3a30b84); the noise data of doc/iselna_tt.s2p give the noise bench's 1.829 dB at 24 GHz (tests/test_touchstone.py)
    * - R27
      - npn13G2 pin geometry copied as literals in the layout script
      - maintainability
@@ -324,7 +342,265 @@ and the cascode's strap, feed and return estimates in the top level.
 
 Beside the findings, revision B halved the bias overhead. The replica is one
 Nx=1 instance at Q1's current density, the mirror ratio is 20, and the
-reference's output leg carries 300 uA. Supply power at tt is 9.62 mW
-against 10.14 mW before, and short of the 9.5 mW aim. The return inductance
-that ``make stability`` allows stays below its 50 pH aim, for the reason and
-after the attempts recorded in doc/failures.rst.
+reference's output leg carries 300 uA. Supply power at tt was 9.62 mW
+against 10.14 mW before; revision C's is 9.84 mW, within its 11 mW budget.
+
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan for the power-down and the hard macro was reviewed once before any
+work on them, by hand from the kit's model cards and on the extracted cells.
+Neither is built yet, so every row below is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 18 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R28
+     - off state with pg held at vcc: xmsense sees 1.65 V, xm2 and xmout
+       about 1.43 V; an sg13_lv inverter on a control pin sees 1.65 V
+     - breaks the 1.32 V stress limit in a mode
+     - an sg13_hv header for the reference's PMOS sources and NWell; mode
+       logic and switches of sg13_hv devices
+     - toggle bench with a stress figure over every lv terminal; a planted
+       patch
+     - open: the power-down is not built
+   * - R29
+     - off current: the kick's 15 uA and the bleed's 5.4 uA (mirrored ten
+       times) give about 60 uA at fast_hot against 5 uA
+     - fails the off-current row
+     - st forced low and xmsink driven from enable; the vcas divider cut in
+       its top leg
+     - off current read at least 2 us after enable falls, tt and fast_hot
+     - open: the power-down is not built
+   * - R30
+     - no single low-gain technique meets the plan's targets
+     - blocks the low-gain rows
+     - compare the techniques by hand first and choose a combined one
+     - comparison table in the datasheet
+     - superseded: the amplifier keeps one gain, and gain steps belong to
+       the switchable-gain stage (R49-R53)
+   * - R31
+     - on the macro's flat extraction, inner nets that the bias and startup
+       benches probe (mid, pg, na, sn) are renamed; the model fits the
+       cascode cell alone
+     - voids two locked rows on the macro
+     - every probed net a port of its leaf cell, labelled at the edge; the
+       model fitted on the macro's extraction
+     - bias and startup benches on every configuration; a whole run on the
+       macro
+     - open: the hard macro is not built
+   * - R32
+     - a continuous tone for 2 us after enable at 1 ps steps adds 24 to
+       100 minutes to CI
+     - breaks CI's time aim
+     - a toggle bench without tone, and a turn-on bench with 3 ns tone
+       windows
+     - time-point counts printed; CI time recorded
+     - open: the power-down is not built
+
+
+Review of revision B
+--------------------
+
+Revision B was reviewed at its landing on the extracted cells, with the
+amplifier's grounds and supply split into their drawn and integration
+parts. Every row of the specification was met; the findings are the
+amplifier's margins in a chip. Revision C answers them, and the statuses
+are from its release run unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 18 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R33
+     - 6 pH of ground shared by the amplifier and both ports takes mu below
+       1 near 60 GHz (0.925 at 10 pH), and 10 pH takes S11 at 24 GHz to
+       -8.7 dB
+     - silicon risk (oscillation)
+     - the environment bench and its rows; the ESD's loss at the input and
+       the damped tank and decoupling; the input retuned
+     - environment bench at every corner; ``make stability`` sweeps the
+       common ground to 100 pH
+     - met: mu 1.105 to 1.110 from 0.1 to 200 GHz with 10 pH at every
+       corner; ``make stability`` 30 pH at fast_cold and 55 pH at slow_hot
+       (aim 20 pH); runs on copies without the ESD or without xrc give 5 and
+       10 pH (doc/failures.rst)
+   * - R34
+     - the join of the cascode's vss labels to Le's ground (8 to 16 pH), the
+       cmim plates' corner joins and the ptap1 ring's end straps were left
+       out of the return estimate; the failure note blamed the substrate
+     - silicon risk; wrong note
+     - the join estimated (two TopMetal1 straps, 8.3 pH and 0.07 ohm in
+       parallel) with its working in circuits/iselna.sp; the cell's own
+       return redrawn with the macro
+     - ``make stability`` with the revised estimates; failure note
+     - partly: the join estimate is in every bench and the revision B note
+       is corrected in doc/failures.rst; the redraw of the cell's return is
+       open with the hard macro
+   * - R35
+     - no decoupling of vcc at the tank: 80 pH in the feed takes S22 to
+       -9.1 dB, and a bond wire is about 1 nH
+     - integration risk
+     - a 1.9 pF cmim at Lc's supply end inside iselna_load, beside 9.6 pF in
+       series with 10 ohm
+     - environment bench with vcc through 1 nH
+     - met: S22 in the environment at most -10.90 dB (slow_hot); the feed
+       may reach 5 nH at every corner (``make tolerance``)
+   * - R36
+     - the kick row reads the decay with 50 ohm at both ports, so it is no
+       stability margin; its post took about 70 s a corner
+     - the row's meaning overstated; CI time
+     - the row and the datasheet say what it measures; the post averages on
+       the 0.2 ps grid with a cumulative sum
+     - kick bench; tests/test_kick.py
+     - done: -313 to -326 dB/ns at every corner; the stability margin is
+       mu's (environment bench, ``make stability``)
+   * - R37
+     - no pad and no ESD at the input: +30 fF at rf_in breaks the wide S11
+       row and +60 fF the specification's S11
+     - integration risk
+     - iselna_esd (the kit's diodevdd_2kv and diodevss_2kv) with the match
+       retuned; 40 fF of pad in the environment bench
+     - sp bench (ESD in, no pad); environment bench (40 fF)
+     - met: wide S11 at most -10.33 dB (sp bench); S11 at most -10.34 dB
+       with 40 fF (environment); rf_in may reach 88 fF at every corner
+       (``make tolerance``)
+   * - R38
+     - the margins are gone: +2 fF at c breaks S22 at slow_hot; +5 ohm and
+       +20 pH leave 0.39 dB of S21 in the worst mismatch sample; the damped
+       tank costs 3.2 dB at tt and 2.85 dB at slow_hot, not 2.5 dB
+     - silicon risk; FoM
+     - the specification's rows held with the whole environment; a tank
+       whose resonance moves less over the corners
+     - environment bench at every corner; ``make tolerance``
+     - environment rows met; c may take +24 fF at every corner; the damping
+       costs 3.18 dB at tt and 2.61 dB at slow_hot (sp bench on a copy
+       without xrc), as the datasheet now says. The tank with less corner
+       spread is not built: three recorded attempts leave S21 at 13.84 dB at
+       slow_hot against the 14 dB budget (doc/failures.rst)
+   * - R39
+     - the b trunk runs over unshielded substrate (16.6 fF of b's
+       capacitance), whose loss costs 0.09 to 0.42 dB of NF
+     - NF unmodelled
+     - a patterned Metal1 shield under the trunk, or a shorter trunk
+     - noise bench; strap estimates
+     - open: the hard macro redraws the cascode
+   * - R40
+     - the no-fill reaches no integrator, and the pending reason named
+       signoff where the kit's Magic tech file is the cause
+     - silicon risk; pending reason inexact
+     - a delivery cell that places both; the pending reason corrected
+     - DRC of the delivery cell; the kit's fill script
+     - partly: the pending reason names the Magic tech file; the delivery
+       cell is open with the hard macro
+   * - R41
+     - without the kick the reference self-starts after 47 us at tt and
+       never at slow_cold, and nothing guards the kick
+     - start-up unguarded
+     - a planted fault tying xmkick's gate to vss, caught by the startup
+       row; the slow self-start in the datasheet
+     - faults check of signoff/iselna_ptat.toml
+     - caught: with the fault the reference carries 3.8, 2.5 and 4.7 uA at
+       tt, slow_cold and fast_cold after 40 us and the row gives no figure;
+       the stress over ramps to 1.35 V is open with the power-down
+   * - R42
+     - the mismatch S22 and S11 figures came from reading sample logs
+     - figures without a run
+     - stretch rows with 30 samples at 1.35 V for S22 and wide S11
+     - whole run
+     - done: S22 -8.81 dB (8 of 120 samples above -10 dB), wide S11
+       -9.51 dB (12 of 120), printed as missed stretch rows
+   * - R43
+     - the model's temperature claim compared fits at two currents, one
+       outside its fitted span; only S21 was compared
+     - model claim overstated
+     - quote like for like; refuse a current outside the span; print S11
+       and NF errors
+     - model bench; tests
+     - partly: the claim is gone from the datasheet, and the model bench
+       prints S11 and NF beside S21; the like-for-like figure and the span
+       check go with the model's refit on the macro
+   * - R44
+     - stale and contradictory documents
+     - documents
+     - refresh every status and figure from the next revision's release run
+     - the documents at the release
+     - done for revision C: this table, the datasheet and the README name
+       the release run or the make target behind each figure
+
+
+Review of the plan for revision C
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 18 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R45
+     - a 1 nH vcc feed makes the input reflect with gain at 1.2 to 2.5 GHz
+       (mu -1.19 at fast_cold), and a plain decoupling cmim does not cure it
+     - oscillation risk at low frequency
+     - damped decoupling (9.6 pF with 10 ohm beside 1.9 pF); a 1.95 pF cmim
+       from iref to vss drawn in the reference; the environment bench on a
+       log grid of 200 points a decade
+     - environment bench at every corner
+     - met: mu at least 1.105 from 0.1 to 200 GHz; a copy without the
+       damping branch gives -1.21 at 2.4 GHz at fast_cold; the feed may
+       reach 5 nH (fast_cold) before mu breaks
+   * - R46
+     - the S21 budget can't meet a 12 dB environment row; a second-order
+       output network gains little under the S22 constraint
+     - an own gating row out of reach
+     - the environment S21 row at 11 dB with 12 dB printed as a stretch;
+       budgets of 14 dB at slow_hot on the sp bench, NF 1.9 dB and 11 mW at
+       tt; the c allowance +5 fF
+     - environment and sp benches at every corner
+     - environment S21 11.54 dB at slow_hot (row met, stretch missed); sp
+       S21 13.84 dB at slow_hot, under its 14 dB budget after three recorded
+       attempts; NF 1.83 dB and 9.84 mW at tt, within budget
+   * - R47
+     - signoff extracts no ESD device, and once the returns join on one
+       drawn plane their estimates have no node to sit on
+     - blocks the macro step
+     - the ESD stays a schematic block; the macro keeps each return as its
+       own ground pin
+     - macro configuration; delivery cell's decks
+     - partly: iselna_esd is schematic and listed in iselna.toml; the ground
+       pins are open with the hard macro
+   * - R48
+     - an sg13_hv xmsense leaves the kick on for good (10.39 mA at tt), hidden
+       from the startup row
+     - breaks the power row and the bias
+     - keep xmsense sg13_lv with an hv device in its drain, or change the
+       detector; a row on the kick's current after settling
+     - startup bench at every corner; a planted fault
+     - open: the power-down is not built
+
+
+Review of the plan for the switchable-gain stage
+------------------------------------------------
+
+R49 to R53 (the stage's switch stress, its loss budget, the chain's P1dB,
+its shared ground and its CI time) are findings against the plan of the
+switchable-gain stage, which is not built. Each stays open until the stage's
+benches cover it.

@@ -196,6 +196,14 @@ Return inductance limit below its aim
    decoupling, so the cell's ground must be tied to the ground that Le
    returns to within 15 pH. The aim stays missed.
 
+   That reading of the cause was wrong. The review of revision B split the
+   ground and found the Q2 base decoupling's return through the inductance
+   dominant: the cmims alone through 20 pH gave mu 0.996, while the
+   substrate alone held at least 1.01 up to 60 pH. The estimate also left
+   out the join from the two vss labels to Le's ground, which revision C
+   adds (8.3 pH and 0.07 ohm). The cell's own return is redrawn with the
+   hard macro.
+
 Layout constants shadowed across cells
    The mirror's ROW and the reference's NORTH took names that the cascode
    section already used, and the later definition won at run time. The mirror

@@ -157,11 +157,11 @@ NOFILL = [(5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23),
           (134, 23)]
 
 # Worst currents in mA, fast_hot at 1.65 V: Q1's collector current from the sp bench's
-# operating point on the extracted cascode (ic_ma = 8.15). Q1's base current is at most
-# 20 uA (kick bench's operating point, slow_hot) and the divider's 0.11 mA at 1.65 V; both
-# are taken here with margin.
-IC_DEVICE = 8.2 / 4
-IC_TOTAL = 8.2
+# operating point with the strap estimates, revision C's release run (ic_ma = 8.32). Q1's base
+# current is at most 20 uA (kick bench's operating point, slow_hot) and the divider's 0.11 mA
+# at 1.65 V; both are taken here with margin.
+IC_DEVICE = 8.4 / 4
+IC_TOTAL = 8.4
 C_VIA_TARGET = 10.0  # the c stack is sized for this, beyond the worst current
 IB_TOTAL = 0.05
 DIVIDER = 0.15

@@ -69,14 +69,22 @@ def test_read_mismatch_samples(tmp_path):
         records.read_mismatch(tmp_path / "missing.txt")
 
 
-def test_corner_parameters_round_trip_and_garbled_fail(tmp_path):
-    data = {"corner": "tt", "vdd": 1.5, "temp": 27.0, "ic": 6e-3,
+def corner_data():
+    return {"corner": "tt", "vdd": 1.5, "temp": 27.0, "ic": 6e-3,
             "fitted": fitted_set().to_json(), "passives": passives().__dict__,
             "transistors": {"frequency": [24e9], "s21_db": [18.0], "s11_db": [-12.0],
                             "nf_frequency": [24e9], "nf_db": [1.4]}}
+
+
+def tt_corner(tmp_path, data=None):
     path = tmp_path / "tt.json"
-    path.write_text(json.dumps(data))
-    corner = records.load_corner(path)
+    path.write_text(json.dumps(corner_data() if data is None else data))
+    return path, records.load_corner(path)
+
+
+def test_corner_parameters_round_trip_and_garbled_fail(tmp_path):
+    data = corner_data()
+    path, corner = tt_corner(tmp_path, data)
     s21, s11, nf = corner.at_24ghz()
     network, nf_db = model.amplifier([24e9], fitted_set().device(6e-3), passives())
     assert s21 == pytest.approx(20 * np.log10(abs(network.s[0, 1, 0])))
@@ -123,13 +131,7 @@ def test_named_make_targets_exist():
 
 
 def test_base_resistance_costs_noise_and_gain_and_a_negative_scale_fails(tmp_path):
-    data = {"corner": "tt", "vdd": 1.5, "temp": 27.0, "ic": 6e-3,
-            "fitted": fitted_set().to_json(), "passives": passives().__dict__,
-            "transistors": {"frequency": [24e9], "s21_db": [18.0], "s11_db": [-12.0],
-                            "nf_frequency": [24e9], "nf_db": [1.4]}}
-    path = tmp_path / "tt.json"
-    path.write_text(json.dumps(data))
-    corner = records.load_corner(path)
+    _, corner = tt_corner(tmp_path)
     figures = [corner.at_24ghz(rb1_scale=scale) for scale in (0.0, 1.0, 2.0)]
     s21 = [f[0] for f in figures]
     nf = [f[2] for f in figures]
@@ -146,13 +148,7 @@ def test_base_resistance_costs_noise_and_gain_and_a_negative_scale_fails(tmp_pat
 
 
 def test_fixed_current_loses_gain_with_temperature(tmp_path):
-    data = {"corner": "tt", "vdd": 1.5, "temp": 27.0, "ic": 6e-3,
-            "fitted": fitted_set().to_json(), "passives": passives().__dict__,
-            "transistors": {"frequency": [24e9], "s21_db": [18.0], "s11_db": [-12.0],
-                            "nf_frequency": [24e9], "nf_db": [1.4]}}
-    path = tmp_path / "tt.json"
-    path.write_text(json.dumps(data))
-    corner = records.load_corner(path)
+    _, corner = tt_corner(tmp_path)
     cold = corner.at_24ghz(temp=-40.0)[0]
     hot = corner.at_24ghz(temp=85.0)[0]
     ptat_hot = corner.at_24ghz(temp=85.0, ic=corner.ptat_current(85.0))[0]
