@@ -75,7 +75,7 @@ The cascode's no-fill is drawn as a cell of its own, iselna_cascode_nofill, laid
 
 The model (iselna/model.py, doc/datasheet.rst) is fitted at each corner from the extracted cascode block, the bias blocks and the ESD block by the `model` bench, and its S21 is compared there with the whole amplifier's transistors. Four planted faults are caught. The cascode's decoupling cmims tied to vcc (tests/faults/vcas_cmim_on_vcc.patch, schematic and layout alike) fail the s21 row (S21 5.46 to 9.81 dB), and take mu to 0.940 at fast_cold. The emitter inductor entered ten times too large (tests/faults/le_ten_times.patch) fails the s11 row (S11 -4.85 to -2.66 dB). A replica HBT drawn with Nx = 3 (tests/faults/replica_three_emitters.patch) fails the mirror's LVS. The start-up kick's gate tied to vss (tests/faults/kick_gate_on_vss.patch) fails the reference's startup row: without the kick the reference has not started 40 us after the ramp at tt, slow_cold and fast_cold.
 
-The release run was made on the design machine at commit 7f6147f (the circuits, benches and rows of this revision; later commits change documents, records and the p1db levels), with the locked files beside the project: `signoff run --release` on signoff/iselna_cascode.toml, iselna_mirror.toml, iselna_ptat.toml and iselna.toml, in that order. Each ended SIGNOFF PASS with the lock check passed (iselna.toml: spec 21 of 21 items in 397 s, faults 2 of 2; iselna_ptat.toml: faults 1 of 1; iselna_mirror.toml: faults 1 of 1). doc/iselna_tt.s2p and the corner Touchstone files were written by `make touchstone` at commit 3a30b84, with the same circuits. signoff/pending holds the no-fill row, whose key names no check, and the figures still missed with their best values: the S21 stretch row in the chip's allowance, the sp bench's S21 budget at slow_hot and the two mismatch stretch rows. CI runs the same four configurations without --release on a fresh clone. @CI@
+The release run was made on the design machine at commit 7f6147f (the circuits, benches and rows of this revision; later commits change documents, records and the p1db levels), with the locked files beside the project: `signoff run --release` on signoff/iselna_cascode.toml, iselna_mirror.toml, iselna_ptat.toml and iselna.toml, in that order. Each ended SIGNOFF PASS with the lock check passed (iselna.toml: spec 21 of 21 items in 397 s, faults 2 of 2; iselna_ptat.toml: faults 1 of 1; iselna_mirror.toml: faults 1 of 1). doc/iselna_tt.s2p and the corner Touchstone files were written by `make touchstone` at commit 3a30b84, with the same circuits. signoff/pending holds the no-fill row, whose key names no check, and the figures still missed with their best values: the S21 stretch row in the chip's allowance, the sp bench's S21 budget at slow_hot and the two mismatch stretch rows. CI runs the same four configurations without --release on a fresh clone. A whole `.ci/run` on a fresh clone of 2502a62 with HOME unset (without the locked files beside it) took 495 s on an 8-core machine, 418 s of it in the spec check of signoff/iselna.toml, and every configuration ended SIGNOFF PASS. Only this sentence changed after that run.
 
 ## Use
 
