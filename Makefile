@@ -114,6 +114,7 @@ records: model-fits
 	done
 	python3 -m iselna.records spectra > $(MODELS)/spectra.txt && cat $(MODELS)/spectra.txt
 	python3 -m iselna.records sweeps > $(MODELS)/sweeps.txt && cat $(MODELS)/sweeps.txt
+	python3 -m iselna.records temperature > $(MODELS)/temperature.txt && cat $(MODELS)/temperature.txt
 	python3 -m iselna.records yield > $(MODELS)/yield.txt && cat $(MODELS)/yield.txt
 	python3 doc/plots.py model_spectra model_sweeps model_yield
 
@@ -127,9 +128,10 @@ tones:
 plots:
 	python3 doc/plots.py
 
-# the drawn core, from the kit's PCells ($PYTHON_EXE has the klayout module)
+# the drawn core, from the kit's PCells ($PYTHON_EXE has the klayout module). The scripts run one at
+# a time, because the kit's PCell library writes and removes /tmp/via_stack_code_pre.py as it loads.
 layout:
-	$(PYTHON_EXE) layout/iselna_layout.py
+	for cell in iselna_cascode iselna_mirror iselna_ptat; do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
 
 # the kit's antenna and density decks on each drawn cell, one thread, logs in build/decks; signoff
 # runs neither, so their findings are recorded in the datasheet
@@ -145,9 +147,9 @@ decks: layout
 	  done; \
 	done
 
-# the datasheet's current-density table, from the sizes that the layout script draws
+# the datasheet's current-density table, from the sizes that the layout scripts draw
 straps-table:
-	$(PYTHON_EXE) layout/iselna_layout.py --straps > doc/straps.rst
+	$(PYTHON_EXE) layout/straps.py > doc/straps.rst
 
 layout-plot: layout
 	$(PYTHON_EXE) doc/layout_plot.py

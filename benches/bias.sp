@@ -29,14 +29,14 @@ foreach supply 1.35 1.5 1.65
     * Saves are repeated after every reset, which can drop vectors from the save list.
     * Extraction renumbers the HBTs, so Q1's collector current is I(Le) - I(Lb), from the
     * inductors of the undrawn blocks.
-    save time v(xdut.xcore.mid) v(xdut.e) i(l.xdut.xdegen.l1) i(l.xdut.xmatch.l1)
+    save time v(xdut.xcore.mid) v(xdut.e) i(l.xdut.xinductors.le) i(l.xdut.xinductors.lb)
 
     * The core settles within 0.1% by 11 us at the cold corners, since the thermal time
     * constant of the HBTs is a few ns and the reference settles during the ramp.
     tran 50n 12u 0 100n
 
     let last = length(time) - 1
-    let ic = i(l.xdut.xdegen.l1) - i(l.xdut.xmatch.l1)
+    let ic = i(l.xdut.xinductors.le) - i(l.xdut.xinductors.lb)
     let vce1 = v(xdut.xcore.mid) - v(xdut.e)
     let ic_last = ic[last]
     let vce1_last = vce1[last]

@@ -6,12 +6,12 @@ Iselna in its chip: S-parameters from 0.1 to 200 GHz and noise at 24 GHz with th
 .control
 * wiring beyond the estimates at Q1's base and at Le
 let rbase = @r.xdut.rbase[resistance] + 5
-let le = @l.xdut.xdegen.l1[inductance] + 20e-12
+let le = @l.xdut.xinductors.le[inductance] + 20e-12
 alter r.xdut.rbase = $&rbase
-alter l.xdut.xdegen.l1 = $&le
+alter l.xdut.xinductors.le = $&le
 
 op
-let ic_ma = 1000 * (i(l.xdut.xdegen.l1) - i(l.xdut.xmatch.l1))
+let ic_ma = 1000 * (i(l.xdut.xinductors.le) - i(l.xdut.xinductors.lb))
 print ic_ma
 
 * The stop lies one point past 200 GHz, so the band is covered.

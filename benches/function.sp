@@ -10,10 +10,10 @@ rl rf_out 0 50
 * The tone is zero until 7.997 us and is sampled at 1 ps only over its last 3 ns,
 * and TMAX stays at 2 ns, so the ramp and settling take a few thousand steps.
 .control
-save v(src) v(rf_out) i(l.xdut.xdegen.l1) i(l.xdut.xmatch.l1)
+save v(src) v(rf_out) i(l.xdut.xinductors.le) i(l.xdut.xinductors.lb)
 tran 1n 8u 0 2n
 * Q1's collector current from the inductors of the undrawn blocks, since extraction renumbers the HBTs
-let icore = i(l.xdut.xdegen.l1) - i(l.xdut.xmatch.l1)
+let icore = i(l.xdut.xinductors.le) - i(l.xdut.xinductors.lb)
 meas tran icore_avg avg icore from=7.99u to=7.997u
 let icore_ma = icore_avg * 1e3
 let tran_points = length(time)

@@ -26,9 +26,9 @@ rl rf_out 0 50
 * on the 1 ps grid of iip3_tones.inc. The run stops 20 fs past the last grid point, because
 * a stop on it left a last step of 1e-24 s, which ngspice refused as a time step too small.
 .control
-save v(src) v(rf_out) i(l.xdut.xdegen.l1) i(l.xdut.xmatch.l1)
+save v(src) v(rf_out) i(l.xdut.xinductors.le) i(l.xdut.xinductors.lb)
 op
-let icore_ma = 1000 * (i(l.xdut.xdegen.l1) - i(l.xdut.xmatch.l1))
+let icore_ma = 1000 * (i(l.xdut.xinductors.le) - i(l.xdut.xinductors.lb))
 print icore_ma
 set started = 0
 if icore_ma > 3

@@ -22,23 +22,23 @@ ikmid 0 xdut.xcore.mid pulse(0 1m 100p 0.1p 0.1p 0.9p 1)
 ikc 0 xdut.c pulse(0 0 100p 0.1p 0.1p 0.9p 1)
 
 .control
-save v(xdut.xcore.mid) v(xdut.c) v(xdut.vcas) v(rf_out) i(l.xdut.xdegen.l1) i(l.xdut.xmatch.l1) i(vcc)
+save v(xdut.xcore.mid) v(xdut.c) v(xdut.xcore.vcas) v(rf_out) i(l.xdut.xinductors.le) i(l.xdut.xinductors.lb) i(vcc)
 
 * The plain operating point lands on the started bias here, as in the sp bench; the post
 * refuses a run whose Q1 current is outside its window (3 to 10 mA).
 op
-let ic1_ma = 1000 * (i(l.xdut.xdegen.l1) - i(l.xdut.xmatch.l1))
-let ib1_ua = 1e6 * i(l.xdut.xmatch.l1)
+let ic1_ma = 1000 * (i(l.xdut.xinductors.le) - i(l.xdut.xinductors.lb))
+let ib1_ua = 1e6 * i(l.xdut.xinductors.lb)
 let supply_ma = -1000 * i(vcc)
 print ic1_ma ib1_ua supply_ma
 
 tran 0.2p 2.1n 0 0.2p
-write kick_mid.raw v(xdut.xcore.mid) v(xdut.c) v(xdut.vcas) v(rf_out) i(l.xdut.xdegen.l1) i(l.xdut.xmatch.l1)
+write kick_mid.raw v(xdut.xcore.mid) v(xdut.c) v(xdut.xcore.vcas) v(rf_out) i(l.xdut.xinductors.le) i(l.xdut.xinductors.lb)
 
 alter @ikmid[pulse] = [ 0 0 100p 0.1p 0.1p 0.9p 1 ]
 alter @ikc[pulse] = [ 0 1m 100p 0.1p 0.1p 0.9p 1 ]
 tran 0.2p 2.1n 0 0.2p
-write kick_c.raw v(xdut.xcore.mid) v(xdut.c) v(xdut.vcas) v(rf_out) i(l.xdut.xdegen.l1) i(l.xdut.xmatch.l1)
+write kick_c.raw v(xdut.xcore.mid) v(xdut.c) v(xdut.xcore.vcas) v(rf_out) i(l.xdut.xinductors.le) i(l.xdut.xinductors.lb)
 .endc
 
 .end

@@ -47,7 +47,7 @@ vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 """
 
 AMPLIFIER_SP_CONTROL = """op
-echo bias $&i(l.xdut.xdegen.l1) $&i(l.xdut.xmatch.l1) $&v(xdut.b) $&v(xdut.e) $&v(xdut.c) $&v(xdut.vcas) $&v(xdut.bias) $&v(xdut.iref)
+echo bias $&i(l.xdut.xinductors.le) $&i(l.xdut.xinductors.lb) $&v(xdut.b) $&v(xdut.e) $&v(xdut.c) $&v(xdut.xcore.vcas) $&v(xdut.bias) $&v(xdut.xcore.iref)
 sp {sweep}
 write amplifier_sp.raw
 """
@@ -69,7 +69,7 @@ write amplifier_noise.raw
 # The emitter current is set by a source in a first run; the second holds
 # the same bias with voltage sources at b, e and c and drives each in turn.
 
-CASCODE_OP = """xcore b e c vcas vcc 0 iselna_cascode
+CASCODE_OP = """xcore b e c mid vcas vcc 0 iselna_cascode
 vcc vcc 0 {vdd}
 vbase b 0 {vb}
 vcollector c 0 {vc}
@@ -77,7 +77,7 @@ ibias e vneg {ie}
 vneg vneg 0 -2
 """
 
-CASCODE_Y = """xcore b e c vcas vcc 0 iselna_cascode
+CASCODE_Y = """xcore b e c mid vcas vcc 0 iselna_cascode
 vcc vcc 0 {vdd}
 vb b 0 dc {vb} ac 1
 ve e 0 dc {ve} ac 0
@@ -99,7 +99,7 @@ ac {sweep}
 write cascode_y.raw i(vb) i(ve) i(vc)
 """
 
-CASCODE_NOISE = """xcore b e c vcas vcc 0 iselna_cascode
+CASCODE_NOISE = """xcore b e c mid vcas vcc 0 iselna_cascode
 vcc vcc 0 {vdd}
 vbase bb 0 {vb}
 lchoke bb b 1u
@@ -131,7 +131,7 @@ destroy all
 # Mirror and reference as in the amplifier, seen from the Cin-Lb junction.
 
 FEED = """xmirror iref bias vcas vcc 0 iselna_mirror
-xptat iref vcc 0 iselna_ptat
+xptat iref pg na sn vcc 0 iselna_ptat
 vcc vcc 0 {vdd}
 vcas vcas 0 {vcas}
 vbias bias 0 dc {vbias} ac 1
@@ -181,16 +181,22 @@ def echoed(stdout, key, count):
     return [float(value) for value in rows[0]]
 
 
-def top_subcircuit():
+def file_subcircuit(name):
+    """One subcircuit as written in circuits/NAME.sp, for the levels that no bench lists."""
     lines, inside = [], False
-    for line in (ROOT / "circuits" / "iselna.sp").read_text().splitlines():
-        if line.lower().startswith(".subckt iselna "):
+    for line in (ROOT / "circuits" / f"{name}.sp").read_text().splitlines():
+        if line.lower().startswith(f".subckt {name} "):
             inside = True
         if inside:
             lines.append(line)
         if inside and line.lower().startswith(".ends"):
             return "\n".join(lines)
-    raise ModelBenchError("circuits/iselna.sp holds no .subckt iselna")
+    raise ModelBenchError(f"circuits/{name}.sp holds no .subckt {name}")
+
+
+def top_subcircuit():
+    """The top level and the core, whose blocks come from the bench's netlist."""
+    return file_subcircuit("iselna") + "\n" + file_subcircuit("iselna_core")
 
 
 # NETLIST
@@ -220,12 +226,12 @@ def spice_number(text):
 
 
 # Model passives and the circuit elements that give them.
-INDUCTORS = {"lb": ("iselna_match", "l1"), "le": ("iselna_degen", "l1"),
-             "lc": ("iselna_load", "l1")}
-CAPACITORS = {"cin": ("iselna_match", "xcin"), "c_bias": ("iselna_match", "xw1"),
-              "c_base": ("iselna_match", "xw2"), "c1": ("iselna_load", "xc1"),
-              "c2": ("iselna_load", "xc2"), "c_collector": ("iselna_load", "xw1"),
-              "c_out": ("iselna_load", "xw2")}
+INDUCTORS = {"lb": ("iselna_inductors", "lb"), "le": ("iselna_inductors", "le"),
+             "lc": ("iselna_inductors", "lc")}
+CAPACITORS = {"cin": ("iselna_match", "xcin"), "c_bias": ("iselna_core", "xw1"),
+              "c_base": ("iselna_core", "xw2"), "c1": ("iselna_load", "xc1"),
+              "c2": ("iselna_load", "xc2"), "c_collector": ("iselna_core", "xw3"),
+              "c_out": ("iselna_core", "xw4")}
 RESISTORS = {"r2": ("iselna_load", "xr2"), "r_shunt": ("iselna_load", "xrsh"),
              "r_damping": ("iselna_load", "xrc")}
 # The cascode's strap estimates, plain R and L in the top level; the Q2 base feeds and the
@@ -238,9 +244,10 @@ STRAPS = {"r_base_strap": ["rbase"], "l_base_strap": ["lbase"], "r_emitter_strap
 def passive_values(folder, netlist):
     """Inductors from the netlist, kit capacitors and resistors from one AC run each."""
     blocks = {name: subcircuit_elements(netlist, name)
-              for name in ("iselna_match", "iselna_degen", "iselna_load")}
+              for name in ("iselna_match", "iselna_inductors", "iselna_load")}
+    blocks["iselna_core"] = subcircuit_elements(file_subcircuit("iselna_core"), "iselna_core")
     values = {}
-    top = subcircuit_elements(top_subcircuit(), "iselna")
+    top = subcircuit_elements(file_subcircuit("iselna"), "iselna")
     for role, elements in STRAPS.items():
         values[role] = 0.0
         for element in elements:
@@ -414,6 +421,12 @@ def fit(folder, vdd, temp, netlist):
     return fitted, passives, bias, network, noise_frequency, nf, misfit, noise_misfit
 
 
+def model_errors(figures):
+    """Model against transistors at 24 GHz, each as an absolute difference in dB."""
+    return {f"{name}_err_db": abs(figures[f"{name}_model_db"] - figures[f"{name}_transistor_db"])
+            for name in ("s21", "s11", "nf")}
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -446,7 +459,9 @@ def main():
         "fit_misfit_pct": 100 * misfit,
         "noise_misfit_pct": 100 * noise_misfit,
     }
-    figures["s21_err_db"] = abs(figures["s21_model_db"] - figures["s21_transistor_db"])
+    figures.update(model_errors(figures))
+    low, high = fitted.span
+    figures.update(ic_span_low_ma=1e3 * low, ic_span_high_ma=1e3 * high)
     spectra = {"frequency": frequency.tolist(),
                "s21_db": (20 * np.log10(np.abs(network.s[:, 1, 0]))).tolist(),
                "s11_db": (20 * np.log10(np.abs(network.s[:, 0, 0]))).tolist(),

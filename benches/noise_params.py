@@ -34,7 +34,7 @@ rcollector c cc 50 noisy=0
 CORE = """* built core
 vbase bb 0 {base}
 lchoke bb b 1u
-xcore b e c vcas vcc 0 iselna_cascode
+xcore b e c mid vcas vcc 0 iselna_cascode
 ibias e vneg {current}
 vneg vneg 0 -2
 cbypass e 0 1

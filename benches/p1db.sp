@@ -18,9 +18,9 @@ rl rf_out 0 50
 * (about 4 ns) and the npn13G2 thermal network (rth cth of the card, about 5 ns at Nx = 5);
 * the post refuses a level whose output still moves across its window.
 .control
-save v(src) v(rf_out) i(l.xdut.xdegen.l1) i(l.xdut.xmatch.l1)
+save v(src) v(rf_out) i(l.xdut.xinductors.le) i(l.xdut.xinductors.lb)
 tran 1n 8u 0 2n
-let icore = i(l.xdut.xdegen.l1) - i(l.xdut.xmatch.l1)
+let icore = i(l.xdut.xinductors.le) - i(l.xdut.xinductors.lb)
 meas tran icore_avg avg icore from=7.87u to=7.88u
 let icore_ma = icore_avg * 1e3
 let tran_points = length(time)

@@ -40,9 +40,9 @@ rl_high out_high 0 50
 * The raw files hold plain names, read by python3 -m iselna.ripple.
 .control
 op
-let icore_low = i(l.xlow.xdegen.l1) - i(l.xlow.xmatch.l1)
-let icore_mid = i(l.xmid.xdegen.l1) - i(l.xmid.xmatch.l1)
-let icore_high = i(l.xhigh.xdegen.l1) - i(l.xhigh.xmatch.l1)
+let icore_low = i(l.xlow.xinductors.le) - i(l.xlow.xinductors.lb)
+let icore_mid = i(l.xmid.xinductors.le) - i(l.xmid.xinductors.lb)
+let icore_high = i(l.xhigh.xinductors.le) - i(l.xhigh.xinductors.lb)
 let supply_low = v(vcc_low)
 let supply_mid = v(vcc_mid)
 let supply_high = v(vcc_high)

@@ -31,9 +31,9 @@ vgrid_tone grid_tone 0 pwl(0 0 80001p 0 80003p 0) r=80001p
 .option num_threads=1 reltol=1e-6 vntol=1e-9 abstol=1e-15 trtol=7000
 
 .control
-save v(vcc) v(rf_out) v(quiet_out) i(l.xdut.xdegen.l1) i(l.xdut.xmatch.l1)
+save v(vcc) v(rf_out) v(quiet_out) i(l.xdut.xinductors.le) i(l.xdut.xinductors.lb)
 op
-let icore_ma = 1000 * (i(l.xdut.xdegen.l1) - i(l.xdut.xmatch.l1))
+let icore_ma = 1000 * (i(l.xdut.xinductors.le) - i(l.xdut.xinductors.lb))
 print icore_ma
 set started = 0
 if icore_ma > 3

@@ -8,7 +8,7 @@ vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 * Q1's collector current, for the yield record's sensitivity fit
 .control
 op
-let ic_ma = 1000 * (i(l.xdut.xdegen.l1) - i(l.xdut.xmatch.l1))
+let ic_ma = 1000 * (i(l.xdut.xinductors.le) - i(l.xdut.xinductors.lb))
 print ic_ma
 sp lin 1000 0.1G 100G
 write sp.raw

@@ -6,9 +6,9 @@ Iselna stability against the common ground inductance, with the rest of the chip
 .control
 * WIRING BEYOND THE ESTIMATES
 let rbase = @r.xdut.rbase[resistance] + 5
-let le = @l.xdut.xdegen.l1[inductance] + 20e-12
+let le = @l.xdut.xinductors.le[inductance] + 20e-12
 alter r.xdut.rbase = $&rbase
-alter l.xdut.xdegen.l1 = $&le
+alter l.xdut.xinductors.le = $&le
 
 * SWEEP OF THE COMMON GROUND
 * In ascending order, so lcommon_max_ph is the largest value below the first that takes mu to

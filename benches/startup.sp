@@ -10,8 +10,8 @@ rsource rf_in 0 50
 rload rf_out 0 50
 
 .control
-save time v(vcc) i(vsupply) i(l.xdut.xdegen.l1) i(l.xdut.xmatch.l1)
-save v(xdut.iref) v(xdut.xptat.pg) v(xdut.xptat.na) v(xdut.xptat.sn)
+save time v(vcc) i(vsupply) i(l.xdut.xinductors.le) i(l.xdut.xinductors.lb)
+save v(xdut.xcore.iref) v(xdut.xcore.pg) v(xdut.xcore.na) v(xdut.xcore.sn)
 tran 50n 40u 0 100n
 
 * REFERENCE OUTPUT CURRENT
@@ -20,12 +20,12 @@ tran 50n 40u 0 100n
 * 300 uA at tt). The mirror's own time constant (RB into Cin, about 4 ns by hand) is far below the
 * microseconds of the 5% band, so the settling time is the reference's own.
 * The raw file holds plain names (iref_out in A, v_* in V) so they need no quoting on a command line.
-let iref_out = (i(l.xdut.xdegen.l1) - i(l.xdut.xmatch.l1)) / 20
+let iref_out = (i(l.xdut.xinductors.le) - i(l.xdut.xinductors.lb)) / 20
 let v_vcc = v(vcc)
-let v_pg = v(xdut.xptat.pg)
-let v_na = v(xdut.xptat.na)
-let v_iref = v(xdut.iref)
-let v_sn = v(xdut.xptat.sn)
+let v_pg = v(xdut.xcore.pg)
+let v_na = v(xdut.xcore.na)
+let v_iref = v(xdut.xcore.iref)
+let v_sn = v(xdut.xcore.sn)
 settype notype iref_out v_vcc v_pg v_na v_iref v_sn
 write startup.raw iref_out v_vcc v_pg v_na v_iref v_sn
 

@@ -10,9 +10,9 @@ crfout rf_out 0 0
 let rbase_circuit = @r.xdut.rbase[resistance]
 let base_nominal = 5
 let rbase = rbase_circuit + base_nominal
-let le = @l.xdut.xdegen.l1[inductance] + 20e-12
+let le = @l.xdut.xinductors.le[inductance] + 20e-12
 alter r.xdut.rbase = $&rbase
-alter l.xdut.xdegen.l1 = $&le
+alter l.xdut.xinductors.le = $&le
 
 * NOMINAL ALLOWANCE
 let ground_nominal = @lcommon[inductance]

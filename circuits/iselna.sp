@@ -1,24 +1,17 @@
 * iselna
 .include iselna_esd.sp
-.include iselna_match.sp
-.include iselna_cascode.sp
-.include iselna_degen.sp
-.include iselna_load.sp
-.include iselna_mirror.sp
-.include iselna_ptat.sp
+.include iselna_core.sp
+.include iselna_inductors.sp
 
 .subckt iselna rf_in rf_out vcc vss
 xesd rf_in vcc vss iselna_esd
-xmatch rf_in bias b_port iselna_match
-xcore b e c vcas vcc core_vss iselna_cascode
-xdegen e_port vss iselna_degen
-xload c rf_out vcc vss iselna_load
-xmirror iref bias vcas vcc vss iselna_mirror
-xptat iref vcc vss iselna_ptat
+xcore rf_in rf_out bias b e c vcc core_vss vss iselna_core
+xinductors bias b_port e_port vss c vcc iselna_inductors
 
 * CASCODE STRAP ESTIMATES
 * The cascode's extraction is capacitance only, so the resistance and inductance of its drawn
-* straps are estimated by hand and placed at its ports: sheet resistance times squares
+* straps are estimated by hand and placed at the core's pins, since no extraction gives them a
+* node inside: sheet resistance times squares
 * (Metal1 0.135, Metal2-5 0.103, TopMetal1 0.021 ohm/sq), 20 ohm a Via1-4 cut and 4 ohm a
 * TopVia1 cut (the tech LEF's figures), and the partial self-inductance of a flat bar,
 * L = 0.2 l (ln(2l/(w+t)) + 0.5 + 0.2235 (w+t)/l) pH with l, w and t in um. A device's own
@@ -42,8 +35,9 @@ xptat iref vcc vss iselna_ptat
 * Join, the two vss labels to the amplifier's joined ground: the labels sit 30 um either side of
 *   e, so each side needs a TopMetal1 strap about 30.2 x 4.65 um to reach the join (16.6 pH,
 *   6.5 squares, 0.14 ohm); both sides in parallel 8.3 pH and 0.07 ohm. Not drawn yet: the
-*   straps belong to the macro, which gives each return its own pin. The load's, the mirror's
-*   and the reference's grounds meet at the joined node with no estimate of their own.
+*   straps belong to the macro, which gives each return its own pin. The mirror and the
+*   reference share the core's vss and so this return; the load's return (vss_load) and Le
+*   meet at the joined node with no estimate of their own yet.
 rbase b_port b_strap 1.37            ; Q1 base, b label to the four bases
 lbase b_strap b 27p
 lemitter e e_strap 6.7p              ; Q1 emitter, four emitters to the e label

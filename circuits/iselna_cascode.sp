@@ -1,5 +1,5 @@
 * iselna_cascode
-.subckt iselna_cascode b e c vcas vcc vss
+.subckt iselna_cascode b e c mid vcas vcc vss
 
 * Q1 COMMON EMITTER
 * 20 emitters put Ropt at 50 ohm at 6 mA (make noise-params). Four instances

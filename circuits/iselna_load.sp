@@ -1,8 +1,7 @@
 * iselna_load
-.subckt iselna_load c rf_out vcc vss
-* tank inductor with its Q = 15 loss at 24 GHz
-L1 vcc n1 307p
-R1 n1 c 3.086
+.subckt iselna_load c rf_out vcc vss_load vss
+* Lc is in iselna_inductors. vss_load is the return of C2, the shunt and the decoupling, which
+* leaves the macro as its own ground pin; vss is the substrate under the rppd bodies.
 * The tank is damped, so S22 stays under -10 dB from 23 to 25 GHz while the resonance moves
 * by 2 GHz over the corners. Removing xrc from the extracted sp bench gives 3.2 dB more S21 at
 * tt and 2.6 dB at slow_hot, with S22 near -4 dB.
@@ -11,15 +10,12 @@ xrc c vcc vss rppd w=1u l=0.94u                 ; 311 ohm
 xc1 c rf_out cap_cmim w=8.11u l=8.11u           ; 99 fF
 xc2 rf_out n2 cap_cmim w=3.51u l=3.51u          ; 19 fF
 * loss off band for mu: a few ohm in series with C2, and a shunt at rf_out
-xr2 n2 vss vss rppd w=78u l=0.5u                ; 2.6 ohm
-xrsh rf_out vss vss rppd w=0.5u l=0.725u        ; 510 ohm
+xr2 n2 vss_load vss rppd w=78u l=0.5u           ; 2.6 ohm
+xrsh rf_out vss_load vss rppd w=0.5u l=0.725u   ; 510 ohm
 * SUPPLY DECOUPLING
 * A 1 nH bond wire would ring with a plain cmim near 1.4 GHz, so the larger cmim carries a
 * resistor near sqrt(L/C) beside the small one that holds the tank's supply end at 24 GHz.
-xcdec vcc vss cap_cmim w=36u l=36u              ; 1.9 pF, 3.4 ohm at 24 GHz
+xcdec vcc vss_load cap_cmim w=36u l=36u         ; 1.9 pF, 3.4 ohm at 24 GHz
 xcdamp vcc n3 cap_cmim w=80u l=80u              ; 9.6 pF
-xrdamp n3 vss vss rppd w=20u l=0.5u             ; 10 ohm
-* wire loads
-xw1 c vss cparasitic c=6f
-xw2 rf_out vss cparasitic c=5f
+xrdamp n3 vss_load vss rppd w=20u l=0.5u        ; 10 ohm
 .ends iselna_load

@@ -1,5 +1,5 @@
 * iselna_ptat
-.subckt iselna_ptat iref vcc vss
+.subckt iselna_ptat iref pg na sn vcc vss
 
 * CORE PAIR 1:8
 xqa na na vss vss npn13G2 Nx=1                   ; unit side, one instance

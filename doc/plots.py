@@ -130,9 +130,10 @@ def model_sweeps_plot():
     for corner in corners:
         shares = np.linspace(0.6, 1.4, 17)
         by_current = np.array([corner.at_24ghz(ic=share * corner.ic) for share in shares])
-        temps = np.linspace(-40, 85, 11)
-        ptat = [corner.ptat_current(t) for t in temps]
-        by_temp = np.array([corner.at_24ghz(ic=ic, temp=t) for ic, t in zip(ptat, temps)])
+        # only the temperatures whose PTAT current lies inside the corner's fitted span
+        temps = np.array([t for t in np.linspace(-40, 85, 11)
+                          if corner.fitted.covers(corner.ptat_current(t))])
+        by_temp = np.array([corner.at_24ghz(ic=corner.ptat_current(t), temp=t) for t in temps])
         supplies = np.linspace(1.35, 1.65, 7)
         by_supply = np.array([corner.at_24ghz(vdd=v) for v in supplies])
         for column, (x, y) in enumerate([(1e3 * shares * corner.ic, by_current),

@@ -9,8 +9,8 @@ from iselna.figures import checked_trace, report
 from iselna.rawfile import RawFileError, bench_raw, read_plot
 
 RUNS = ("kick_mid.raw", "kick_c.raw")
-NODES = ("v(xdut.xcore.mid)", "v(xdut.c)", "v(xdut.vcas)", "v(rf_out)")
-EMITTER, BASE = "i(l.xdut.xdegen.l1)", "i(l.xdut.xmatch.l1)"
+NODES = ("v(xdut.xcore.mid)", "v(xdut.c)", "v(xdut.xcore.vcas)", "v(rf_out)")
+EMITTER, BASE = "i(l.xdut.xinductors.le)", "i(l.xdut.xinductors.lb)"
 PULSE = 1e-12
 SETTLE = 20e-12       # after the pulse, before the envelope is read
 EDGE = 20e-12         # trimmed from the end

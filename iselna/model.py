@@ -389,17 +389,39 @@ def amplifier(frequency, device: Cascode, passives: Passives,
 
 # BIAS DEPENDENCE
 
+SPAN_TOLERANCE = 1e-3  # of the current, for rounding at the span's ends
+
+
 @dataclass
 class Fitted:
     """Cascode fits at several currents (at vdd) and several supplies (at the middle
     current), from one corner. Parameters are interpolated in Ic and vdd; gm keeps
-    its fitted share of Ic / VT when the temperature moves."""
+    its fitted share of Ic / VT when the temperature moves.
+
+    The interpolating polynomial runs wild beyond the fitted currents, so device()
+    refuses a current outside span."""
     temp: float
     vdd: float
     by_current: list[Cascode]
     by_supply: list[tuple[float, Cascode]]
 
+    @property
+    def span(self) -> tuple[float, float]:
+        """Least and greatest fitted collector current (A)."""
+        if not self.by_current:
+            raise ModelError("the fit holds no devices against current")
+        currents = [device.ic for device in self.by_current]
+        return min(currents), max(currents)
+
+    def covers(self, ic: float) -> bool:
+        low, high = self.span
+        return bool(low * (1 - SPAN_TOLERANCE) <= ic <= high * (1 + SPAN_TOLERANCE))
+
     def device(self, ic: float, temp: float | None = None, vdd: float | None = None) -> Cascode:
+        if not self.covers(ic):
+            low, high = self.span
+            raise ModelError(f"Ic {1e3 * ic:.3f} mA lies outside the fitted span of "
+                             f"{1e3 * low:.3f} to {1e3 * high:.3f} mA (fit at {self.temp:g} C)")
         temp = self.temp if temp is None else temp
         vdd = self.vdd if vdd is None else vdd
         middle = self.by_current[len(self.by_current) // 2]

@@ -20,6 +20,7 @@ S21_LIMIT = 11.0  # dB
 YIELD_SAMPLES = 20000
 YIELD_SEED = 1
 MIN_MISMATCH_SAMPLES = 10
+TEMPERATURE_PAIRS = (("slow_cold", "slow_hot"), ("fast_cold", "fast_hot"))
 
 
 class RecordError(Exception):
@@ -59,6 +60,22 @@ class Corner:
         s = network.s[0]
         return (float(20 * np.log10(abs(s[1, 0]))), float(20 * np.log10(abs(s[0, 0]))),
                 float(nf_db[0]))
+
+    def transistors_at_24ghz(self) -> tuple[float, float, float]:
+        """S21, S11 and NF (dB) of the corner's own transistor simulation at 24 GHz."""
+        measured = self.transistors
+        try:
+            frequency = np.asarray(measured["frequency"], dtype=float)
+            nf_frequency = np.asarray(measured["nf_frequency"], dtype=float)
+            k = int(np.argmin(np.abs(frequency - model.F_CENTRE)))
+            n = int(np.argmin(np.abs(nf_frequency - model.F_CENTRE)))
+            if not (abs(frequency[k] - model.F_CENTRE) <= 1
+                    and abs(nf_frequency[n] - model.F_CENTRE) <= 1):
+                raise RecordError(f"{self.name}: 24 GHz is not a point of the transistor spectra")
+            return (float(measured["s21_db"][k]), float(measured["s11_db"][k]),
+                    float(measured["nf_db"][n]))
+        except (KeyError, IndexError, TypeError, ValueError) as error:
+            raise RecordError(f"{self.name}: transistor spectra are garbled: {error}") from error
 
 
 def load_corner(path: str | Path) -> Corner:
@@ -227,11 +244,17 @@ def sweep_table(corners: list[Corner]) -> list[str]:
             s21, _, nf = corner.at_24ghz(ic=share * corner.ic)
             lines.append(f"{corner.name:<10} Ic {1e3 * share * corner.ic:5.2f} mA      "
                          f"{s21:6.2f} {nf:6.2f}")
+        # A cold corner's current at 85 C can pass the top of its fit, where the model
+        # cannot be trusted, so that row names the span instead of figures.
+        low, high = corner.fitted.span
         for temp in (-40, 0, 27, 60, 85):
             ic = corner.ptat_current(temp)
+            row = f"{corner.name:<10} {temp:4d} C, Ic {1e3 * ic:4.2f} mA "
+            if not corner.fitted.covers(ic):
+                lines.append(row + f" outside the fitted {1e3 * low:.2f} to {1e3 * high:.2f} mA")
+                continue
             s21, _, nf = corner.at_24ghz(ic=ic, temp=temp)
-            lines.append(f"{corner.name:<10} {temp:4d} C, Ic {1e3 * ic:4.2f} mA "
-                         f"{s21:6.2f} {nf:6.2f}")
+            lines.append(row + f"{s21:6.2f} {nf:6.2f}")
         for vdd in (1.35, 1.5, 1.65):
             s21, _, nf = corner.at_24ghz(vdd=vdd)
             lines.append(f"{corner.name:<10} {vdd:.2f} V            {s21:6.2f} {nf:6.2f}")
@@ -244,6 +267,72 @@ def sweep_table(corners: list[Corner]) -> list[str]:
             s21, s11, nf = corner.at_24ghz(rb1_scale=scale)
             lines.append(f"{corner.name:<10} rb1 {scale * rb1:5.2f} ohm      {s21:6.2f} {nf:6.2f}"
                          f"  S11 {s11:6.2f} dB")
+    return lines
+
+
+def shared_current(cold_span: tuple[float, float], hot_span: tuple[float, float],
+                   wanted: float) -> float:
+    """The current inside both spans that lies nearest to the wanted one."""
+    low = max(cold_span[0], hot_span[0])
+    high = min(cold_span[1], hot_span[1])
+    if low > high:
+        raise RecordError(f"the fitted spans {1e3 * cold_span[0]:.2f} to {1e3 * cold_span[1]:.2f}"
+                          f" mA and {1e3 * hot_span[0]:.2f} to {1e3 * hot_span[1]:.2f} mA do not "
+                          "overlap, so no current lies inside both")
+    return float(min(max(wanted, low), high))
+
+
+def temperature_pair(cold: Corner, hot: Corner) -> dict:
+    """The cold corner's model carried to the hot corner's temperature, against the hot
+    corner's own model at one current inside both fits.
+
+    Transistors were simulated only at each corner's own current, so they are compared
+    only when that current is the hot corner's own."""
+    if cold.vdd != hot.vdd or not cold.temp < hot.temp:
+        raise RecordError(f"{cold.name} ({cold.vdd:g} V, {cold.temp:g} C) and {hot.name} "
+                          f"({hot.vdd:g} V, {hot.temp:g} C) are not one supply at a colder "
+                          "and a hotter temperature")
+    current = shared_current(cold.fitted.span, hot.fitted.span, hot.ic)
+    carried = cold.at_24ghz(ic=current, temp=hot.temp)
+    own = hot.at_24ghz(ic=current)
+    result = {"current": current, "carried": carried, "own": own,
+              "difference": tuple(a - b for a, b in zip(carried, own)), "transistors": None}
+    if abs(current - hot.ic) <= model.SPAN_TOLERANCE * hot.ic:
+        transistors = hot.transistors_at_24ghz()
+        result["transistors"] = transistors
+        result["carried_error"] = tuple(a - b for a, b in zip(carried, transistors))
+    return result
+
+
+def temperature_table(corners: dict[str, Corner]) -> list[str]:
+    lines = []
+    for cold_name, hot_name in TEMPERATURE_PAIRS:
+        cold, hot = corners[cold_name], corners[hot_name]
+        result = temperature_pair(cold, hot)
+        spans = []
+        for corner in (cold, hot):
+            low, high = corner.fitted.span
+            spans.append(f"{corner.name} {1e3 * low:.2f} to {1e3 * high:.2f} mA")
+        if result["transistors"] is not None:
+            where = f"{hot.name}'s own current"
+        else:
+            where = f"the nearest inside both spans to {hot.name}'s own {1e3 * hot.ic:.2f} mA"
+        lines += [f"{cold.name} carried to {hot.temp:g} C against {hot.name}, {hot.vdd:.2f} V",
+                  "  fitted spans: " + ", ".join(spans),
+                  f"  Ic {1e3 * result['current']:.2f} mA, {where}",
+                  "                                 S21 dB   S11 dB    NF dB"]
+        rows = [(f"{cold.name} fit at {hot.temp:g} C", result["carried"]),
+                (f"{hot.name} fit at {hot.temp:g} C", result["own"]),
+                ("difference, cold less hot", result["difference"])]
+        if result["transistors"] is not None:
+            rows += [(f"{hot.name} transistors", result["transistors"]),
+                     ("cold fit less transistors", result["carried_error"])]
+        for label, (s21, s11, nf) in rows:
+            lines.append(f"  {label:<29} {s21:7.2f}  {s11:7.2f}  {nf:7.2f}")
+        if result["transistors"] is None:
+            lines.append(f"  {hot.name} transistors were simulated at {1e3 * hot.ic:.2f} mA "
+                         "only, so they are not compared")
+    lines.append("S21, S11 and NF at 24 GHz, each corner's model with its own passives")
     return lines
 
 
@@ -277,7 +366,8 @@ def yield_table(models: Path, mismatch: Path) -> list[str]:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m iselna.records")
-    parser.add_argument("record", choices=["spectra", "sweeps", "yield", "collect"])
+    parser.add_argument("record", choices=["spectra", "sweeps", "temperature", "yield",
+                                           "collect"])
     parser.add_argument("corner", nargs="?", help="collect: the corner whose samples to list")
     parser.add_argument("--runs", type=Path, default=Path("build/signoff/iselna.sim.sp/spec/sp"))
     parser.add_argument("--models", type=Path, default=Path("build/model"))
@@ -288,6 +378,9 @@ def main(argv: list[str] | None = None) -> int:
             lines = spectra_table(corners_in(arguments.models))
         elif arguments.record == "sweeps":
             lines = sweep_table(corners_in(arguments.models))
+        elif arguments.record == "temperature":
+            names = sorted({name for pair in TEMPERATURE_PAIRS for name in pair})
+            lines = temperature_table(dict(zip(names, corners_in(arguments.models, names))))
         elif arguments.record == "yield":
             lines = yield_table(arguments.models, arguments.mismatch)
         else:

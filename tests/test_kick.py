@@ -116,8 +116,8 @@ def test_gap_after_the_pulse_fails():
 
 def kick_file(path, value, current=6e-3):
     time = np.arange(0, STOP, STEP)
-    vectors = {"time": time, "i(l.xdut.xdegen.l1)": np.full(time.size, current + 20e-6),
-               "i(l.xdut.xmatch.l1)": np.full(time.size, 20e-6)}
+    vectors = {"time": time, "i(l.xdut.xinductors.le)": np.full(time.size, current + 20e-6),
+               "i(l.xdut.xinductors.lb)": np.full(time.size, 20e-6)}
     for node in kick.NODES:
         vectors[node] = value
     return write_ascii_raw(path, "Transient Analysis", vectors)

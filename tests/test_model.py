@@ -191,6 +191,26 @@ def test_gm_follows_absolute_temperature():
     assert hot.gm == pytest.approx(0.158 / 2)
 
 
+def test_span_is_the_least_and_greatest_fitted_current_in_either_order():
+    fitted = fitted_set()
+    assert fitted.span == pytest.approx((3.6e-3, 8.4e-3))
+    backwards = dataclasses.replace(fitted, by_current=fitted.by_current[::-1])
+    assert backwards.span == pytest.approx((3.6e-3, 8.4e-3))
+    with pytest.raises(model.ModelError):
+        dataclasses.replace(fitted, by_current=[]).span
+
+
+def test_device_inside_the_span_passes_and_outside_fails_at_both_ends():
+    fitted = fitted_set()
+    for ic in (3.6e-3, 6e-3, 8.4e-3, 3.6e-3 * 0.9995, 8.4e-3 * 1.0005):
+        assert fitted.covers(ic)
+        fitted.device(ic)
+    for ic in (3.5e-3, 3.6e-3 * 0.998, 8.4e-3 * 1.002, 8.5e-3, float("nan")):
+        assert not fitted.covers(ic)
+        with pytest.raises(model.ModelError, match="outside the fitted span of 3.600 to 8.400"):
+            fitted.device(ic)
+
+
 def test_parameters_survive_json_and_garbled_json_fails():
     fitted = fitted_set()
     again = model.Fitted.from_json(fitted.to_json())
@@ -280,13 +300,29 @@ def test_spice_numbers():
 
 def test_subcircuit_elements_and_a_missing_block():
     module = bench()
-    netlist = (".subckt iselna_degen e vss\n* comment\nL1 e n1 62p\n+ ; continued\n"
-               "R1 n1 vss 0.623\n.ends iselna_degen\n")
-    elements = module.subcircuit_elements(netlist, "iselna_degen")
-    assert elements["l1"][3] == "62p"
-    assert elements["r1"][:4] == ["R1", "n1", "vss", "0.623"]
+    netlist = (".subckt iselna_inductors bias b e ground c vcc\n* comment\nle e ne 62p\n"
+               "+ ; continued\nre ne ground 0.623\n.ends iselna_inductors\n")
+    elements = module.subcircuit_elements(netlist, "iselna_inductors")
+    assert elements["le"][3] == "62p"
+    assert elements["re"][:4] == ["re", "ne", "ground", "0.623"]
     with pytest.raises(module.ModelBenchError):
         module.subcircuit_elements(netlist, "iselna_load")
+
+
+def test_model_errors_are_absolute_differences_in_both_orders():
+    module = bench()
+    figures = {"s21_model_db": 16.0, "s21_transistor_db": 15.5, "s11_model_db": -12.0,
+               "s11_transistor_db": -13.0, "nf_model_db": 1.7, "nf_transistor_db": 1.9}
+    expected = {"s21_err_db": 0.5, "s11_err_db": 1.0, "nf_err_db": 0.2}
+    assert module.model_errors(figures) == pytest.approx(expected)
+    swapped = {}
+    for name in ("s21", "s11", "nf"):
+        swapped[f"{name}_model_db"] = figures[f"{name}_transistor_db"]
+        swapped[f"{name}_transistor_db"] = figures[f"{name}_model_db"]
+    assert module.model_errors(swapped) == pytest.approx(expected)
+    del figures["nf_transistor_db"]
+    with pytest.raises(KeyError):
+        module.model_errors(figures)
 
 
 def test_echoed_line_must_be_there_once_and_whole():

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import re
 from pathlib import Path
@@ -155,3 +156,119 @@ def test_fixed_current_loses_gain_with_temperature(tmp_path):
     assert cold > hot
     # with the current proportional to T, gm holds and the gain falls far less
     assert hot < ptat_hot < cold
+
+
+# TEMPERATURE
+
+def sweep_rows(lines, name):
+    return [line for line in lines if line.startswith(name) and " C, Ic " in line]
+
+
+def test_ptat_rows_outside_the_span_name_it_instead_of_figures():
+    # fitted 3.6 to 8.4 mA at -40 C: 6 mA in proportion to T passes 8.4 mA above 27 C
+    fitted = dataclasses.replace(fitted_set(), temp=-40.0)
+    cold = records.Corner("cold", 1.5, -40.0, 6e-3, fitted, passives(), {})
+    rows = sweep_rows(records.sweep_table([cold]), "cold")
+    assert len(rows) == 5
+    for row in rows[:3]:
+        assert "outside" not in row
+        s21, nf = (float(word) for word in row.split()[-2:])
+        assert 10 < s21 < 25 and 0.5 < nf < 4
+    for row in rows[3:]:
+        assert row.endswith("outside the fitted 3.60 to 8.40 mA")
+
+
+def carried(fitted, temp):
+    """The same fit as if made at temp, with gm exactly following 1/T."""
+    ratio = model.thermal_voltage(fitted.temp) / model.thermal_voltage(temp)
+
+    def move(device):
+        return dataclasses.replace(device, temp=temp, gm=device.gm * ratio)
+
+    return model.Fitted(temp=temp, vdd=fitted.vdd,
+                        by_current=[move(device) for device in fitted.by_current],
+                        by_supply=[(vdd, move(device)) for vdd, device in fitted.by_supply])
+
+
+def scaled(fitted, factor):
+    """The same fit with every current of the span times factor."""
+    return dataclasses.replace(fitted, by_current=[
+        dataclasses.replace(device, ic=device.ic * factor, ib=device.ib * factor)
+        for device in fitted.by_current])
+
+
+def pair(cold_fit=None, hot_fit=None, hot_ic=6e-3, hot_vdd=1.5):
+    transistors = corner_data()["transistors"]
+    cold_fit = fitted_set() if cold_fit is None else cold_fit
+    hot_fit = carried(fitted_set(), 85.0) if hot_fit is None else hot_fit
+    cold = records.Corner("slow_cold", 1.5, 27.0, 6e-3, cold_fit, passives(), transistors)
+    hot = records.Corner("slow_hot", hot_vdd, 85.0, hot_ic, hot_fit, passives(), transistors)
+    return cold, hot
+
+
+def test_fit_carried_to_85_c_equals_itself_when_gm_follows_one_over_t():
+    result = records.temperature_pair(*pair())
+    assert result["current"] == pytest.approx(6e-3)
+    assert result["difference"] == pytest.approx((0.0, 0.0, 0.0), abs=1e-6)
+    # at the hot corner's own current its transistors are compared, model less transistors
+    assert result["transistors"] == (18.0, -12.0, 1.4)
+    expected = tuple(a - b for a, b in zip(result["carried"], (18.0, -12.0, 1.4)))
+    assert result["carried_error"] == pytest.approx(expected)
+
+
+def test_hot_fit_with_unmoved_gm_reads_above_the_carried_cold_fit():
+    # gm falls by 300 / 358 K from 27 to 85 C in the carried fit, near 1 dB of S21 here
+    hot_fit = dataclasses.replace(fitted_set(), temp=85.0)
+    result = records.temperature_pair(*pair(hot_fit=hot_fit))
+    assert -1.5 < result["difference"][0] < -0.5
+
+
+def test_shared_current_is_the_nearest_inside_both_spans_in_either_order():
+    narrow, wide = (2.5e-3, 5.9e-3), (3.7e-3, 8.6e-3)
+    for first, second in ((narrow, wide), (wide, narrow)):
+        assert records.shared_current(first, second, 6.2e-3) == pytest.approx(5.9e-3)
+        assert records.shared_current(first, second, 3.0e-3) == pytest.approx(3.7e-3)
+        assert records.shared_current(first, second, 4.0e-3) == pytest.approx(4.0e-3)
+    with pytest.raises(records.RecordError, match="do not overlap"):
+        records.shared_current((2.5e-3, 3.5e-3), (3.7e-3, 8.6e-3), 6e-3)
+
+
+def test_temperature_current_lies_inside_both_spans_above_and_below():
+    # cold fit 2.16 to 5.04 mA against the hot one's own 6 mA: the top of the cold span
+    cold, hot = pair(cold_fit=scaled(fitted_set(), 0.6))
+    result = records.temperature_pair(cold, hot)
+    assert result["current"] == pytest.approx(5.04e-3)
+    assert result["transistors"] is None
+    # cold fit 4.32 to 10.08 mA against the hot one's own 4 mA: the bottom of the cold span
+    cold, hot = pair(cold_fit=scaled(fitted_set(), 1.2), hot_ic=4e-3)
+    result = records.temperature_pair(cold, hot)
+    assert result["current"] == pytest.approx(4.32e-3)
+    for corner in (cold, hot):
+        assert corner.fitted.covers(result["current"])
+
+
+def test_temperature_pair_without_overlap_or_one_supply_fails():
+    with pytest.raises(records.RecordError, match="do not overlap"):
+        records.temperature_pair(*pair(cold_fit=scaled(fitted_set(), 0.3)))
+    with pytest.raises(records.RecordError, match="not one supply"):
+        records.temperature_pair(*pair(hot_vdd=1.35))
+    cold, hot = pair()
+    with pytest.raises(records.RecordError, match="not one supply"):
+        records.temperature_pair(hot, cold)
+
+
+def test_temperature_record_from_files_and_a_missing_one_fails(tmp_path, capsys):
+    for name, temp, fitted in (("slow_cold", -40.0, carried(fitted_set(), -40.0)),
+                               ("slow_hot", 85.0, carried(fitted_set(), 85.0)),
+                               ("fast_cold", -40.0, carried(fitted_set(), -40.0)),
+                               ("fast_hot", 85.0, carried(fitted_set(), 85.0))):
+        data = dict(corner_data(), corner=name, temp=temp, fitted=fitted.to_json())
+        (tmp_path / f"{name}.json").write_text(json.dumps(data))
+    assert records.main(["temperature", "--models", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert "Ic 6.00 mA, slow_hot's own current" in output
+    assert "Ic 6.00 mA, fast_hot's own current" in output
+    assert "fitted spans: slow_cold 3.60 to 8.40 mA, slow_hot 3.60 to 8.40 mA" in output
+    (tmp_path / "fast_hot.json").unlink()
+    assert records.main(["temperature", "--models", str(tmp_path)]) == 1
+    assert "make model-fits" in capsys.readouterr().err

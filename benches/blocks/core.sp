@@ -8,7 +8,7 @@ vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 .control
 op
 * Q2's collector current is the load inductor's, since extraction renumbers the HBTs
-let icore = i(l.xload.l1)
+let icore = i(l.xinductors.lc)
 let vce1 = v(xcore.mid) - v(e)
 let isup = -i(vcc)
 print icore vce1 isup v(b) v(vcas) v(iref)

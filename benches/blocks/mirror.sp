@@ -17,7 +17,7 @@ vsupply vcc 0 {vdd}
 * CORNER
 * Q1's collector current is I(Le) - I(Lb), since extraction renumbers the HBTs.
 op
-let icore = i(l.xdegen.l1) - i(l.xmatch.l1)
+let icore = i(l.xinductors.le) - i(l.xinductors.lb)
 let iin = @bref[i]
 let icore_ma = icore * 1e3
 let mirror_ratio = icore / iin
@@ -37,7 +37,7 @@ foreach celsius -40 27 85
   foreach supply 1.35 1.5 1.65
     alter vsupply dc = $supply
     op
-    let ict = (i(l.xdegen.l1) - i(l.xmatch.l1)) / ($celsius + 273.15)
+    let ict = (i(l.xinductors.le) - i(l.xinductors.lb)) / ($celsius + 273.15)
     set ict_value = "$&ict"
     setplot const
     let ict_grid[point] = $ict_value

@@ -9,7 +9,7 @@ vcascode vcas 0 pwl(0 0 10u {0.98*vdd})
 
 * REFERENCE
 .include circuits/iselna.sp
-xref iref_out vcc_ref 0 iselna_ptat
+xref iref_out pg na sn vcc_ref 0 iselna_ptat
 vref_out iref_out iref 0
 
 * NEXT STAGE
