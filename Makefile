@@ -1,5 +1,5 @@
 CONFIG := signoff/iselna.toml
-DRAWN := signoff/iselna_cascode.toml signoff/iselna_mirror.toml signoff/iselna_ptat.toml
+DRAWN := signoff/iselna_cascode.toml signoff/iselna_mirror.toml signoff/iselna_ptat.toml signoff/iselna_core.toml
 SIM := signoff sim $(CONFIG)
 PYTHON_EXE ?= python3
 TT := --corner tt --samples 0
@@ -41,13 +41,15 @@ ripple: layout
 	  $(SIM) ripple_tone --corner $$corner --samples 0 || status=1; \
 	done; exit $$status
 
+# the sizing sweep and the block benches run in each drawn cell's own configuration, where that
+# cell is extracted alone
 noise-params: layout
-	$(SIM) noise_params $(TT)
+	signoff sim signoff/iselna_cascode.toml noise_params $(TT)
 
 blocks: layout
-	$(SIM) block_ptat $(TT)
-	$(SIM) block_mirror $(TT)
-	$(SIM) block_core $(TT)
+	signoff sim signoff/iselna_ptat.toml block_ptat $(TT)
+	signoff sim signoff/iselna_mirror.toml block_mirror $(TT)
+	signoff sim signoff/iselna_cascode.toml block_core $(TT)
 
 # mu from 0.1 to 200 GHz against the common ground inductance, the rest of the chip's allowance in
 # place; each corner's table is kept in build/stability. Both corners run when one fails.
@@ -128,10 +130,11 @@ tones:
 plots:
 	python3 doc/plots.py
 
-# the drawn core, from the kit's PCells ($PYTHON_EXE has the klayout module). The scripts run one at
-# a time, because the kit's PCell library writes and removes /tmp/via_stack_code_pre.py as it loads.
+# the drawn core, from the kit's PCells ($PYTHON_EXE has the klayout module), and the macro that
+# places the three cells. The scripts run one at a time, because the kit's PCell library writes and
+# removes /tmp/via_stack_code_pre.py as it loads.
 layout:
-	for cell in iselna_cascode iselna_mirror iselna_ptat; do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
+	for cell in iselna_cascode iselna_mirror iselna_ptat iselna_core; do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
 
 # the kit's antenna and density decks on each drawn cell, one thread, logs in build/decks; signoff
 # runs neither, so their findings are recorded in the datasheet
@@ -147,8 +150,9 @@ decks: layout
 	  done; \
 	done
 
-# the datasheet's current-density table, from the sizes that the layout scripts draw
-straps-table:
+# the datasheet's current-density table, from the sizes that the layout scripts draw; the macro
+# reads the three cells from build/gds
+straps-table: layout
 	$(PYTHON_EXE) layout/straps.py > doc/straps.rst
 
 layout-plot: layout

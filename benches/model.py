@@ -24,7 +24,7 @@ SUPPLIES = (1.35, 1.5, 1.65)
 NOISE_SWEEP = "lin 7 18G 30G"
 CURRENT_STEPS = (0.6, 1.0, 1.4)  # of the amplifier's own emitter current
 SOURCES = [(r, x) for r in (25, 50, 100) for x in (-40, 0, 40, 80)]  # ohm at 24 GHz
-KIT_TERMINALS = {"cap_cmim": 2, "cparasitic": 2, "rppd": 3}
+KIT_TERMINALS = {"cap_cmim": 2, "rppd": 3}
 
 HEAD = """{title}
 .include {header}
@@ -47,7 +47,7 @@ vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 """
 
 AMPLIFIER_SP_CONTROL = """op
-echo bias $&i(l.xdut.xinductors.le) $&i(l.xdut.xinductors.lb) $&v(xdut.b) $&v(xdut.e) $&v(xdut.c) $&v(xdut.xcore.vcas) $&v(xdut.bias) $&v(xdut.xcore.iref)
+echo bias $&i(l.xdut.xinductors.le) $&i(l.xdut.xinductors.lb) $&v(xdut.b) $&v(xdut.e) $&v(xdut.c) $&v(xdut.bias)
 sp {sweep}
 write amplifier_sp.raw
 """
@@ -65,43 +65,45 @@ setplot noise1
 write amplifier_noise.raw
 """
 
-# CASCODE BLOCK
-# The emitter current is set by a source in a first run; the second holds
-# the same bias with voltage sources at b, e and c and drives each in turn.
+# MACRO
+# iselna_core as in the amplifier, with rf_in, rf_out and bias held at their bias and at AC
+# ground. The emitter current is set by a source in a first run; the second holds the same bias
+# with voltage sources at b, e and c and drives each in turn.
 
-CASCODE_OP = """xcore b e c mid vcas vcc 0 iselna_cascode
+MACRO = """xcore rf_in rf_out bias b e c vcc 0 0 iselna_core
 vcc vcc 0 {vdd}
-vbase b 0 {vb}
+vin rf_in 0 0
+vout rf_out 0 0
+vbias bias 0 {vbias}
+"""
+
+MACRO_OP = MACRO + """vbase b 0 {vb}
 vcollector c 0 {vc}
 ibias e vneg {ie}
 vneg vneg 0 -2
 """
 
-CASCODE_Y = """xcore b e c mid vcas vcc 0 iselna_cascode
-vcc vcc 0 {vdd}
-vb b 0 dc {vb} ac 1
+MACRO_Y = MACRO + """vb b 0 dc {vb} ac 1
 ve e 0 dc {ve} ac 0
 vc c 0 dc {vc} ac 0
 """
 
-CASCODE_Y_CONTROL = """op
+MACRO_Y_CONTROL = """op
 echo current $&i(ve)
 ac {sweep}
-write cascode_y.raw i(vb) i(ve) i(vc)
+write macro_y.raw i(vb) i(ve) i(vc)
 set appendwrite
 alter @vb[acmag] = 0
 alter @ve[acmag] = 1
 ac {sweep}
-write cascode_y.raw i(vb) i(ve) i(vc)
+write macro_y.raw i(vb) i(ve) i(vc)
 alter @ve[acmag] = 0
 alter @vc[acmag] = 1
 ac {sweep}
-write cascode_y.raw i(vb) i(ve) i(vc)
+write macro_y.raw i(vb) i(ve) i(vc)
 """
 
-CASCODE_NOISE = """xcore b e c mid vcas vcc 0 iselna_cascode
-vcc vcc 0 {vdd}
-vbase bb 0 {vb}
+MACRO_NOISE = MACRO + """vbase bb 0 {vb}
 lchoke bb b 1u
 vemitter e 0 {ve}
 vcollector cc 0 {vc}
@@ -115,7 +117,7 @@ cseries s3 b 1
 """
 
 # Each source is R in series with L, or with C for a negative reactance.
-CASCODE_NOISE_CONTROL = """op
+MACRO_NOISE_CONTROL = """op
 {points}"""
 
 NOISE_POINT = """alter rsource r={r}
@@ -127,18 +129,27 @@ wrdata noise_{index}.txt inoise_spectrum
 destroy all
 """
 
-# BIAS FEED
-# Mirror and reference as in the amplifier, seen from the Cin-Lb junction.
+# BIAS FEED AND OUTPUT
+# The macro driven at bias, then at rf_out, with b, e and c held. rf_in is left open through a
+# large resistor, so Cin hangs unloaded and the feed is the mirror and the wiring alone.
 
-FEED = """xmirror iref bias vcas vcc 0 iselna_mirror
-xptat iref pg na sn vcc 0 iselna_ptat
+FEED = """xcore rf_in rf_out bias b e c vcc 0 0 iselna_core
 vcc vcc 0 {vdd}
-vcas vcas 0 {vcas}
+rin rf_in 0 1g
+vout rf_out 0 dc 0 ac 0
 vbias bias 0 dc {vbias} ac 1
+vb b 0 {vb}
+ve e 0 {ve}
+vc c 0 {vc}
 """
 
 FEED_CONTROL = """ac {sweep}
-write feed.raw i(vbias)
+write feed.raw i(vbias) i(vout)
+set appendwrite
+alter @vbias[acmag] = 0
+alter @vout[acmag] = 1
+ac {sweep}
+write feed.raw i(vbias) i(vout)
 """
 
 # INPUT ESD
@@ -149,7 +160,7 @@ vin rf_in 0 dc 0 ac 1
 """
 
 # PASSIVE ELEMENTS
-# Every kit capacitor and resistor of the undrawn blocks alone, one port each.
+# Every kit capacitor and resistor of the model's load and match alone, one port each.
 
 ELEMENTS_CONTROL = """ac {sweep}
 write elements.raw {currents}
@@ -194,12 +205,41 @@ def file_subcircuit(name):
     raise ModelBenchError(f"circuits/{name}.sp holds no .subckt {name}")
 
 
-def top_subcircuit():
-    """The top level and the core, whose blocks come from the bench's netlist."""
-    return file_subcircuit("iselna") + "\n" + file_subcircuit("iselna_core")
-
-
 # NETLIST
+
+def subcircuit_ports(netlist):
+    """Pins of every subcircuit that a netlist defines, by lower-case name."""
+    text = re.sub(r"\n\+", " ", netlist)
+    return {match.group(1).lower(): [word.lower() for word in match.group(2).split()
+                                     if "=" not in word]
+            for match in re.finditer(r"^[ \t]*\.subckt[ \t]+(\S+)([^\n]*)", text, re.I | re.M)}
+
+
+def core_definition(netlist):
+    """iselna_core's schematic when the netlist holds its blocks, or nothing when the netlist
+    defines the macro itself."""
+    schematic = file_subcircuit("iselna_core")
+    pins = subcircuit_ports(schematic)["iselna_core"]
+    defined = subcircuit_ports(netlist)
+    if "iselna_core" in defined:
+        if defined["iselna_core"] != pins:
+            raise ModelBenchError(f"the netlist's iselna_core has pins {defined['iselna_core']}, "
+                                  f"the schematic {pins}")
+        return ""
+    blocks = sorted({line[-1].lower() for line in
+                     subcircuit_elements(schematic, "iselna_core").values()
+                     if line[0].lower().startswith("x") and line[-1].lower().startswith("iselna_")})
+    missing = [name for name in blocks if name not in defined]
+    if missing:
+        raise ModelBenchError("the netlist defines neither iselna_core nor all of its blocks "
+                              f"(missing {', '.join(missing)})")
+    return schematic
+
+
+def top_subcircuit(netlist):
+    """The top level, and the core when the netlist holds only its blocks."""
+    return "\n".join(text for text in (file_subcircuit("iselna"), core_definition(netlist)) if text)
+
 
 def subcircuit_elements(netlist, name):
     """Instance lines of one subcircuit, continuations joined, by lower-case instance name."""
@@ -228,25 +268,29 @@ def spice_number(text):
 # Model passives and the circuit elements that give them.
 INDUCTORS = {"lb": ("iselna_inductors", "lb"), "le": ("iselna_inductors", "le"),
              "lc": ("iselna_inductors", "lc")}
-CAPACITORS = {"cin": ("iselna_match", "xcin"), "c_bias": ("iselna_core", "xw1"),
-              "c_base": ("iselna_core", "xw2"), "c1": ("iselna_load", "xc1"),
-              "c2": ("iselna_load", "xc2"), "c_collector": ("iselna_core", "xw3"),
-              "c_out": ("iselna_core", "xw4")}
+CAPACITORS = {"cin": ("iselna_match", "xcin"), "c1": ("iselna_load", "xc1"),
+              "c2": ("iselna_load", "xc2"), "c_decoupling": ("iselna_load", "xcdec")}
 RESISTORS = {"r2": ("iselna_load", "xr2"), "r_shunt": ("iselna_load", "xrsh"),
              "r_damping": ("iselna_load", "xrc")}
-# The cascode's strap estimates, plain R and L in the top level; the Q2 base feeds and the
-# return lie in series under the cell's ground.
+# Wiring that the fits on the macro already carry: the devices' at b and c, the feed's at bias.
+# The wiring at rf_out is measured on the macro as c_out.
+WIRING = {"c_bias": 0.0, "c_base": 0.0, "c_collector": 0.0}
+# The cascode's strap estimates, plain R and L in the top level; the return lies in series
+# under the cell's ground.
 STRAPS = {"r_base_strap": ["rbase"], "l_base_strap": ["lbase"], "r_emitter_strap": ["remitter"],
-          "l_emitter_strap": ["lemitter"], "r_return": ["rfeed", "rreturn", "rjoin"],
-          "l_return": ["lfeed", "lreturn", "ljoin"]}
+          "l_emitter_strap": ["lemitter"], "r_return": ["rreturn", "rjoin"],
+          "l_return": ["lreturn", "ljoin"]}
 
 
 def passive_values(folder, netlist):
-    """Inductors from the netlist, kit capacitors and resistors from one AC run each."""
-    blocks = {name: subcircuit_elements(netlist, name)
-              for name in ("iselna_match", "iselna_inductors", "iselna_load")}
-    blocks["iselna_core"] = subcircuit_elements(file_subcircuit("iselna_core"), "iselna_core")
-    values = {}
+    """Inductors from the netlist, kit capacitors and resistors from one AC run each.
+
+    The match and the load are read from their schematics, since an extracted macro holds
+    them flat under other names."""
+    blocks = {name: subcircuit_elements(file_subcircuit(name), name)
+              for name in ("iselna_match", "iselna_load")}
+    blocks["iselna_inductors"] = subcircuit_elements(netlist, "iselna_inductors")
+    values = dict(WIRING)
     top = subcircuit_elements(file_subcircuit("iselna"), "iselna")
     for role, elements in STRAPS.items():
         values[role] = 0.0
@@ -260,6 +304,11 @@ def passive_values(folder, netlist):
         if not line or len(line) < 4:
             raise ModelBenchError(f"{block} holds no inductor {element}")
         values[role] = spice_number(line[3])
+    # the macro's c wire lies in series with Lc
+    wire = top.get("lcwire")
+    if not wire or len(wire) < 4:
+        raise ModelBenchError("the top level holds no estimate lcwire of the macro's c wire")
+    values["lc"] += spice_number(wire[3])
 
     kit = {**CAPACITORS, **RESISTORS}
     body, currents, models = [], [], []
@@ -291,15 +340,49 @@ def passive_values(folder, netlist):
     return values
 
 
+# LOAD ELEMENTS AT THE MACRO'S PINS
+# In the model's own form, so that what is taken out of a measurement is exactly what the model
+# adds back.
+
+def collector_shunt(frequency, values):
+    """xrc and C1 seen from c, with vcc and rf_out at AC ground."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    return 1 / values["r_damping"] + model.series_capacitor(omega, values["c1"], values["c1_r"])
+
+
+def output_shunt(frequency, values):
+    """C1, C2 with R2, and the shunt resistor seen from rf_out, with c at AC ground."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    return (model.series_capacitor(omega, values["c1"], values["c1_r"])
+            + model.series_capacitor(omega, values["c2"], values["c2_r"] + values["r2"])
+            + 1 / values["r_shunt"])
+
+
+def without_shunt(y, shunt, port):
+    """A multi-port Y with a shunt admittance at one port taken out."""
+    y = np.array(y, dtype=complex)
+    y[:, port, port] -= shunt
+    return y
+
+
+def shunt_capacitance(frequency, y):
+    """Least-squares capacitance of a one-port admittance, its real part left aside."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    capacitance = float(np.sum(omega * np.imag(y)) / np.sum(omega ** 2))
+    if not np.isfinite(capacitance) or capacitance < 0:
+        raise ModelBenchError(f"the wiring at rf_out is not a capacitance ({capacitance:g} F)")
+    return capacitance
+
+
 # SIMULATIONS
 
-def amplifier(folder, vdd):
+def amplifier(folder, vdd, netlist):
     """Operating point, S-parameters and noise of the whole amplifier's transistors."""
-    top = top_subcircuit()
+    top = top_subcircuit(netlist)
     stdout = run(folder, "amplifier_sp", "whole amplifier, s-parameters",
                  AMPLIFIER_SP.format(top=top, vdd=vdd),
                  AMPLIFIER_SP_CONTROL.format(sweep=SWEEP))
-    names = ("i_le", "i_lb", "vb", "ve", "vc", "vcas", "vbias", "viref")
+    names = ("i_le", "i_lb", "vb", "ve", "vc", "vbias")
     bias = dict(zip(names, echoed(stdout, "bias", len(names))), vdd=vdd)
     run(folder, "amplifier_noise", "whole amplifier, noise",
         AMPLIFIER_NOISE.format(top=top, vdd=vdd), AMPLIFIER_NOISE_CONTROL.format(sweep=SWEEP))
@@ -313,20 +396,21 @@ def amplifier(folder, vdd):
     return bias, network, frequency, nf
 
 
-def cascode_y(folder, vdd, bias, step):
-    """Three-port Y (b, e, c) of the cascode block at a share of the amplifier's current."""
-    name = f"cascode_{vdd:.2f}_{step:.2f}"
+def macro_y(folder, core, vdd, bias, step):
+    """Three-port Y (b, e, c) of the macro at a share of the amplifier's current."""
+    name = f"macro_{vdd:.2f}_{step:.2f}"
     vc = vdd - (bias["vdd"] - bias["vc"])
-    stdout = run(folder, name + "_op", "cascode block, emitter bias",
-                 CASCODE_OP.format(vdd=vdd, vb=bias["vb"], vc=vc, ie=step * bias["i_le"]),
+    stdout = run(folder, name + "_op", "macro, emitter bias",
+                 core + MACRO_OP.format(vdd=vdd, vbias=bias["vbias"], vb=bias["vb"], vc=vc,
+                                        ie=step * bias["i_le"]),
                  "op\necho emitter $&v(e)\n")
     (ve,) = echoed(stdout, "emitter", 1)
-    stdout = run(folder, name, "cascode block, three-port y",
-                 CASCODE_Y.format(vdd=vdd, vb=bias["vb"], ve=ve, vc=vc),
-                 CASCODE_Y_CONTROL.format(sweep=SWEEP))
+    stdout = run(folder, name, "macro, three-port y",
+                 core + MACRO_Y.format(vdd=vdd, vbias=bias["vbias"], vb=bias["vb"], ve=ve, vc=vc),
+                 MACRO_Y_CONTROL.format(sweep=SWEEP))
     (current,) = echoed(stdout, "current", 1)
-    plots = [plot for plot in read_raw(folder / "cascode_y.raw") if plot.has("i(vb)")]
-    (folder / "cascode_y.raw").rename(folder / f"{name}.raw")
+    plots = [plot for plot in read_raw(folder / "macro_y.raw") if plot.has("i(vb)")]
+    (folder / "macro_y.raw").rename(folder / f"{name}.raw")
     if len(plots) != 3:
         raise ModelBenchError(f"{name}: expected three AC plots, found {len(plots)}")
     frequency = np.real(plots[0]["frequency"])
@@ -337,8 +421,8 @@ def cascode_y(folder, vdd, bias, step):
     return {"frequency": frequency, "y": y, "ie": current, "ve": ve}
 
 
-def cascode_noise(folder, vdd, bias, ve):
-    """Noise parameters of the cascode block, emitter grounded, from 18 to 30 GHz."""
+def macro_noise(folder, core, vdd, bias, ve):
+    """Noise parameters of the macro from b to c, emitter grounded, from 18 to 30 GHz."""
     omega = 2 * np.pi * 24e9
     elements, points = [], []
     for index, (resistance, reactance) in enumerate(SOURCES):
@@ -348,9 +432,10 @@ def cascode_noise(folder, vdd, bias, ve):
         points.append(NOISE_POINT.format(r=resistance, inductance=inductance,
                                          capacitance=capacitance, sweep=NOISE_SWEEP,
                                          index=index))
-    run(folder, "cascode_noise", "cascode block, noise parameters",
-        CASCODE_NOISE.format(vdd=vdd, vb=bias["vb"], ve=ve, vc=bias["vc"]),
-        CASCODE_NOISE_CONTROL.format(points="".join(points)))
+    run(folder, "macro_noise", "macro, noise parameters",
+        core + MACRO_NOISE.format(vdd=vdd, vbias=bias["vbias"], vb=bias["vb"], ve=ve,
+                                  vc=bias["vc"]),
+        MACRO_NOISE_CONTROL.format(points="".join(points)))
 
     columns = []
     for index in range(len(SOURCES)):
@@ -383,40 +468,48 @@ def esd(folder, vdd):
     return {"c_esd": -1 / (2 * np.pi * 24e9 * impedance.imag), "r_esd": impedance.real}
 
 
-def bias_feed(folder, vdd, bias):
-    """Admittance of the mirror and reference at the Cin-Lb junction."""
-    run(folder, "feed", "bias feed", FEED.format(vdd=vdd, vcas=bias["vcas"], vbias=bias["vbias"]),
+def feed_and_output(folder, core, vdd, bias, ve):
+    """Admittance of the macro at bias (the feed) and at rf_out, with b, e and c held."""
+    run(folder, "feed", "macro, bias feed and output",
+        core + FEED.format(vdd=vdd, vbias=bias["vbias"], vb=bias["vb"], ve=ve, vc=bias["vc"]),
         FEED_CONTROL.format(sweep=SWEEP))
     plots = [plot for plot in read_raw(folder / "feed.raw") if plot.has("i(vbias)")]
-    if len(plots) != 1:
-        raise ModelBenchError("feed.raw holds no single AC plot")
-    return np.real(plots[0]["frequency"]), -plots[0]["i(vbias)"]
+    if len(plots) != 2:
+        raise ModelBenchError(f"feed.raw: expected two AC plots, found {len(plots)}")
+    return (np.real(plots[0]["frequency"]), -plots[0]["i(vbias)"], -plots[1]["i(vout)"])
 
 
 def fit(folder, vdd, temp, netlist):
+    core = core_definition(netlist)
+    core = core + "\n" if core else ""
     values = passive_values(folder, netlist)
     values.update(esd(folder, vdd))
-    bias, network, noise_frequency, nf = amplifier(folder, vdd)
+    bias, network, noise_frequency, nf = amplifier(folder, vdd, netlist)
     ib = bias["i_lb"]
 
+    # xrc and C1 come out of the measured Y, since the model's load network adds them back
     def devices(supply, step, start=None):
-        block = cascode_y(folder, supply, bias, step)
+        block = macro_y(folder, core, supply, bias, step)
+        y = without_shunt(block["y"], collector_shunt(block["frequency"], values), 2)
         share = block["ie"] / bias["i_le"]
-        device, misfit = model.fit_cascode(block["frequency"], block["y"],
-                                           block["ie"] - ib * share, ib * share, temp, start)
+        device, misfit = model.fit_cascode(block["frequency"], y, block["ie"] - ib * share,
+                                           ib * share, temp, start)
         return device, misfit, block["ve"]
 
     middle, misfit, ve = devices(vdd, 1.0)
-    noise_f, measured = cascode_noise(folder, vdd, bias, ve)
-    middle, noise_misfit = model.fit_noise(middle, noise_f, measured)
+    noise_f, measured = macro_noise(folder, core, vdd, bias, ve)
+    middle, noise_misfit = model.fit_noise(middle, noise_f, measured,
+                                           load=collector_shunt(noise_f, values))
     by_current = [devices(vdd, step, middle)[0] if step != 1.0 else middle
                   for step in CURRENT_STEPS]
     by_supply = [(supply, devices(supply, 1.0, middle)[0] if supply != vdd else middle)
                  for supply in SUPPLIES]
     fitted = model.Fitted(temp=temp, vdd=vdd, by_current=by_current, by_supply=by_supply)
 
-    feed_f, feed_y = bias_feed(folder, vdd, bias)
+    # the load's own elements come out at rf_out, leaving the wiring
+    feed_f, feed_y, output_y = feed_and_output(folder, core, vdd, bias, ve)
     g_feed, c_feed = model.fit_feed(feed_f, feed_y)
+    values["c_out"] = shunt_capacitance(feed_f, output_y - output_shunt(feed_f, values))
     passives = model.Passives(g_feed=g_feed, c_feed=c_feed, **values)
     return fitted, passives, bias, network, noise_frequency, nf, misfit, noise_misfit
 

@@ -14,11 +14,4 @@ xcascode b e c mid vcas vcc vss iselna_cascode
 xload c rf_out vcc vss_load vss iselna_load
 xmirror iref bias vcas vcc vss iselna_mirror
 xptat iref pg na sn vcc vss iselna_ptat
-
-* WIRE LOADS
-* Hand estimates of the wiring between the blocks, which the drawn macro replaces.
-xw1 bias vss cparasitic c=5f
-xw2 b vss cparasitic c=5f
-xw3 c vss cparasitic c=6f
-xw4 rf_out vss cparasitic c=5f
 .ends iselna_core

@@ -5,15 +5,15 @@
 
 * BASE
 * with the base strap, tunes out Xopt of the input
-lb bias nb 369p
-rb nb b 3.710
+lb bias nb 400p
+rb nb b 4.021
 
 * EMITTER
 * sets Re(Zin) = 50 ohm with wT Le
-le e ne 38p
-re ne ground 0.382
+le e ne 18p
+re ne ground 0.181
 
 * TANK
-lc vcc nc 307p
-rc nc c 3.086
+lc vcc nc 275p
+rc nc c 2.765
 .ends iselna_inductors

@@ -222,10 +222,13 @@ def render(values_path, header, rows, config=CONFIG):
     drawn, schematic = drawn_cells(config)
     if not drawn or not schematic:
         raise TableError(f"{config}: expected both drawn and schematic cells")
+    extracted = ("is simulated from its extracted layout" if len(drawn) == 1
+                 else "are simulated from their extracted layouts")
     caption = ("Every row of the specification and of the project's own rows at each corner, "
                "from a whole ``signoff run "
-               f"signoff/iselna.toml``. {words(drawn)} are simulated from their extracted "
-               f"layouts and {words(schematic)} from their schematics. A mismatch cell gives "
+               f"signoff/iselna.toml``. {words(drawn)} {extracted} and {words(schematic)} from "
+               f"{'its schematic' if len(schematic) == 1 else 'their schematics'}. "
+               "A mismatch cell gives "
                "the worst sample, its number and the sample count. A pending row is listed "
                "in signoff/pending and has no figure yet.")
     lines = [

@@ -199,10 +199,15 @@ class Cascode:
         """Three-port Y (b, e, c to ground) and its noise-current correlation."""
         return self.network(frequency).reduce(["b", "e", "c"])
 
-    def grounded_emitter(self, frequency) -> tuple[np.ndarray, np.ndarray]:
-        """Two-port (b, c) with the emitter grounded, as the noise-parameter bench has it."""
+    def grounded_emitter(self, frequency, load=None) -> tuple[np.ndarray, np.ndarray]:
+        """Two-port (b, c) with the emitter grounded, as the noise-parameter bench has it.
+
+        load is an admittance from c to ground beside the devices, with the thermal noise of
+        its real part at the devices' temperature."""
         net = self.network(frequency)
         net.admittance("e", GROUND, 1e6)
+        if load is not None:
+            net.admittance("c", GROUND, load, self.temp)
         return net.reduce(["b", "c"])
 
 
@@ -256,10 +261,12 @@ def fit_cascode(frequency, y_measured: np.ndarray, ic: float, ib: float, temp: f
     return devices(result.x), misfit
 
 
-def fit_noise(device: Cascode, frequency, measured: list[dict]) -> tuple[Cascode, float]:
+def fit_noise(device: Cascode, frequency, measured: list[dict],
+              load=None) -> tuple[Cascode, float]:
     """Scale the base-resistance and collector noise to the simulated noise parameters
     of the grounded-emitter block (Fmin, Rn and Yopt at each frequency).
 
+    load is what the simulated block hangs on c beside the devices (see grounded_emitter).
     Returns the devices and the rms misfit of the noise factor at the measured
     optimum and at four source admittances around it."""
     frequency = np.asarray(frequency, dtype=float)
@@ -281,7 +288,7 @@ def fit_noise(device: Cascode, frequency, measured: list[dict]) -> tuple[Cascode
 
     def residual(logs):
         trial = dataclasses.replace(device, noise_rb=np.exp(logs[0]), noise_ic=np.exp(logs[1]))
-        y, correlation = trial.grounded_emitter(frequency)
+        y, correlation = trial.grounded_emitter(frequency, load)
         return np.concatenate([noise_factor(y, correlation, ys) / target - 1
                                for ys, target in zip(sources, targets)])
 
@@ -340,6 +347,8 @@ class Passives:
     l_return: float  # H
     c_esd: float = 0.0  # F, ESD diodes at rf_in at the input's bias
     r_esd: float = 0.0  # ohm, in series with them
+    c_decoupling: float = 0.0  # F, the tank's supply decoupling, from vcc to the cascode's ground
+    c_decoupling_r: float = 0.0  # ohm
 
     def inductor(self, omega, inductance: float, strap_r: float = 0.0, strap_l: float = 0.0):
         """Series L with the loss that gives Q = 15 at 24 GHz, and a strap in series."""
@@ -354,7 +363,7 @@ def series_capacitor(omega, capacitance: float, resistance: float = 0.0):
 def amplifier(frequency, device: Cascode, passives: Passives,
               temp: float | None = None) -> tuple[skrf.Network, np.ndarray]:
     """S-parameters (50 ohm) and noise figure of the whole amplifier from an ideal supply, as
-    on the sp bench, so the load's supply decoupling plays no part.
+    on the sp bench, so the supply decoupling only shunts the cascode's return.
 
     The passives make thermal noise at temp (default: the devices' own)."""
     temp = device.temp if temp is None else temp
@@ -372,6 +381,10 @@ def amplifier(frequency, device: Cascode, passives: Passives,
                    temp)
     net.block(["b", "e", "c"], *device.y(frequency), reference="core_vss")
     net.admittance("core_vss", GROUND, 1 / (p.r_return + 1j * omega * p.l_return), temp)
+    # with vcc ideal, the decoupling lies across the cascode's return
+    if p.c_decoupling > 0:
+        net.admittance("core_vss", GROUND,
+                       series_capacitor(omega, p.c_decoupling, p.c_decoupling_r), temp)
     net.admittance("c", GROUND, p.inductor(omega, p.lc), temp)
     net.admittance("c", GROUND, 1j * omega * p.c_collector)
     net.admittance("c", GROUND, 1 / p.r_damping, temp)

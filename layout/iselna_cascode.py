@@ -11,7 +11,9 @@ NX = 5                 # emitters of every Q1 and Q2 instance
 EMITTER_PITCH = 1.85
 RING_OVERLAP = 0.9     # neighbours share one guard ring: 0.5 um of Activ and its pSD enclosure
 SOUTH, NORTH = -11.6, 28.1
-B_TRUNK = (-10.6, -7.6)    # y span of the b trunk to the west edge
+B_TRUNK = (-8.2, -5.2)     # y span of the b trunk to the west edge
+TOP_SPACE = 1.64           # TopMetal1 to TopMetal1
+SPACE = 0.21               # Metal2 to Metal5
 FEED_FLOOR = 3.4           # bottom of the Q2 base plates
 C_BUS_TOP = 10.9
 CMIM_W, CMIM_L = 28.5, 24.1  # one cmim over each Q2 pair, 2.07 pF together
@@ -71,8 +73,10 @@ def draw_cascode():
 
     # Q1 BASE TREE
     # Metal2 plates under each pair's base bars, joined at the pair centres and then at the
-    # cell centre, so the four devices see the same strap. The trunk leaves the centre on its
-    # own and runs west on Metal2 to Metal5 in parallel, under the e trunk and the vss strap.
+    # cell centre, so the four devices see the same strap. The trunk meets the bar only at the
+    # centre and runs west over it on Metal3 to Metal5. It is kept off Metal2 and as short as
+    # the west edge allows, because its substrate capacitance sits at b. A slotted Metal1 shield
+    # under it added 4 fF to b in extraction, and b's capacitance sets the input match.
     plate_bottom, plate_top = base.bottom - 1.64, base.bottom - 0.45
     branch_bottom, bar_bottom = plate_bottom - 1.8, plate_bottom - 3.6
     for x in origins:
@@ -87,15 +91,26 @@ def draw_cascode():
     for x in pairs:
         sheet.box(METAL2, x - 1.0, branch_bottom, x + 1.0, plate_bottom)
     sheet.box(METAL2, pairs[0] - 1.0, bar_bottom, pairs[1] + 1.0, branch_bottom)
-    sheet.box(METAL2, centre - 1.25, B_TRUNK[1], centre + 1.25, bar_bottom)
-    port_west = west - 12.85
-    for layer in (METAL2, METAL3, METAL4, METAL5):
-        sheet.box(layer, port_west, B_TRUNK[0], centre + 1.25, B_TRUNK[1])
-    for cut in (VIA2, VIA3, VIA4):
-        cut_array(sheet, cut, port_west, B_TRUNK[0], centre + 1.25, B_TRUNK[1])
-    sheet.strap("b trunk", METAL2, B_TRUNK[1] - B_TRUNK[0], IB_TOTAL)
-    stack(sheet, METAL5, TOPMETAL1, port_west, B_TRUNK[0], port_west + 5.0, B_TRUNK[1])
-    sheet.label(TOPMETAL1, "b", port_west + 0.5, sum(B_TRUNK) / 2)
+    junction = (centre - 2.5, B_TRUNK[0], centre + 2.5, B_TRUNK[1])
+    sheet.box(METAL2, centre - 2.5, B_TRUNK[0], centre + 2.5, branch_bottom)
+    cut_array(sheet, VIA2, *junction)
+    sheet.cuts("b trunk to the bar", VIA2, cut_count(sheet, VIA2, *junction), IB_TOTAL)
+
+    # Metal5 stops short of the ground that comes down the middle and spreads under the vss pins.
+    column_west = centre - 3.29  # the ground column where it crosses the junction
+    spread = (centre - 1.5 - TOP_SPACE - 6.0, centre + 1.5 + TOP_SPACE + 6.0)
+    trunk_east = spread[0] - SPACE - 0.5
+    port_west = west - 5.95
+    for layer in (METAL3, METAL4):
+        sheet.box(layer, port_west, B_TRUNK[0], centre + 2.8, B_TRUNK[1])
+    sheet.box(METAL5, port_west, B_TRUNK[0], trunk_east, B_TRUNK[1])
+    port = (port_west, B_TRUNK[0] - 2.4, port_west + 4.2, B_TRUNK[1] - 1.4)
+    cut_array(sheet, VIA3, port[2] + 0.2, B_TRUNK[0], centre + 2.5, B_TRUNK[1])
+    cut_array(sheet, VIA4, port[2] + 0.2, B_TRUNK[0], trunk_east, B_TRUNK[1])
+    sheet.strap("b trunk", METAL3, B_TRUNK[1] - B_TRUNK[0], IB_TOTAL)
+    stack(sheet, METAL3, TOPMETAL1, *port)
+    record_stack(sheet, "b port", METAL3, TOPMETAL1, port, IB_TOTAL)
+    sheet.label(TOPMETAL1, "b", port_west + 0.5, (port[1] + port[3]) / 2)
 
     # Q1 EMITTER TREE
     for x in origins:
@@ -136,7 +151,9 @@ def draw_cascode():
 
     # Q2 BASE FEEDS
     # One Metal1 plate runs under every Q2 base bar and through the gaps, with a stack to the
-    # cmims' Metal5 plate in each gap and at each end, so every base is decoupled in place.
+    # cmims' Metal5 plate in each gap and at each end, so every base is decoupled in place. The
+    # middle stack stops at Metal4 and reaches both plates along a Metal4 bridge, which leaves
+    # Metal5 between the cmims to the ground column.
     plate_top_q2 = row + base.top
     end_left, end_right = origins[0] + base.left - 2.05, origins[3] + base.right + 2.05
     sheet.box(METAL1, end_left, FEED_FLOOR, end_right, plate_top_q2)
@@ -144,7 +161,12 @@ def draw_cascode():
     feeds += [(x + base.right + 0.425, x + pitch + base.left - 0.425) for x in origins[:3]]
     feeds += [(end_right - 2.0, end_right)]
     for left, right in feeds:
-        stack(sheet, METAL1, METAL5, left, FEED_FLOOR, right, plate_top_q2 - 0.04)
+        top = METAL4 if left < centre < right else METAL5
+        stack(sheet, METAL1, top, left, FEED_FLOOR, right, plate_top_q2 - 0.04)
+    bridge = (centre - 4.2, centre - 2.6, centre + 2.6, centre + 4.2)
+    sheet.box(METAL4, bridge[0], FEED_FLOOR, bridge[3], plate_top_q2 - 0.04)
+    for left, right in (bridge[:2], bridge[2:]):
+        cut_array(sheet, VIA4, left, FEED_FLOOR, right, plate_top_q2 - 0.04)
 
     # Q2 COLLECTOR
     # Metal2 picks the current up along each collector bar (Metal1 carries only 1 mA/um) and
@@ -170,15 +192,16 @@ def draw_cascode():
 
     # VCAS DECOUPLING
     # Each cmim lies over a Q2 pair with its Metal5 plate on vcas, so the base feeds are via
-    # stacks a few um tall. The TopMetal1 plate is vss and runs down both sides to the south
-    # edge, where the cell's ground meets Le's.
+    # stacks a few um tall. The TopMetal1 plate is vss.
     cmim_bottom = FEED_FLOOR
     cmims = [centre - CMIM_GAP / 2 - CMIM_W, centre + CMIM_GAP / 2]
     for left in cmims:
         sheet.place("cmim", {"w": f"{CMIM_W}u", "l": f"{CMIM_L}u"}, left, cmim_bottom)
-    sheet.box(METAL5, cmims[0] + CMIM_W, cmim_bottom - 0.6, cmims[1], row + 0.8)
 
     # SUBSTRATE RING
+    # The ptap1 ring's Metal1 is widened outwards, to 1.5 um on the sides and top. Its south side
+    # is strapped to vss near both corners and in the middle, and each side at its foot. The top
+    # runs under the cmims' Metal5, so it is reached through the sides.
     ring_left, ring_bottom = west - 1.0, outline.bottom - 1.0
     ring_right, ring_top = east + 1.0, C_BUS_TOP + 1.0
     length = ring_right - ring_left
@@ -187,21 +210,73 @@ def draw_cascode():
     sheet.place("ptap1", {"w": f"{length:.3f}u", "l": "0.5u"}, ring_left, ring_top - 0.5)
     sheet.place("ptap1", {"w": "0.5u", "l": f"{height:.3f}u"}, ring_left, ring_bottom + 0.5)
     sheet.place("ptap1", {"w": "0.5u", "l": f"{height:.3f}u"}, ring_right - 0.5, ring_bottom + 0.5)
-    for left, bottom, right, top in ((ring_left, ring_bottom, ring_right, ring_bottom + 0.5),
-                                     (ring_left, ring_top - 0.5, ring_right, ring_top),
-                                     (ring_left, ring_bottom, ring_left + 0.5, ring_top),
-                                     (ring_right - 0.5, ring_bottom, ring_right, ring_top)):
-        sheet.box(METAL1, left, bottom, right, top)
+    outer_left, outer_right, outer_top = ring_left - 1.0, ring_right + 1.0, ring_top + 1.0
+    for box in ((outer_left, ring_bottom, outer_right, ring_bottom + 0.5),
+                (outer_left, ring_top - 0.5, outer_right, outer_top),
+                (outer_left, ring_bottom, ring_left + 0.5, outer_top),
+                (ring_right - 0.5, ring_bottom, outer_right, outer_top)):
+        sheet.box(METAL1, *box)
 
-    # VSS STRAPS
+    # GROUND
+    # Each cmim's TopMetal1 plate is joined along its outer and lower edges, and the two meet
+    # between the cmims. From there the return runs to the vss pins either side of e straight
+    # down the middle on Metal5, under the e tree, and around the east end on TopMetal1.
     strap_west = (ring_left - 4.65, ring_left)
     strap_east = (ring_right, ring_right + 4.65)
-    for left, right in (strap_west, strap_east):
-        sheet.box(TOPMETAL1, left, SOUTH, right, cmim_bottom + 1.1)
-        for bottom in (ring_bottom + 0.6, ring_bottom + 3.6):
-            sheet.box(METAL1, left, bottom, right, bottom + 2.4)
-            stack(sheet, METAL1, TOPMETAL1, left + 0.6, bottom, right - 0.6, bottom + 2.4)
-        sheet.label(TOPMETAL1, "vss", (left + right) / 2, SOUTH + 0.5)
+    plate_floor = bar_high + TOP_SPACE
+    shoulder_top = bar_low - TOP_SPACE
+    pin_top = B_TRUNK[0] - SPACE
+    outer_west = origins[0] + emitter.left - 0.555 - TOP_SPACE
+    outer_east = origins[3] + emitter.right + 0.555 + TOP_SPACE
+    e_bar_west, e_bar_east = pairs[0] - 1.0 - TOP_SPACE, pairs[1] + 1.0 + TOP_SPACE
+    e_west, e_east = centre - 1.5 - TOP_SPACE, centre + 1.5 + TOP_SPACE
+    plate_top = cmim_bottom + 0.08 + CMIM_L - 0.16
+    port_clear = port[3] + 0.32 + TOP_SPACE  # the port's TopMetal1 reaches 0.32 um past its box
+    for box in ((strap_west[0], port_clear, outer_west, plate_floor),
+                (strap_west[0], plate_floor, cmims[0] + 1.0, plate_top),
+                (strap_west[0], port_clear, e_bar_west, shoulder_top),
+                (spread[0] - 0.3, SOUTH, e_west, pin_top),
+                (outer_east, SOUTH, strap_east[1], plate_floor),
+                (cmims[1] + CMIM_W - 1.0, plate_floor, strap_east[1], plate_top),
+                (e_bar_east, SOUTH, strap_east[1], shoulder_top),
+                (e_east, SOUTH, strap_east[1], e_bar - TOP_SPACE),
+                (strap_west[0], plate_floor, strap_east[1], cmim_bottom + 0.5),
+                (cmims[0] + CMIM_W - 1.0, plate_floor, cmims[1] + 1.0, plate_floor + 3.0)):
+        sheet.box(TOPMETAL1, *box)
+    sheet.strap("vss bar", TOPMETAL1, e_bar - TOP_SPACE - SOUTH, DIVIDER)
+
+    # Metal5 column between the cmims and between Q1's emitter stacks, widened below them and
+    # spread under both pins.
+    gap = (cmims[0] + CMIM_W + 0.6 + SPACE, cmims[1] - 0.6 - SPACE)
+    stacks = (origins[1] + emitter.right + SPACE, origins[2] + emitter.left - SPACE)
+    column_east = 2 * centre - column_west
+    for box in ((gap[0], plate_floor - 0.4, gap[1], cmim_bottom + 2.2),
+                (stacks[0], emitter.bottom - SPACE - 0.1, stacks[1], plate_floor - 0.4),
+                (column_west, pin_top, column_east, emitter.bottom - SPACE),
+                (spread[0], SOUTH + 0.3, spread[1], pin_top)):
+        sheet.box(METAL5, *box)
+    stack(sheet, METAL5, TOPMETAL1, gap[0] + 0.1, plate_floor + 0.32, gap[1] - 0.1,
+          plate_floor + 2.62)
+    for left, right in ((spread[0], e_west - 0.3), (e_east + 0.3, spread[1])):
+        stack(sheet, METAL5, TOPMETAL1, left, SOUTH + 0.3, right, pin_top - 0.2)
+    for x in (e_west - 0.8, e_east + 0.8):
+        sheet.label(TOPMETAL1, "vss", x, SOUTH + 0.5)
+
+    # RING STRAPS
+    # The stacks on the south side sit inside the ring, 0.5 um from the b plates and 1.2 um
+    # from the trunk. Long stacks right beside the trunk added 9.5 fF to b.
+    ring_floor = ring_bottom + 0.5
+    sheet.box(METAL1, strap_west[0], port_clear + 0.45, ring_left, ring_floor + 6.0)
+    sheet.box(METAL1, ring_right, ring_bottom, strap_east[1], ring_floor + 5.3)
+    for box in ((strap_west[0] + 0.4, port_clear + 0.45, ring_left + 0.2, ring_floor + 6.0),
+                (ring_right - 0.2, -4.0, strap_east[1] - 0.4, ring_floor + 5.3)):
+        stack(sheet, METAL1, TOPMETAL1, *box)
+    low, high = ring_floor - 0.19, plate_bottom - 0.5
+    for left in (ring_left + 0.5, e_bar_west - 3.0, e_bar_east, ring_right - 3.5):
+        sheet.box(METAL1, left, low, left + 3.0, high)
+        stack(sheet, METAL1, TOPMETAL1, left, low, left + 3.0, high)
+    sheet.box(METAL1, centre - 1.7, low, centre + 1.7, high)
+    stack(sheet, METAL1, METAL5, centre - 1.7, low, centre + 1.7, high)
 
     # DIVIDER
     # The tap reaches the east base feed on Metal2, so the 300 ohm leg damps the bases
@@ -225,9 +300,11 @@ def draw_cascode():
 
     # ground end of the lower leg to the east strap
     sheet.box(METAL1, strap_east[0] + 1.0, lower - 0.43, divider + 0.48, lower - 0.13)
-    sheet.box(METAL1, strap_east[0] + 1.0, SOUTH + 0.2, strap_east[1] - 1.0, lower - 0.13)
-    stack(sheet, METAL1, TOPMETAL1, strap_east[0] + 1.0, SOUTH + 0.2, strap_east[1] - 1.0,
-          lower - 0.13)
+    sheet.strap("vss, divider's ground end", METAL1, 0.3, DIVIDER)
+    ground_end = (strap_east[0] + 1.0, SOUTH + 0.2, strap_east[1] - 1.0, lower - 0.13)
+    sheet.box(METAL1, *ground_end)
+    stack(sheet, METAL1, TOPMETAL1, *ground_end)
+    record_stack(sheet, "vss, divider's ground end", METAL1, TOPMETAL1, ground_end, DIVIDER)
 
     # supply end of the upper leg
     supply = upper + 2.13

@@ -144,6 +144,23 @@ def test_noise_fit_recovers_its_scales():
     assert fitted.noise_ic == pytest.approx(0.8, rel=1e-4)
 
 
+def test_noise_fit_leaves_a_noisy_load_at_the_collector_to_the_load():
+    # 300 ohm and 100 fF at c, as the macro's xrc and C1 are in its noise run
+    frequency = np.linspace(18e9, 30e9, 4)
+    load = 1 / 300 + 1 / (0.055 + 1 / (2j * np.pi * frequency * 100e-15))
+    truth = devices(noise_rb=1.6, noise_ic=0.8)
+    found = model.noise_parameters(*truth.grounded_emitter(frequency, load))
+    measured = [{"f_min": found["f_min"][k], "rn": found["rn"][k], "y_opt": found["y_opt"][k]}
+                for k in range(frequency.size)]
+    fitted, misfit = model.fit_noise(devices(), frequency, measured, load=load)
+    assert misfit < 1e-6
+    assert fitted.noise_rb == pytest.approx(1.6, rel=1e-4)
+    assert fitted.noise_ic == pytest.approx(0.8, rel=1e-4)
+    # without the load the resistor's noise lands on the devices
+    unloaded, _ = model.fit_noise(devices(), frequency, measured)
+    assert unloaded.noise_ic > 1.03 * 0.8
+
+
 def test_noise_fit_refuses_missing_or_bad_parameters():
     frequency = [20e9, 24e9]
     good = {"f_min": 1.25, "rn": 11.0, "y_opt": 0.01 - 0.01j}
@@ -307,6 +324,75 @@ def test_subcircuit_elements_and_a_missing_block():
     assert elements["re"][:4] == ["re", "ne", "ground", "0.623"]
     with pytest.raises(module.ModelBenchError):
         module.subcircuit_elements(netlist, "iselna_load")
+
+
+def macro_values():
+    return {"r_damping": 311.0, "c1": 100e-15, "c1_r": 0.055}
+
+
+def test_collector_shunt_taken_out_of_the_macro_leaves_the_devices():
+    module = bench()
+    frequency = np.linspace(18e9, 30e9, 5)
+    omega = 2 * np.pi * frequency
+    device_y, _ = devices().y(frequency)
+
+    # the macro: the devices with xrc to vcc and C1 to rf_out, both at AC ground
+    net = model.Nodal(frequency, ["b", "e", "c"])
+    net.block(["b", "e", "c"], device_y)
+    net.admittance("c", model.GROUND, 1 / 311.0)
+    net.admittance("c", model.GROUND, 1 / (0.055 + 1 / (1j * omega * 100e-15)))
+    macro_y, _ = net.reduce(["b", "e", "c"])
+
+    shunt = module.collector_shunt(frequency, macro_values())
+    recovered = module.without_shunt(macro_y, shunt, 2)
+    assert np.allclose(recovered, device_y, rtol=1e-12, atol=1e-15)
+    assert not np.allclose(macro_y, device_y)
+
+
+def test_wiring_at_rf_out_is_what_the_load_leaves():
+    module = bench()
+    frequency = np.linspace(18e9, 30e9, 7)
+    omega = 2 * np.pi * frequency
+    values = dict(macro_values(), c2=19e-15, c2_r=0.055, r2=2.6, r_shunt=510.0)
+    measured = (1 / (0.055 + 1 / (1j * omega * 100e-15)) + 1 / (2.655 + 1 / (1j * omega * 19e-15))
+                + 1 / 510.0 + 1j * omega * 5e-15)
+    wiring = measured - module.output_shunt(frequency, values)
+    assert module.shunt_capacitance(frequency, wiring) == pytest.approx(5e-15, rel=1e-9)
+    with pytest.raises(module.ModelBenchError):
+        module.shunt_capacitance(frequency, -wiring)
+
+
+CORE_BLOCKS = "".join(f".subckt {name} a b\n.ends {name}\n" for name in
+                      ("iselna_match", "iselna_cascode", "iselna_load", "iselna_mirror",
+                       "iselna_ptat"))
+
+
+def test_netlist_of_the_blocks_gets_the_core_schematic():
+    module = bench()
+    core = module.core_definition(".subckt iselna_esd rf_in vcc vss\n.ends\n" + CORE_BLOCKS)
+    assert core.lower().startswith(".subckt iselna_core rf_in rf_out bias b e c vcc vss vss_load")
+    assert core.rstrip().lower().endswith(".ends iselna_core")
+    top = module.top_subcircuit(CORE_BLOCKS).lower()
+    assert ".subckt iselna rf_in" in top and top.count(".subckt iselna_core") == 1
+
+
+def test_netlist_of_the_macro_gets_no_second_core():
+    module = bench()
+    macro = (CORE_BLOCKS + "* iselna_core, extracted\n.SUBCKT iselna_core rf_in rf_out bias b e\n"
+             "+ c vcc vss vss_load\nX0 c vcas mid vss npn13g2 nx=5\n.ends iselna_core\n")
+    assert module.core_definition(macro) == ""
+    assert module.core_definition(macro.replace(CORE_BLOCKS, "")) == ""
+    top = module.top_subcircuit(macro).lower()
+    assert ".subckt iselna rf_in" in top and ".subckt iselna_core" not in top
+
+
+def test_garbled_netlist_states_fail():
+    module = bench()
+    missing = CORE_BLOCKS.replace(".subckt iselna_load a b\n.ends iselna_load\n", "")
+    swapped = ".subckt iselna_core rf_in rf_out bias b c e vcc vss vss_load\n.ends\n"
+    for netlist, message in (("", "neither"), (missing, "iselna_load"), (swapped, "pins")):
+        with pytest.raises(module.ModelBenchError, match=message):
+            module.core_definition(netlist)
 
 
 def test_model_errors_are_absolute_differences_in_both_orders():
