@@ -10,7 +10,7 @@ MISMATCH_CORNERS := slow_cold slow_hot fast_cold fast_hot
 VALUES := build/signoff/iselna/spec/values.csv
 
 .PHONY: sim check test signoff iip3 p1db ripple noise-params blocks diagnostics stability tolerance kick \
-	touchstone tables model-fits records tones plots layout layout-plot straps-table decks
+	touchstone tables model-fits records tones plots layout layout-cells layout-plot straps-table decks
 
 # sp, noise and the 24 GHz tone at typical
 sim: layout
@@ -135,6 +135,10 @@ plots:
 # removes /tmp/via_stack_code_pre.py as it loads.
 layout:
 	for cell in iselna_cascode iselna_mirror iselna_ptat iselna_core; do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
+
+# the three drawn cells alone, for a fault that only a cell's own configuration judges
+layout-cells:
+	for cell in iselna_cascode iselna_mirror iselna_ptat; do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
 
 # the kit's antenna and density decks on each drawn cell, one thread, logs in build/decks; signoff
 # runs neither, so their findings are recorded in the datasheet

@@ -10,18 +10,18 @@ decoupling and a filter on its bias current, and holds the specification's
 rows with the chip's allowance of ground, supply feed, pad and wiring around
 it (section "In the chip").
 
-The cascode pair, the bias mirror and the reference are drawn. Unless another
-run is named, every figure here comes from the release run of revision C
-(``signoff run --release signoff/iselna.toml``) that the README names, at the
-five locked corners, with those three cells simulated from their extracted
-layouts and the undrawn blocks (ESD, input match, emitter inductor, load with
-its decoupling) from their schematics. Figures named as the model's come from
-the Python model fitted at the same corners (``make records``).
-The mirror and the reference are extracted with wire resistance, the cascode
-with capacitance only (Magic writes no resistor for a cell of npn13G2 alone).
-The cascode's strap resistance and inductance, and the join of its ground to
-the amplifier's, are estimated by hand below and placed at its ports in
-circuits/iselna.sp, so every bench carries them.
+Everything but the three inductors and the ESD diodes is drawn as one hard
+macro, iselna_core (section "Hard macro"). Unless another run is named, the
+figures of the Performance, In the chip and Hard macro sections come from the
+release run of the macro (``signoff run --release signoff/iselna.toml``) that
+the README names, at the five locked corners, with iselna_core simulated from
+its extraction (capacitance only) and the inductors and the ESD from their
+schematics. Sections that name revision C's runs (noise match, linearity,
+supply rejection, yield and the model's records) were made on the cells
+extracted alone before the macro and have not been rerun on it. The
+resistance and inductance that the extraction leaves out (the cascode's
+straps, the macro's c wire and the returns) are estimated by hand and placed
+at the macro's pins in circuits/iselna.sp, so every bench carries them.
 
 Ports
 -----
@@ -43,52 +43,45 @@ Performance
 =================================  ===========  ==========  ===============
 quantity                           typical      worst       limit
 =================================  ===========  ==========  ===============
-S21 at 24 GHz                      15.95 dB     13.84 dB    at least 11 dB
-noise figure at 24 GHz             1.83 dB      2.65 dB     at most 4.5 dB
-worst S11, 23 to 25 GHz            -11.82 dB    -10.60 dB   at most -7 dB
-least mu, 1 to 60 GHz              1.088        1.081       above 1
-least mu, 0.1 to 100 GHz (own)     1.087        1.080       above 1
-worst S22, 23 to 25 GHz (own)      -13.80 dB    -10.48 dB   at most -10 dB
-worst S11, 22 to 26 GHz (own)      -11.22 dB    -10.33 dB   at most -10 dB
-kick decay (own)                   -322.9       -313.2      at most -20
+S21 at 24 GHz                      17.60 dB     15.15 dB    at least 11 dB
+noise figure at 24 GHz             2.10 dB      2.92 dB     at most 4.5 dB
+worst S11, 23 to 25 GHz            -18.13 dB    -14.48 dB   at most -7 dB
+least mu, 1 to 60 GHz              1.165        1.092       above 1
+least mu, 0.1 to 100 GHz (own)     1.132        1.092       above 1
+worst S22, 23 to 25 GHz (own)      -12.78 dB    -10.04 dB   at most -10 dB
+worst S11, 22 to 26 GHz (own)      -14.51 dB    -11.97 dB   at most -10 dB
+kick decay (own)                   -202.2       -183.1      at most -20
                                    dB/ns        dB/ns       dB/ns
 in the chip's allowance (own):
-least mu, 0.1 to 200 GHz           1.106        1.105       above 1
-S21 at 24 GHz                      13.11 dB     11.54 dB    at least 11 dB
-worst S11, 23 to 25 GHz            -13.60 dB    -10.34 dB   at most -7 dB
-worst S22, 23 to 25 GHz            -14.19 dB    -10.90 dB   at most -7 dB
-noise figure at 24 GHz             2.50 dB      3.38 dB     at most 4.5 dB
-IIP3 at -30 dBm per tone           -2.06 dBm                at least -10 dBm
-input P1dB (tt and slow_cold)      -12.55 dBm   -13.12 dBm
-supply power, 1.5 V, 27 C          9.84 mW                  at most 13 mW
-supply current, 1.5 V, 27 C        6.56 mA
-Q1 collector current, 1.5 V, 27 C  6.11 mA
-model S21 against transistors      0.035 dB     0.040 dB    at most 0.5 dB
+least mu, 0.1 to 200 GHz           1.090        1.082       above 1
+S21 at 24 GHz                      12.73 dB     11.16 dB    at least 11 dB
+worst S11, 23 to 25 GHz            -9.98 dB     -9.23 dB    at most -7 dB
+worst S22, 23 to 25 GHz            -18.09 dB    -14.30 dB   at most -7 dB
+noise figure at 24 GHz             3.08 dB      4.00 dB     at most 4.5 dB
+IIP3 at -30 dBm per tone           -2.69 dBm                at least -10 dBm
+supply power, 1.5 V, 27 C          9.97 mW                  at most 13 mW
+supply current, 1.5 V, 27 C        6.64 mA
+Q1 collector current, 1.5 V, 27 C  6.20 mA
+model S21 against transistors      0.278 dB     0.496 dB    at most 0.5 dB
 =================================  ===========  ==========  ===============
 
-All figures are from the extracted cells with the undrawn blocks as schematic.
-Rows marked (own) are the project's own, in signoff/iselna.rows.toml, and gate
-like the specification's. The worst S21, noise figure and environment S21
-and S22 are at slow_hot (ss, 1.35 V, 85 C), where the sagged rail and the hot
-HBTs cost about 2 dB of gain. The worst S11 from 23 to 25 GHz is at slow_cold,
-S22 and the environment's S11 at fast_cold, the wide S11 at slow_hot and the
-least mu at slow_cold. The supply current is the supply power over 1.5 V
-(startup bench); Q1's current is the sp bench's operating point.
+All figures are from the macro's extraction with the inductors and the ESD
+as schematic. Rows marked (own) are the project's own, in
+signoff/iselna.rows.toml, and gate like the specification's. The worst S21,
+noise figure and environment S21 and S11 are at slow_hot (ss, 1.35 V, 85 C),
+S22 at slow_cold, the wide S11 and the least mu at fast_cold. The supply
+current is the supply power over 1.5 V (startup bench); Q1's current is the
+model bench's operating point.
 
 Over 30 mismatch samples at 1.35 V at each slow and fast corner, S21 stays at
-13.48 dB or more (slow_hot, sample 16). Two stretch rows carry the same
-samples for the output and the wide input match. S22 from 23 to 25 GHz
-reaches -8.81 dB (fast_cold, sample 21), and 8 of the 120 samples lie above
--10 dB (6 at fast_cold, 2 at fast_hot). S11 from 22 to 26 GHz reaches
--9.51 dB (slow_hot, sample 14), and 12 of 120 lie above -10 dB (6 at
-slow_cold, 5 at slow_hot, 1 at fast_cold). Those two rows hold their -10 dB
-only for the nominal devices.
-
-The output tank is damped by xrc (311 ohm across Lc) so that S22 stays under
--10 dB at every corner while the tank's resonance moves over them. In a copy
-of the tree without xrc, the sp bench gives S21 19.13 dB at tt and 16.45 dB
-at slow_hot, against 15.95 and 13.84 dB, with worst S22 near -4.0 dB: the
-damping costs 3.18 dB of S21 at tt and 2.61 dB at slow_hot.
+14.43 dB or more (slow_hot, sample 15). S22 from 23 to 25 GHz reaches
+-8.74 dB (slow_hot, sample 24), and 41 of the 120 samples lie above -10 dB
+(19 at slow_cold, 18 at slow_hot, 4 at fast_cold), so the S22 stretch row
+holds only for the nominal devices. S11 from 22 to 26 GHz stays at -11.13 dB
+or lower in every sample. The input P1dB was not rerun on the macro
+(-12.55 dBm at tt and -13.12 dBm at slow_cold on revision C's cells,
+Linearity). Revision C's budget of 1.9 dB of noise figure at tt is missed
+(2.10 dB); the macro's input wiring costs 0.26 dB of it (Hard macro).
 
 The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss with the wcs
 resistor, capacitor and HBT models, 1.35 V, -40 C and 85 C), and fast_cold and
@@ -101,18 +94,19 @@ written by ``make tables`` from the values.csv of the release run.
 corner     S21 dB     S21 dB     S21 dB     S22 dB     NF dB     mu, 0.1
            23 GHz     24 GHz     25 GHz     24 GHz     24 GHz    to 100
 =========  =========  =========  =========  =========  ========  =======
-tt         16.14      15.95      15.53      -16.7      1.83      1.087
-slow_cold  15.20      14.83      14.28      -13.8      1.69      1.080
-slow_hot   14.28      13.84      13.24      -13.9      2.65      1.093
-fast_cold  17.51      17.59      17.42      -14.8      1.19      1.085
-fast_hot   16.88      16.89      16.67      -16.3      1.89      1.097
+tt         17.81      17.60      17.11      -15.8      2.10      1.132
+slow_cold  16.75      16.37      15.74      -12.8      1.90      1.123
+slow_hot   15.63      15.15      14.42      -13.2      2.92      1.125
+fast_cold  19.47      19.58      19.38      -15.3      1.44      1.092
+fast_hot   18.70      18.70      18.40      -17.3      2.21      1.132
 =========  =========  =========  =========  =========  ========  =======
 
-The band is flat within 0.6 dB from 23 to 25 GHz at tt and within 1.1 dB at
-slow_hot, where the tank peaks low (sp bench, release run). The least mu
-from 0.1 to 100 GHz lies at 61 to 64 GHz at every corner, and the least from
-1 to 60 GHz at 60 GHz. The kick bench's slowest ringing decays by 313 to
-326 dB/ns.
+The band is flat within 0.7 dB from 23 to 25 GHz at tt and within 1.3 dB at
+slow_hot, where the tank peaks low (sp bench, release run). The least mu from
+0.1 to 100 GHz lies at 100 GHz at the slow corners and tt and at 34 GHz at the
+fast ones. The kick bench's slowest ringing decays by 183 to 230 dB/ns. The
+plots below and the Touchstone files are revision C's, from the cells
+extracted alone, and were not regenerated on the macro.
 
 .. image:: sparams.png
 
@@ -159,17 +153,19 @@ least 12 dB, and S11 and S22 at most -10 dB.
 ==========  ======  ======  =======  =======  ======  ===========
 corner      S21 dB  NF dB   S11 dB   S22 dB   mu      at GHz
 ==========  ======  ======  =======  =======  ======  ===========
-tt          13.11   2.50    -13.60   -14.19   1.106   120
-slow_cold   12.38   2.25    -17.07   -11.21   1.105   115
-slow_hot    11.54   3.38    -18.62   -10.90   1.110   116
-fast_cold   14.27   1.76    -10.34   -14.18   1.105   124
-fast_hot    13.69   2.66    -11.09   -15.15   1.109   124
+tt          12.73   3.08    -9.98    -18.09   1.090   200
+slow_cold   12.07   2.74    -10.26   -15.51   1.087   191
+slow_hot    11.16   4.00    -9.23    -14.86   1.098   170
+fast_cold   13.88   2.26    -10.29   -14.30   1.082   200
+fast_hot    13.26   3.31    -9.71    -14.37   1.093   200
 ==========  ======  ======  =======  =======  ======  ===========
 
 Every environment row is met. The S21 stretch row of 12 dB is missed at
-slow_hot (11.54 dB), and the S11 and S22 stretch rows are met. The
-allowance takes 2.3 to 3.3 dB of S21 and adds 0.6 to 0.8 dB of noise
-figure.
+slow_hot (11.16 dB) and the S11 stretch row of -10 dB at tt, slow_hot and
+fast_hot (-9.23 dB at worst); the S22 stretch row is met. The allowance takes
+3.9 to 5.7 dB of S21 and adds 0.8 to 1.1 dB of noise figure. The macro was
+tuned with Le at 18 pH, so the allowance's +20 pH at Le more than doubles the
+degeneration, which is most of the loss.
 
 Tolerance
 ~~~~~~~~~
@@ -184,29 +180,29 @@ the row that broke at the next step.
 element        allowance  largest passing,       first to break there   at tt
                           worst corner
 =============  =========  =====================  =====================  ===================
-common ground  10 pH      22 pH (slow_hot)       S21 10.98 dB           42 pH (mu)
-vcc feed       1 nH       5 nH (fast_cold)       mu -1.18               12 nH (mu)
-rf_in          40 fF      88 fF (fast_cold)      S11 -6.98 dB           116 fF (S11)
-c              +5 fF      +24 fF (slow_hot)      S21 10.97 dB           +34 fF (S22)
-rf_out         0 fF       84 fF (slow_hot)       S22 -6.90 dB           112 fF (S22)
-Q1's base      +5 ohm     +9 ohm (slow_hot)      S21 10.94 dB           +26 ohm (S21)
+common ground  10 pH      14 pH (slow_hot)       S21 10.97 dB           24 pH (mu)
+vcc feed       1 nH       5 nH (fast_cold)       mu -1.22               11 nH (mu)
+rf_in          40 fF      56 fF (slow_hot)       S21 10.98 dB           78 fF (S11)
+c              +5 fF      +16 fF (slow_hot)      S21 10.99 dB           +43 fF (S22)
+rf_out         0 fF       45 fF (slow_hot)       S21 10.98 dB           100 fF (S22)
+Q1's base      +5 ohm     +6 ohm (slow_hot)      S21 10.86 dB           +17 ohm (NF)
 =============  =========  =====================  =====================  ===================
 
 ================  =======  =========  ========  =========  ========
 element           tt       slow_cold  slow_hot  fast_cold  fast_hot
 ================  =======  =========  ========  =========  ========
-common ground pH  42       40         22        33         39
-vcc feed nH       12       17.5       none      5          7
+common ground pH  24       28         14        21         22
+vcc feed nH       11       15.5       none      5          6.5
                                       to 20
-rf_in fF          116      130        110       88         94
-c fF (added)      34       27         24        43         42
-rf_out fF         112      92         84        122        124
-base ohm (added)  26       17         9         37         24
+rf_in fF          78       80         56        82         76
+c fF (added)      43       39         16        48         47
+rf_out fF         100      98         45        90         90
+base ohm (added)  17       12         6         22         14
 ================  =======  =========  ========  =========  ========
 
-The gain at slow_hot is what the surroundings spend first: the shared ground,
-the collector's capacitance and the base resistance all break the S21 row
-there. The vcc feed breaks mu at the fast corners, where a bond wire longer
+The gain at slow_hot is what the surroundings spend first: every element but
+the feed breaks the S21 row there, with little to spare beyond the allowance
+(14 pH of common ground against 10, +6 ohm at the base against +5). The vcc feed breaks mu at the fast corners, where a bond wire longer
 than 5 nH brings back the low-frequency loop of the next section.
 
 Stability with a shared ground
@@ -216,22 +212,25 @@ The output current through a ground inductance that the input loop shares
 feeds the input near 40 to 60 GHz. ``make stability`` sweeps the common
 ground from 0 to 100 pH in 5 pH steps at fast_cold and slow_hot, with the
 rest of the allowance in, and records the largest value that keeps mu above 1
-from 0.1 to 200 GHz (stability bench, extracted cells).
+from 0.1 to 200 GHz (stability bench, macro extracted).
 
 ==========  =====  =====  =====  =====  =====  =====  =====  =====
 common pH   0      10     20     30     35     40     50     60
 ==========  =====  =====  =====  =====  =====  =====  =====  =====
-fast_cold   1.099  1.105  1.106  1.029  0.988  0.946  0.863  0.780
-slow_hot    1.103  1.110  1.109  1.101  1.094  1.085  1.032  0.976
+fast_cold   1.084  1.082  1.022  0.791  0.661  0.531  0.293  0.099
+slow_hot    1.097  1.098  1.093  1.033  0.969  0.896  0.736  0.569
 ==========  =====  =====  =====  =====  =====  =====  =====  =====
 
-mu stays above 1 up to 30 pH at fast_cold, where 35 pH breaks it at 39 GHz,
-and up to 55 pH at slow_hot (60 pH breaks it at 37 GHz), against an aim of
-20 pH. This margin rests on loss far out of band at the input: in copies of
-the tree with one part removed (stability bench at fast_cold), the limit was
-5 pH without the ESD diodes, whose 6 to 8 ohm in series with their 54 fF
-load the input loop near 60 GHz, and 10 pH without the tank's damping
-resistor (doc/failures.rst).
+mu stays above 1 up to 20 pH at fast_cold, where 25 pH breaks it at 43 GHz,
+and up to 30 pH at slow_hot (35 pH breaks it at 40 GHz), which meets the aim
+of 20 pH with nothing to spare. Revision C's cells alone, with Le at 38 pH,
+held 30 and 55 pH; the macro was tuned with Le at 18 pH, which leaves less
+loss in the input loop. On revision C's cells the margin rested on loss far
+out of band at the input: in copies of the tree with one part removed
+(stability bench at fast_cold), the limit was 5 pH without the ESD diodes,
+whose 6 to 8 ohm in series with their 54 fF load the input loop near 60 GHz,
+and 10 pH without the tank's damping resistor (doc/failures.rst). Those
+copies were not rerun on the macro.
 
 Integration notes
 ~~~~~~~~~~~~~~~~~
@@ -244,20 +243,32 @@ ESD
    changed without rerunning the environment and stability benches. signoff
    extracts no ESD device, so the block stays schematic.
 Pad allowance
-   The match holds the environment rows with up to 88 fF at rf_in at every
-   corner (40 fF allowed) and up to 84 fF at rf_out. A pad and its wiring at
-   rf_in larger than that must be absorbed by retuning Lb and Cin.
+   The match holds the environment rows with up to 56 fF at rf_in at every
+   corner (40 fF allowed) and up to 45 fF at rf_out, both set by S21 at
+   slow_hot. A pad and its wiring at rf_in larger than that must be absorbed
+   by retuning Lb and Cin. The macro already holds Cin's bottom plate
+   (27 fF to the substrate) at rf_in.
 Ground
-   The amplifier's grounds (the cascode's return, Le, the load and its
-   decoupling, the mirror and the reference) join in one node, which must
-   reach the ground of the two ports through at most 22 pH at every corner,
-   about 30 pH for mu alone. The cascode's own join is estimated at 8.3 pH and
-   0.07 ohm (Strap estimates). Ground pins beside rf_in and rf_out, where the
-   ports' grounds meet the amplifier's, keep the shared part short.
+   The macro's ground pins are vss (the substrate, the cascode's return, the
+   mirror and the reference, and the tank's decoupling) and vss_load (C2,
+   the shunt and the damping branch). The chip's ground must join at Le's
+   ground pin, beside e, and the delivery cell's bar joins vss_load there
+   (24 pH and 0.17 ohm, Strap estimates). That joined node must reach the
+   ground of the two ports through at most 14 pH at every corner, 20 pH for
+   mu alone. The vss pins beside rf_in and rf_out are where the ports'
+   grounds meet the amplifier's.
+Inductors
+   Lb (400 pH), Le (18 pH) and Lc (275 pH), each with Q = 15 at 24 GHz, are
+   drawn by the integrator in the keep-out boxes of the Hard macro section,
+   between the pins named there. Every figure here takes them as lumped
+   elements, so a spiral's own capacitance and its coupling to its
+   neighbours (Lb's and Le's boxes are 4 um apart, about 2.6 pH of mutual
+   inductance by hand) are not in them.
 Supply decoupling
    iselna_load holds the tank's supply end with a 1.9 pF cmim (3.4 ohm at
-   24 GHz) and damps the 1 nH feed with 9.6 pF in series with 10 ohm, near
-   sqrt(L/C) of the feed and the cmim. A plain cmim rings with the feed near
+   24 GHz), whose ground plate is joined to the cascode's ground plates
+   9.1 um away, and damps the 1 nH feed with 9.6 pF (two 4.8 pF halves) in
+   series with 10 ohm, near sqrt(L/C) of the feed and the cmim. A plain cmim rings with the feed near
    1.4 GHz, and the input then reflects with gain. A 1.95 pF cmim from iref to
    vss, drawn in the reference, keeps the fed vcc off the bias node through
    the reference's output leg and RB. The feed may reach 5 nH at every corner
@@ -310,26 +321,33 @@ transistors.
 The bench prints ``s21_err_db``, the difference of the model's S21 from the
 transistors' at 24 GHz, with both S11 and both noise figures beside it. The
 fit leaves 0.18 to 0.34 % rms misfit on the block's Y and 2.0 to 3.1 % on the
-noise factors. The figures below come from ``make records`` (its
-``model-fits`` step), run on the extracted cells at the five corners.
+noise factors. On the macro the bench fits the devices through iselna_core's
+pins b, e and c with rf_in, rf_out and bias held at AC ground, and takes the
+load's xrc and C1 out of the measured admittance at c, since the model adds
+them back. The figures below come from the model row of the release run.
 
 =========  ======  =========  =====  =========  =========  ======  ======  =======
 corner     Ic mA   S21 dB     error  S11 dB     S11 dB     NF dB   NF dB   gm over
                    model      dB     model      trans.     model   trans.  Ic/VT
 =========  ======  =========  =====  =========  =========  ======  ======  =======
-tt         6.11    15.91      0.035  -12.29     -12.27     1.82    1.83    0.68
-slow_cold  4.24    14.80      0.025  -10.66     -10.70     1.68    1.69    0.66
-slow_hot   6.18    13.82      0.026  -10.83     -10.89     2.67    2.65    0.67
-fast_cold  5.55    17.55      0.037  -12.21     -12.07     1.17    1.19    0.69
-fast_hot   8.32    16.85      0.040  -13.29     -13.16     1.88    1.88    0.69
+tt         6.20    17.32      0.278  -16.10     -22.51     2.06    2.10    0.67
+slow_cold  4.29    16.20      0.174  -13.25     -17.15     1.87    1.90    0.66
+slow_hot   6.24    15.05      0.098  -12.96     -16.15     2.91    2.92    0.67
+fast_cold  5.65    19.09      0.496  -15.60     -17.84     1.38    1.44    0.69
+fast_hot   8.45    18.30      0.404  -18.54     -23.56     2.17    2.21    0.69
 =========  ======  =========  =====  =========  =========  ======  ======  =======
 
-The effective gm is 0.66 to 0.69 of Ic/VT. A model that took gm = Ic/VT would
-read S21 several tenths of a dB high, and the fitted value keeps the error
-under 0.04 dB at every corner against the 0.5 dB limit. Over 18 to 30 GHz the
-same fits stay within 0.15 dB of the transistors' S21 and within 0.11 dB of
-their noise figure, which the model reads low below 21 GHz and high above
-27 GHz (``make records``, its spectra).
+The effective gm is 0.66 to 0.69 of Ic/VT. On revision C's cells extracted
+alone the error was 0.025 to 0.040 dB. On the macro it is 0.10 to 0.50 dB,
+within the 0.5 dB limit by 0.004 dB at fast_cold, and the model reads S21
+low at every corner and S11 at 24 GHz several dB high where the match is
+deep. The model takes the supply as ideal, puts the tank's decoupling across
+the cascode's return and leaves out the load's return estimates and the
+mirror's and the reference's return through the macro's vss. Removing the
+load's return or the c wire estimate from the circuit moved the error by
+under 0.05 dB at fast_cold, so what it still misses was not found. The
+spectra, sweeps and yield below (``make records``) are revision C's and were
+not rerun on the macro.
 
 .. image:: model_spectra.png
 
@@ -376,6 +394,188 @@ themselves are known only to about 13 % of their value, so the interval
 states the sampling of the model alone.
 
 .. image:: model_yield.png
+
+Hard macro
+----------
+
+Everything but the three inductors and the ESD diodes is drawn as one cell,
+iselna_core: the cascode, the mirror and the reference, Cin, the load's C1, C2
+and rppd resistors, and the supply decoupling. The inductors are lumped with
+Q = 15 in circuits/iselna_inductors.sp, and circuits/iselna.sp joins the
+macro, the inductors and the ESD through hand estimates of the wiring that the
+extraction leaves out. signoff/iselna.toml lists iselna_core with its layout,
+so every row runs on its flat extraction, with the wiring between the cells.
+The three cells keep their own configurations, and signoff/iselna_core.toml
+judges DRC, LVS, extraction and the LEF of the macro with its own S21 row.
+
+The macro is extracted with capacitance only. With wire resistance, Magic
+places every npn13G2 terminal at its net's one node, and Q2's four bases came
+out 24 ohm from their decoupling cmims, a path that the drawing does not
+have. The mirror's and the reference's wire resistance (0.25 % of the
+reference current) is judged in their own configurations (signoff/pending,
+``iselna_core_rc``).
+
+Floorplan
+~~~~~~~~~
+
+The macro is 343.94 x 83.5 um (28,717 um2), with its lower-left corner at
+the origin and a ptap1 ring on vss round its edge (``make layout``,
+layout/iselna_core.py).
+
+==================  ===========================  =================================
+block               box (um)                     note
+==================  ===========================  =================================
+Cin                 6.0, 6.0 - 68.4, 68.4        Metal5 plate on rf_in
+iselna_cascode      70.0, 3.0 - 144.2, 42.7      b west, e and vss pins south
+iselna_mirror       144.2, 3.0 - 171.6, 24.7     west edge against the cascode
+xcdec               145.2, 45.0 - 181.2, 81.0    Metal5 plate on the cascode's
+                                                 vss plates, 9.1 um away
+xcdampa, xcdampb    185.1, 1.2 - 265.1, 82.4     stacked, the supply enters here
+iselna_ptat         269.1, 3.0 - 341.9, 64.4     mirrored about y
+C1, C2, xrsh        93.6, 68.5 - 107.1, 79.5     at the north edge by rf_out
+==================  ===========================  =================================
+
+Q2's collector c runs 40.8 x 2 um on TopMetal1 from the cascode to C1 and
+Lc's pin. The load's return (C2, xr2, xrsh and the damping branch) is its own
+net, vss_load, which taps nothing to the substrate, since two grounds that
+both tap it are one net in the extraction. The tank's decoupling xcdec returns
+to the cascode's ground plates through a 28 um wide TopMetal1 sheet over a
+Metal5 extension of its plate. On the load's return it met about 64 pH to the
+chip's ground, which at 24 GHz cancels its 1.9 pF, and S22 in the chip's
+surroundings rose to -3.6 dB (doc/failures.rst).
+
+Pins
+~~~~
+
+Every pin is a TopMetal1 label at the macro's edge. The LEF abstract
+(build/lef/iselna_core.lef, written by the same script) gives each pin its
+rectangles on TopMetal1 and an obstruction over the rest.
+
+=========  =======  =============================  ==========================
+pin        edge     box (um)                       use
+=========  =======  =============================  ==========================
+rf_in      west     0, 35.7 - 1, 38.7              50 ohm input, to the ESD
+vss        west     0, 30.7 - 4.4, 33.7 and        ground beside rf_in
+                    0, 40.7 - 4.4, 43.7
+vcc        west     0, 79.6 - 3, 82.4              ESD's vcc
+bias       south    64.0, 0 - 68.3, 3.6            Lb, Cin side
+b          south    70.0, 0 - 74.6, 1              Lb, Q1's base
+vss        south    93.6, 0 - 99.9, 1              cascode's return
+e          south    101.5, 0 - 104.5, 1            Le's top
+vss        south    106.2, 0 - 112.5, 1            Le's ground, where the
+                                                   chip's ground joins
+vss        south    140.0, 0 - 144.0, 2.4          beside vss_load
+vss_load   south    145.7, 0 - 152.7, 1            the load's return
+vcc        south    185.4, 0 - 189.4, 1            supply
+vss        north    86.2, 82.5 - 92.2, 83.5 and    ground beside rf_out
+                    98.6, 82.5 - 100.3, 83.5
+rf_out     north    94.9, 82.5 - 96.9, 83.5        50 ohm output
+c          north    102.0, 82.5 - 104.0, 83.5      Lc, Q2's collector
+vcc        north    145.5, 82.5 - 149.5, 83.5      Lc, supply end
+=========  =======  =============================  ==========================
+
+Inductor keep-outs
+~~~~~~~~~~~~~~~~~~
+
+The inductors are drawn by the integrator, outside the macro, in a keep-out box
+at the edge where their pins are. Each box is sized for a square spiral of its
+value on TopMetal2 with 6 um turns and 2 um spaces, from the modified Wheeler
+formula (K1 = 2.34, K2 = 2.75) for Lb and Lc and Grover's square-loop formula
+for Le, with about 6 um of margin. The values are those that the macro was
+tuned with (400, 18 and 275 pH); the boxes were sized for the earlier 369, 38
+and 307 pH, which they also hold.
+
+=====  =======  =============================  ===============================
+coil   edge     box (um)                       spiral
+=====  =======  =============================  ===============================
+Lb     south    -4.4, -80 - 75.6, 0            2 turns, 68 um outside, 371 pH
+Le     south    79.6, -50 - 129.6, 0           1 turn, 32 um outside, 39 pH
+Lc     north    101.0, 83.5 - 176.0, 158.5     2 turns, 62 um outside, 313 pH
+=====  =======  =============================  ===============================
+
+Delivery cell
+~~~~~~~~~~~~~
+
+The delivered GDS is iselna_delivery (build/gds/iselna_delivery.gds, from
+``make layout``). It places iselna_core, its no-fill cell iselna_core_nofill
+(datatype 23 on every metal, TopMetal2, GatPoly and Activ outside the PCells,
+over the macro and the three keep-outs), the kit's diodevdd_2kv and
+diodevss_2kv cells at rf_in and the TopMetal1 straps that join the ground
+pins. The chip's ground joins at Le's ground pin, so the bar from there to
+vss_load carries the load's return alone.
+
+=====================================  ==========  =========
+strap                                  length um   width um
+=====================================  ==========  =========
+rf_in to the ESD pads                  36.1        3.0
+ESD vss to the macro                   9.7         3.0
+diodevdd ring to vss                   31.0        3.35
+diodevdd ring to vss, riser            17.0        3.0
+ESD vcc riser                          37.2        3.6
+ESD vcc to the macro                   26.7        2.8
+diodevss ring to vcc                   26.2        7.72
+drops from Le's ground pin, the vss    3.0         6.3, 4.0,
+pin beside vss_load and vss_load                   7.0
+bar from Le's ground pin               32.7        5.0
+bar from the vss pin beside vss_load   7.2         5.0
+=====================================  ==========  =========
+
+signoff extracts iselna_core without these, since the kit's Magic tech file
+reads datatype 23 as material and signoff extracts no ESD device. The
+delivery cell was checked by hand with the kit's decks:
+
+- DRC (the kit's KLayout deck, one thread, main and maximal rules): no
+  geometric error; only the global density minimums fail (AFil.g, GFil.g,
+  M1.j to M5.j, TM1.c, TM2.c), as for any unfilled block.
+- LVS (the kit's KLayout deck): fails. It reads the project's subcircuit calls
+  of kit devices as empty subcircuits, extracts the reference's n-well tie as
+  an ntap1 device and needs npn13G2's le and we. With those converted in a
+  diagnostic copy the topology matched, with parameter warnings only
+  (signoff/pending, ``iselna_delivery_lvs``).
+- Fill (the kit's filler script): it fills only inside a seal ring. Inside a
+  scratch frame every layer filled outside the no-fill and none landed inside
+  it, after a metal no-fill was added over the rf_in strap to the ESD pads.
+
+Cost of the top-level wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same circuit, with the inductors as tuned on the macro, run with each cell
+extracted alone (the per-cell configuration, without any wiring between the
+cells) and with the macro extracted. The inductors were retuned on the macro
+(Lb 369 to 400 pH, Le 38 to 18 pH, Lc 307 to 275 pH, and the tank's damping
+resistor from 311 to 272 ohm), so the per-cell column misses rows that the
+macro meets.
+
+========================  ======================  ====================
+row, worst corner         cells extracted alone   macro extracted
+========================  ======================  ====================
+S21 at 24 GHz, dB         14.57 (slow_hot)        15.15 (slow_hot)
+NF at 24 GHz, dB          2.69 (slow_hot)         2.92 (slow_hot)
+S11 23-25 GHz, dB         -7.25 (slow_hot)        -14.48 (fast_cold)
+mu 1-60 GHz               0.898 (fast_cold)       1.092 (fast_cold)
+Ic/T deviation, %         5.69 (slow_cold)        5.33 (slow_cold)
+power at tt, mW           10.06 (tt)              9.97 (tt)
+mu 0.1-100 GHz            0.898 (fast_cold)       1.092 (fast_cold)
+S22 23-25 GHz, dB         -8.74 (fast_cold)       -10.04 (slow_cold)
+S11 22-26 GHz, dB         -6.83 (slow_hot)        -11.97 (fast_cold)
+kick decay, dB/ns         -199.30 (slow_hot)      -183.12 (slow_hot)
+env. mu 0.1-200 GHz       1.124 (slow_cold)       1.082 (fast_cold)
+env. S21, dB              11.46 (slow_hot)        11.16 (slow_hot)
+env. S11, dB              -13.94 (slow_hot)       -9.23 (slow_hot)
+env. S22, dB              -14.11 (fast_cold)      -14.30 (fast_cold)
+env. NF, dB               3.38 (slow_hot)         4.00 (slow_hot)
+model S21 error, dB       0.408 (slow_cold)       0.496 (fast_cold)
+========================  ======================  ====================
+
+Against the cells alone, the macro's wiring adds about 1 fF at b and 6.4 fF
+at c, 27 fF at bias and 43 fF at rf_in (Cin's bottom plate), and the drawn
+decoupling return. With the inductors tuned on it, every row of the macro is
+met, and the wiring costs 0.26 dB of noise figure at tt (2.10 against
+1.84 dB). In a test on the per-cell configuration, 49 fF at bias added
+0.21 dB and 37 fF at rf_in 0.14 dB, so most of it is the capacitance at the
+input. Both columns come from a whole ``signoff run`` of the same circuit,
+the per-cell one in a copy of the tree with the cells listed instead of the
+macro.
 
 Noise match
 -----------
@@ -534,11 +734,14 @@ under -10 dB over their bands with the most S21 at slow_hot
 Layout
 ------
 
-One script, ``layout/iselna_layout.py`` (``make layout``), draws the three
-cells from the kit's SG13_dev PCells, one PCell for each schematic instance.
-Pads, inductors, the ESD, the match and load capacitors, the decoupling and
-the top level are not drawn. Each
-cell passes the kit's DRC and LVS in its own configuration.
+``make layout`` runs one script a drawn cell (layout/iselna_cascode.py,
+iselna_mirror.py, iselna_ptat.py) and then layout/iselna_core.py, which
+places them in the macro with its passives, writes its LEF, its no-fill cell
+and the delivery cell; layout/drawing.py holds what they share. Every
+instance is one PCell of the kit's SG13_dev library. Each cell passes the
+kit's DRC and LVS in its own configuration, and so does the macro. The plot
+shows the delivery cell with the inductor keep-outs (dotted no-fill
+outlines) and the ESD cells at rf_in.
 
 .. image:: layout.png
 
@@ -563,21 +766,27 @@ iselna_ptat     4472      1:8 pair as a 3 x 3 common centroid with the unit
                           output rows
 ==============  ========  ====================================================
 
-The plot (``make layout-plot``, from build/gds) places the mirror with its
-west edge facing the cascode's east edge, as the floorplan needs, and the
-reference below. The dotted outline over the cascode is its no-fill cell.
-Port labels lie on the cell edges that face the blocks that they join.
+The plot is ``make layout-plot``, from build/gds. Port labels lie on the cell
+edges that face the blocks that they join. Revision B's cascode was redrawn
+for the macro: its vss pins sit 4 um either side of e on the south edge, a
+TopMetal1 bar joins both cmim ground plates along their edges and runs down
+to them, the ptap1 ring is strapped at seven points, and the b trunk is
+shortened to 28.6 um rather than shielded (a slotted Metal1 shield added
+4 fF at b and took away only 2 fF of its substrate capacitance). The leaf
+cells gained the ports mid (cascode) and pg, na and sn (reference) at their
+edges, so the benches find them in the macro's flat extraction.
 
 ==============  ======  ==========  ====================  =====
 cell            port    layer       label (um)            edge
 ==============  ======  ==========  ====================  =====
-iselna_cascode  b       TopMetal1   (-15.70, -9.10)       west
+iselna_cascode  b       TopMetal1   (-8.80, -8.60)        west
 iselna_cascode  e       TopMetal1   (23.50, -11.10)       south
 iselna_cascode  c       TopMetal1   (23.50, 27.60)        north
 iselna_cascode  vcas    TopMetal1   (63.90, 4.30)         east
 iselna_cascode  vcc     TopMetal1   (61.90, 22.10)        east
-iselna_cascode  vss     TopMetal1   (-6.67 and 53.68,     south
+iselna_cascode  vss     TopMetal1   (19.56 and 27.44,     south
                                     -11.10)
+iselna_cascode  mid     Metal2      (64.56, 2.15)         east
 iselna_mirror   vcas    Metal1      (0.15, 21.23)         west
 iselna_mirror   iref    Metal2      (4.87, 0.30)          south
 iselna_mirror   bias    Metal3      (18.93, 0.30)         south
@@ -586,6 +795,9 @@ iselna_mirror   vcc     Metal1      (20.43, 0.25)         south
 iselna_ptat     iref    Metal3      (65.91, 46.90)        east
 iselna_ptat     vcc     Metal4      (48.80, 55.00)        north
 iselna_ptat     vss     Metal1      (-6.30, -5.60)        south
+iselna_ptat     pg      Metal2      (30.60, 55.30)        north
+iselna_ptat     na      Metal2      (-6.48, 34.50)        west
+iselna_ptat     sn      Metal3      (25.35, -5.85)        south
 ==============  ======  ==========  ====================  =====
 
 The mirror's vcc port is unused inside the cell, since the bleed is taken
@@ -623,7 +835,8 @@ mirror     7.0    2.9      10.5    7.3     3.3     0       0       0
 reference  44.9   37.5     12.2    7.2     4.2     13.8    31.6    29.1
 =========  =====  =======  ======  ======  ======  ======  ======  =========
 
-Densities are in percent of each cell's area (``make decks``).
+Densities are in percent of each cell's area (``make decks``, revision C's
+cells; not rerun on the redrawn cascode).
 The cascode's Metal5 and TopMetal1 are the cmim plates and the vss straps,
 and the reference's are the iref filter cmim. The density deck flags M1.j to
 M4.j and TM2.c in every cell, M5.j in the mirror and the reference, TM1.c in
@@ -641,25 +854,28 @@ LEF (0.135 ohm/sq on Metal1, 0.103 on Metal2 to Metal5, 0.021 on TopMetal1,
 20 ohm a Via1 to Via4 cut and 4 ohm a TopVia1 cut) and the partial
 self-inductance of flat bars. The LEF's via figures are about twice Magic's
 typical ones, so the resistances are on the high side. The working is beside
-the elements in circuits/iselna.sp, which places them at the cascode's ports,
-so every bench of the whole amplifier carries them.
+the elements in circuits/iselna.sp, which places them at the macro's pins,
+so every bench of the whole amplifier carries them. The macro's own wires
+and the delivery cell's straps are estimated the same way.
 
-=========================================  =========  =======
-path                                       R (ohm)    L (pH)
-=========================================  =========  =======
-Q1 base strap, b port to four bases        1.37       27
-Q1 emitter strap, four emitters to e       0.41       6.7
-one Q2 base feed, base bar to vcas plate   2.7        1.4
-four Q2 base feeds together                0.67       0.36
-cmim plates to the vss labels              0.04       4.6
-=========================================  =========  =======
+==============================================  =========  =======
+path                                            R (ohm)    L (pH)
+==============================================  =========  =======
+Q1 base strap and the macro's b wire            1.62       22.7
+Q1 emitter strap and the macro's e wire         0.41       7.4
+one Q2 base feed, base bar to vcas plate        2.7        1.4
+cmim plates to the vss pins beside e            0.09       6.0
+vss pins to Le's ground pin                     0.02       1.6
+macro's c wire, in series with Lc               (extr.)    28
+load's return bus inside the macro              (extr.)    40
+delivery bar, vss_load to Le's ground pin       0.17       24
+==============================================  =========  =======
 
-Most of the base strap is the 37 um trunk to the west port, which faces the
-input match. Its 27 pH is part of the base inductance that Lb completes, and
-Lb was tuned with it in place. Every Q2 base is decoupled under its own cmim
-plate through five short via stacks, so the feeds are equal and there is no
-ladder of feeds to place. Since the bases and the cmims are one net in the
-extraction, the feeds sit in series with the cell's return.
+Every Q2 base is decoupled under its own cmim plate through five short via
+stacks, so the feeds are equal and there is no ladder of feeds to place. The
+bases and the cmims' vcas plates are one net in the extraction, so the feeds
+have no node of their own, and they are left out (their cost on the Q2 bases
+alone was 0.11 dB of S21 at slow_hot, doc/failures.rst).
 
 Current density
 ~~~~~~~~~~~~~~~

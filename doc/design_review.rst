@@ -351,7 +351,7 @@ Review of the plan beyond the specification
 
 The plan for the power-down and the hard macro was reviewed once before any
 work on them, by hand from the kit's model cards and on the extracted cells.
-Neither is built yet, so every row below is open.
+The hard macro is built; the power-down is not.
 
 .. list-table::
    :header-rows: 1
@@ -396,7 +396,10 @@ Neither is built yet, so every row below is open.
        model fitted on the macro's extraction
      - bias and startup benches on every configuration; a whole run on the
        macro
-     - open: the hard macro is not built
+     - done: mid, pg, na and sn are ports of their leaf cells, and the bias
+       and startup benches read them on the macro's extraction (release run:
+       Ic/T 5.33 %, start-up 0 us); the model is fitted through the macro's
+       b, e and c, with its error at 0.10 to 0.50 dB
    * - R32
      - a continuous tone for 2 us after enable at 1 ps steps adds 24 to
        100 minutes to CI
@@ -448,9 +451,10 @@ are from its release run unless a row names another run.
        parallel) with its working in circuits/iselna.sp; the cell's own
        return redrawn with the macro
      - ``make stability`` with the revised estimates; failure note
-     - partly: the join estimate is in every bench and the revision B note
-       is corrected in doc/failures.rst; the redraw of the cell's return is
-       open with the hard macro
+     - done: vss pins 4 um either side of e, a TopMetal1 bar from both
+       plates, the ring strapped at seven points; return 6.0 pH and join
+       1.6 pH by hand; ``make stability`` on the macro 20 pH at fast_cold and
+       30 pH at slow_hot
    * - R35
      - no decoupling of vcc at the tank: 80 pH in the feed takes S22 to
        -9.1 dB, and a bond wire is about 1 nH
@@ -498,15 +502,19 @@ are from its release run unless a row names another run.
      - NF unmodelled
      - a patterned Metal1 shield under the trunk, or a shorter trunk
      - noise bench; strap estimates
-     - open: the hard macro redraws the cascode
+     - done by shortening: the trunk is 28.6 um and b's capacitance to the
+       substrate fell by a third (16.5 to 11.3 fF); a slotted shield added
+       4 fF at b; the noise cost was scaled, not simulated
    * - R40
      - the no-fill reaches no integrator, and the pending reason named
        signoff where the kit's Magic tech file is the cause
      - silicon risk; pending reason inexact
      - a delivery cell that places both; the pending reason corrected
      - DRC of the delivery cell; the kit's fill script
-     - partly: the pending reason names the Magic tech file; the delivery
-       cell is open with the hard macro
+     - done: iselna_delivery places iselna_core with iselna_core_nofill
+       over the macro and the keep-outs; the kit's DRC deck finds only the
+       global density minimums; the kit's fill script, inside a scratch
+       frame, put no fill inside the no-fill
    * - R41
      - without the kick the reference self-starts after 47 us at tt and
        never at slow_cold, and nothing guards the kick
@@ -531,9 +539,11 @@ are from its release run unless a row names another run.
      - quote like for like; refuse a current outside the span; print S11
        and NF errors
      - model bench; tests
-     - partly: the claim is gone from the datasheet, and the model bench
-       prints S11 and NF beside S21; the like-for-like figure and the span
-       check go with the model's refit on the macro
+     - done: the model refuses a current outside its fitted span, the bench
+       prints S11 and NF errors and the span, and ``python3 -m iselna.records
+       temperature`` compares fits at one current (on revision C's fits the
+       cold fit carried to 85 C is 0.5 dB low in S21 and 0.9 to 1.3 dB off
+       in S11)
    * - R44
      - stale and contradictory documents
      - documents
@@ -585,8 +595,11 @@ Review of the plan for revision C
      - the ESD stays a schematic block; the macro keeps each return as its
        own ground pin
      - macro configuration; delivery cell's decks
-     - partly: iselna_esd is schematic and listed in iselna.toml; the ground
-       pins are open with the hard macro
+     - done: iselna_esd is schematic; the macro has the pins vss and
+       vss_load, with the tank's decoupling on vss beside the cascode's
+       plates, joined at Le's ground pin through estimates in
+       circuits/iselna.sp; the kit's LVS deck can't run on the delivery
+       cell (signoff/pending)
    * - R48
      - an sg13_hv xmsense leaves the kick on for good (10.39 mA at tt), hidden
        from the startup row

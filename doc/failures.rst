@@ -343,3 +343,60 @@ Kick post on a trapezoid grid
    the row reads
    the decay of ringing above any sweep in the 50 ohm bench, not a stability
    margin, which stays with mu.
+
+Hard macro
+----------
+
+Decoupling cancelled by its return
+   In the first floorplan the tank's decoupling xcdec returned on the load's
+   own net, vss_load, which ran 45 um down the macro and 30 um along its
+   south edge, and in the delivery cell 40 um more to the chip's ground: about
+   64 pH, which at 24 GHz cancels its 1.9 pF. S22 in the chip's surroundings
+   rose to -3.6 dB. xcdec now returns to the cascode's ground plates, 9.1 um
+   away, through a 28 um wide TopMetal1 sheet (about 1.3 pH), and S22 in the
+   surroundings is back under -10 dB.
+
+Wire resistance put Q2's bases 24 ohm from their cmims
+   Extracted with wire resistance, the macro came out with mu 0.72 at 20 GHz
+   at fast_cold. Magic places every npn13G2 terminal at its net's one node, so
+   Q2's bases sat 24 ohm from their decoupling cmims on the vcas net, and the
+   vss port landed 7.5 ohm from the cascode's plates. The macro is extracted
+   with capacitance only, as the cascode always was, and the mirror's and the
+   reference's wire resistance is judged in their own configurations
+   (signoff/pending).
+
+Q2 feed estimate in the shared return
+   The cascode's Q2 base feeds (0.67 ohm, 0.36 pH) had been placed in series
+   with the cell's return, since the bases and the cmims are one net in the
+   extraction. Once xcdec returned through the same plates, that placement
+   charged the tank's decoupling current with the feeds' resistance and took
+   1.2 dB of S21 at slow_hot. The feeds are left out. On the Q2 bases alone
+   they cost 0.11 dB of S21 at slow_hot and 0.02 dB of noise figure at tt.
+
+rf_out at the end of a 226 um line
+   The first floorplan took rf_out to the east edge along a 226 um TopMetal1
+   line (35 fF and about 240 pH that the extraction does not see). rf_out now
+   leaves on the north edge within 2 um of C1, between two vss pins.
+
+Bias node loaded by Cin's bottom plate
+   With Cin's Metal5 plate on the bias node, the node carried 54 fF, which
+   raised the noise figure by about 0.2 dB on the cells extracted alone. Cin
+   is flipped so its bottom plate is on rf_in, the 50 ohm side.
+
+Macro too wide for the GatPoly no-fill
+   A 425 um wide floorplan with the dampers side by side gave a shorter c
+   wire, but the kit's DRC deck on the delivery cell failed GFil.i: a GatPoly
+   no-fill may be at most 400 um across. The dampers are stacked again.
+
+One damping cmim over the kit's largest MIM
+   The 80 x 80 um damping cmim exceeds the kit's 5625 um2 a MIM device
+   (MIM.g). It is two 80 x 40 um instances, xcdampa and xcdampb.
+
+Match and tank moved by the macro's wiring
+   On the macro's extraction with revision C's inductors, S22 reached -8.6 dB
+   at slow_hot and S11 from 22 to 26 GHz -8.2 dB at fast_cold. Lb, Le and Lc
+   were retuned on the macro's extraction with the sp and environment benches
+   at every corner (a grid of about 60 points), and the tank's damping
+   resistor shortened from 0.94 to 0.8 um. The S22 row and the environment's
+   S21 row pull against each other through the damping, and the chosen point
+   meets both with a few hundredths of a dB to spare.
