@@ -707,15 +707,16 @@ cell              contents
 ================  =====================================================
 iselna_esd        the kit's diodevdd_2kv from rf_in to vcc and
                   diodevss_2kv from vss to rf_in (schematic)
-iselna_match      Cin 5.9 pF cmim, Lb 369 pH (Q = 15), bias port between
-                  (schematic)
+iselna_match      Cin 5.9 pF cmim, its Metal5 plate on rf_in (in the
+                  macro)
 iselna_cascode    Q1 and Q2 of four npn13G2 Nx=5 each, rppd divider and
                   two 1.03 pF cmims on vcas over the Q2 pairs (drawn)
-iselna_degen      Le 38 pH (Q = 15) (schematic)
-iselna_load       Lc 307 pH (Q = 15) damped by 311 ohm, C1 99 fF and
-                  C2 19 fF, 2.6 ohm in series with C2, 510 ohm shunt at
-                  rf_out; vcc decoupled by 1.9 pF, and by 9.6 pF in series
-                  with 10 ohm (schematic)
+iselna_inductors  Lb 400 pH, Le 18 pH and Lc 275 pH, each with Q = 15
+                  (schematic, outside the macro)
+iselna_load       tank damped by 272 ohm, C1 99 fF and C2 19 fF, 2.6 ohm in
+                  series with C2, 510 ohm shunt at rf_out; vcc decoupled
+                  by 1.9 pF on the cascode's return, and by 2 x 4.8 pF in
+                  series with 10 ohm on vss_load (in the macro)
 iselna_mirror     one Nx=1 replica with a 22.2 ohm emitter resistor,
                   twenty RB units on its base, RB of 2 kohm, 197 kohm bleed
                   (drawn)
@@ -724,8 +725,9 @@ iselna_ptat       npn13G2 1:8, 2.8 kohm rppd, sg13_lv PMOS mirror with a
                   1.95 pF cmim from iref to vss (drawn)
 ================  =====================================================
 
-The passives were retuned for revision C with the ESD in, on the extracted
-cells with the strap estimates in, at all five corners: a joint search over
+The inductors and the tank's damping were retuned on the macro's extraction
+(Hard macro). Before that, the passives were retuned for revision C with the
+ESD in, on the cells extracted alone, at all five corners: a joint search over
 Cin, Lb, Le, Lc, the tank's damping, C1, C2 and the shunt for S22 and S11
 under -10 dB over their bands with the most S21 at slow_hot
 (doc/failures.rst). The cascode adds 24.7 fF at c and 30.6 fF at b
@@ -938,8 +940,8 @@ Power over corners
 ~~~~~~~~~~~~~~~~~~
 
 The startup bench gives the supply power after start-up at every corner
-(extracted cells, release run), and the supply current is that power over
-the rail. The row holds the power at typical only.
+(revision C's cells extracted alone, its release run; the macro's is
+9.97 mW at tt), and the supply current is that power over the rail. The row holds the power at typical only.
 
 =========  ==================  ==================
 corner     own rail            1.65 V
