@@ -236,9 +236,14 @@ def core_definition(netlist):
     return schematic
 
 
+def with_top(core):
+    """The top level, followed by the core's schematic where one is needed."""
+    return "\n".join(text for text in (file_subcircuit("iselna"), core) if text)
+
+
 def top_subcircuit(netlist):
     """The top level, and the core when the netlist holds only its blocks."""
-    return "\n".join(text for text in (file_subcircuit("iselna"), core_definition(netlist)) if text)
+    return with_top(core_definition(netlist))
 
 
 def subcircuit_elements(netlist, name):
@@ -376,9 +381,9 @@ def shunt_capacitance(frequency, y):
 
 # SIMULATIONS
 
-def amplifier(folder, vdd, netlist):
+def amplifier(folder, vdd, core):
     """Operating point, S-parameters and noise of the whole amplifier's transistors."""
-    top = top_subcircuit(netlist)
+    top = with_top(core)
     stdout = run(folder, "amplifier_sp", "whole amplifier, s-parameters",
                  AMPLIFIER_SP.format(top=top, vdd=vdd),
                  AMPLIFIER_SP_CONTROL.format(sweep=SWEEP))
@@ -480,11 +485,11 @@ def feed_and_output(folder, core, vdd, bias, ve):
 
 
 def fit(folder, vdd, temp, netlist):
-    core = core_definition(netlist)
-    core = core + "\n" if core else ""
+    schematic = core_definition(netlist)
+    core = schematic + "\n" if schematic else ""
     values = passive_values(folder, netlist)
     values.update(esd(folder, vdd))
-    bias, network, noise_frequency, nf = amplifier(folder, vdd, netlist)
+    bias, network, noise_frequency, nf = amplifier(folder, vdd, schematic)
     ib = bias["i_lb"]
 
     # xrc and C1 come out of the measured Y, since the model's load network adds them back
