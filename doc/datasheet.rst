@@ -6,9 +6,11 @@ inductive emitter degeneration is matched to 50 ohm for noise and power at the
 same time, and a PTAT reference biases it through a replica mirror. It runs
 from 1.35 to 1.65 V over -40 to 85 C and drives a 50 ohm mixer input. This is
 revision C: the amplifier carries its own input ESD, a damped supply
-decoupling and a filter on its bias current, and holds the specification's
-rows with the chip's allowance of ground, supply feed, pad and wiring around
-it (section "In the chip").
+decoupling and a filter on its bias current. On nominal devices it holds the
+specification's rows with the chip's allowance of ground, supply feed, pad and
+wiring around it (section "In the chip"). With that allowance and mismatch
+drawn, some samples at slow_hot fall below 11 dB of S21, so the mismatch row
+holds only in the 50 ohm bench.
 
 Everything but the three inductors and the ESD diodes is drawn as one hard
 macro, iselna_core (section "Hard macro"). Unless another run is named, the
@@ -32,8 +34,8 @@ port    kind    function
 rf_in   input   50 ohm RF input with the kit's 2 kV ESD diodes to vcc
                 and vss, DC-blocked by Cin inside iselna_match
 rf_out  output  50 ohm output, DC-blocked by C1 inside iselna_load
-vcc     supply  1.35 to 1.65 V, decoupled at the tank inside
-                iselna_load
+vcc     supply  1.35 to 1.65 V, ramped up in at least 10 us
+                (Start-up), decoupled at the tank inside iselna_load
 vss     ground  substrate and return
 ======  ======  =====================================================
 
@@ -680,7 +682,11 @@ Start-up
 Nothing conducts until the reference starts. A 197 kohm bleed into the replica
 node gives the HBTs a current path from the first step of a supply ramp, and
 an sg13_hv start-up pulls the PMOS mirror gate until a sense device sees the
-loop current. The reference settles during the 10 us ramp at every corner.
+loop current. The supply must take at least 10 us to reach its level, and
+the reference then settles during the ramp at every corner (startup bench,
+10 us ramp). With a faster ramp, or a supply switched on at full level,
+xmsense carries the whole rail until the reference starts, which breaks the
+specification's 1.32 V limit at 1.65 V.
 Its output current is not probed directly, because extraction renumbers the
 output PMOS and the replica. The startup bench derives it from Q1's
 collector current, I(Le) - I(Lb), which the mirror holds at twenty times it

@@ -400,3 +400,12 @@ Match and tank moved by the macro's wiring
    resistor shortened from 0.94 to 0.8 um. The S22 row and the environment's
    S21 row pull against each other through the damping, and the chosen point
    meets both with a few hundredths of a dB to spare.
+
+xmsense across the rail on a fast supply ramp
+   The startup bench ramps vcc in 10 us, and there no sg13_lv pair sees more
+   than 1.32 V at 1.65 V. On a faster ramp, or with the supply switched on at
+   full level, the reference has not started when the rail arrives, because
+   the kick needs time to slew the large PMOS mirror gate. Until then
+   xmsense's source and gate sit at vcc while its sink holds sn low, so the
+   off thin-oxide device carries the whole rail. The datasheet requires a
+   supply ramp of at least 10 us.

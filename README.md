@@ -29,7 +29,7 @@ Every block but the three inductors (Lb, Le, Lc, lumped with Q = 15 in iselna_in
 
 ## Results
 
-This is the hard macro of revision C. Beside its input ESD (iselna_esd, the kit's 2 kV diodes), its damped supply decoupling and the filter cmim on the bias current, the amplifier is drawn as one cell, iselna_core, and every row runs on its flat extraction (capacitance only), with the inductors and the ESD from their schematics. It holds the specification's rows with the chip's allowance around it: 10 pH of ground shared with both ports, vcc through 1 nH, 40 fF at rf_in, +5 fF at Q2's collector, +5 ohm at Q1's base and +20 pH at Le (benches/environment.sp). The resistance and inductance that the extraction leaves out (the cascode's straps, the macro's c wire and the returns) are hand estimates at the macro's pins in circuits/iselna.sp. Every figure below comes from the release run of the macro (below), at the five locked corners, with 30 fixed-seed mismatch samples at 1.35 V at each slow and fast corner for the mismatch rows. signoff's table labels the rows "met on the schematic", because the inductors and the ESD stay schematic. doc/corners.rst gives every corner of that run.
+This is the hard macro of revision C. Beside its input ESD (iselna_esd, the kit's 2 kV diodes), its damped supply decoupling and the filter cmim on the bias current, the amplifier is drawn as one cell, iselna_core, and every row runs on its flat extraction (capacitance only), with the inductors and the ESD from their schematics. On nominal devices it holds the specification's rows with the chip's allowance around it: 10 pH of ground shared with both ports, vcc through 1 nH, 40 fF at rf_in, +5 fF at Q2's collector, +5 ohm at Q1's base and +20 pH at Le (benches/environment.sp). With the allowance and mismatch drawn, some samples at slow_hot fall below 11 dB of S21, so the mismatch row holds only in the 50 ohm bench. The resistance and inductance that the extraction leaves out (the cascode's straps, the macro's c wire and the returns) are hand estimates at the macro's pins in circuits/iselna.sp. Every figure below comes from the release run of the macro (below), at the five locked corners, with 30 fixed-seed mismatch samples at 1.35 V at each slow and fast corner for the mismatch rows. signoff's table labels the rows "met on the schematic", because the inductors and the ESD stay schematic. doc/corners.rst gives every corner of that run.
 
 | row | figure | limit | worst at | status |
 |---|---|---|---|---|
@@ -40,7 +40,7 @@ This is the hard macro of revision C. Beside its input ESD (iselna_esd, the kit'
 | Ic/T deviation over supply and temperature | 5.33 % | at most 15 % | slow_cold, slow_hot | met |
 | least mu, 1 to 60 GHz | 1.092 | above 1 | fast_cold | met |
 | supply power | 9.97 mW (6.64 mA) | at most 13 mW | tt | met |
-| largest sg13_lv terminal voltage at 1.65 V | 0.970 V | at most 1.32 V | fast_hot | met |
+| largest sg13_lv terminal voltage at 1.65 V, after a 10 us supply ramp | 0.970 V | at most 1.32 V | fast_hot | met |
 | IIP3 at -30 dBm per tone (stretch) | -2.69 dBm | at least -10 dBm | tt | met |
 | noise figure at typical (stretch) | 2.10 dB | at most 3.5 dB | tt | met |
 | tone gain from the supply ramp, every corner | 15.10 dB | at least 11 dB | slow_hot | met |
