@@ -9,8 +9,9 @@ revision C: the amplifier carries its own input ESD, a damped supply
 decoupling and a filter on its bias current. On nominal devices it holds the
 specification's rows with the chip's allowance of ground, supply feed, pad and
 wiring around it (section "In the chip"). With that allowance and mismatch
-drawn, some samples at slow_hot fall below 11 dB of S21, so the mismatch row
-holds only in the 50 ohm bench.
+drawn, some samples at slow_hot fall below 11 dB of S21 (a fixed-seed run on
+the extracted macro that no project bench repeats), so the mismatch row holds
+only in the 50 ohm bench.
 
 Everything but the three inductors and the ESD diodes is drawn as one hard
 macro, iselna_core (section "Hard macro"). Unless another run is named, the
@@ -686,7 +687,8 @@ loop current. The supply must take at least 10 us to reach its level, and
 the reference then settles during the ramp at every corner (startup bench,
 10 us ramp). With a faster ramp, or a supply switched on at full level,
 xmsense carries the whole rail until the reference starts, which breaks the
-specification's 1.32 V limit at 1.65 V.
+specification's 1.32 V limit at 1.65 V (ramps from 1 ms down to 2 ns on the
+extracted macro, a sweep that no project bench repeats).
 Its output current is not probed directly, because extraction renumbers the
 output PMOS and the replica. The startup bench derives it from Q1's
 collector current, I(Le) - I(Lb), which the mirror holds at twenty times it

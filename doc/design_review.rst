@@ -524,7 +524,9 @@ are from its release run unless a row names another run.
      - faults check of signoff/iselna_ptat.toml
      - caught: with the fault the reference carries 3.8, 2.5 and 4.7 uA at
        tt, slow_cold and fast_cold after 40 us and the row gives no figure;
-       the stress over ramps to 1.35 V is open with the power-down
+       the stress over ramps to 1.35 V is open with the power-down. Ramps
+       faster than 10 us put the whole rail across xmsense at 1.65 V, so the
+       datasheet requires at least 10 us
    * - R42
      - the mismatch S22 and S11 figures came from reading sample logs
      - figures without a run

@@ -29,7 +29,7 @@ Every block but the three inductors (Lb, Le, Lc, lumped with Q = 15 in iselna_in
 
 ## Results
 
-This is the hard macro of revision C. Beside its input ESD (iselna_esd, the kit's 2 kV diodes), its damped supply decoupling and the filter cmim on the bias current, the amplifier is drawn as one cell, iselna_core, and every row runs on its flat extraction (capacitance only), with the inductors and the ESD from their schematics. On nominal devices it holds the specification's rows with the chip's allowance around it: 10 pH of ground shared with both ports, vcc through 1 nH, 40 fF at rf_in, +5 fF at Q2's collector, +5 ohm at Q1's base and +20 pH at Le (benches/environment.sp). With the allowance and mismatch drawn, some samples at slow_hot fall below 11 dB of S21, so the mismatch row holds only in the 50 ohm bench. The resistance and inductance that the extraction leaves out (the cascode's straps, the macro's c wire and the returns) are hand estimates at the macro's pins in circuits/iselna.sp. Every figure below comes from the release run of the macro (below), at the five locked corners, with 30 fixed-seed mismatch samples at 1.35 V at each slow and fast corner for the mismatch rows. signoff's table labels the rows "met on the schematic", because the inductors and the ESD stay schematic. doc/corners.rst gives every corner of that run.
+This is the hard macro of revision C. Beside its input ESD (iselna_esd, the kit's 2 kV diodes), its damped supply decoupling and the filter cmim on the bias current, the amplifier is drawn as one cell, iselna_core, and every row runs on its flat extraction (capacitance only), with the inductors and the ESD from their schematics. On nominal devices it holds the specification's rows with the chip's allowance around it: 10 pH of ground shared with both ports, vcc through 1 nH, 40 fF at rf_in, +5 fF at Q2's collector, +5 ohm at Q1's base and +20 pH at Le (benches/environment.sp). With the allowance and mismatch drawn, some samples at slow_hot fall below 11 dB of S21 (a fixed-seed run on the extracted macro that no project bench repeats), so the mismatch row holds only in the 50 ohm bench. The resistance and inductance that the extraction leaves out (the cascode's straps, the macro's c wire and the returns) are hand estimates at the macro's pins in circuits/iselna.sp. Every figure below comes from the release run of the macro (below), at the five locked corners, with 30 fixed-seed mismatch samples at 1.35 V at each slow and fast corner for the mismatch rows. signoff's table labels the rows "met on the schematic", because the inductors and the ESD stay schematic. doc/corners.rst gives every corner of that run.
 
 | row | figure | limit | worst at | status |
 |---|---|---|---|---|
