@@ -159,8 +159,9 @@ def draw_mirror():
     head_cuts(sheet, head(0, True), (VIA1,))
     sheet.box(METAL1, base.left, base.bottom, base.right, base.top + 0.4)
     cut_array(sheet, VIA1, base.left, base.bottom, base.right, base.top + 0.4)
-    sheet.box(METAL2, base.left, base.bottom, right, base.top + 0.4)
-    sheet.box(METAL2, left, base.bottom, right, top)
+    floor = emitter.top + 0.24  # 0.24 um from the PCell's 1.5 um wide emitter strap (Mn.e)
+    sheet.box(METAL2, base.left, floor, right, base.top + 0.4)
+    sheet.box(METAL2, left, floor, right, top)
 
     # BIAS
     # RB's south head goes down to the south edge on Metal3, over xre and the rail.

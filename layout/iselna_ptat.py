@@ -81,8 +81,9 @@ def draw_ptat():
             sheet.place("npn13G2", {"Nx": 1}, x, y)
             sheet.box(METAL1, x - 0.3, y - 2.6, x + 0.3, y - 1.02)
             if (row, column) == (1, 1):
-                sheet.box(METAL1, x - 0.925, y - 1.26, x - 0.55, y + 1.25)
-                sheet.box(METAL1, x + 0.55, y - 1.26, x + 0.925, y + 1.25)
+                # 0.22 um from the PCell's 0.7 um emitter Metal1 (M1.e)
+                sheet.box(METAL1, x - 0.925, y - 1.26, x - 0.57, y + 1.25)
+                sheet.box(METAL1, x + 0.57, y - 1.26, x + 0.925, y + 1.25)
                 continue
             sheet.box(METAL1, x - 0.3, y + 1.01, x + 0.3, y + 2.8)
             if column != 1:
