@@ -48,12 +48,12 @@ quantity                           typical      worst       limit
 =================================  ===========  ==========  ===============
 S21 at 24 GHz                      17.60 dB     15.15 dB    at least 11 dB
 noise figure at 24 GHz             2.10 dB      2.92 dB     at most 4.5 dB
-worst S11, 23 to 25 GHz            -18.13 dB    -14.48 dB   at most -7 dB
+worst S11, 23 to 25 GHz            -18.14 dB    -14.48 dB   at most -7 dB
 least mu, 1 to 60 GHz              1.165        1.092       above 1
 least mu, 0.1 to 100 GHz (own)     1.132        1.092       above 1
 worst S22, 23 to 25 GHz (own)      -12.78 dB    -10.04 dB   at most -10 dB
 worst S11, 22 to 26 GHz (own)      -14.51 dB    -11.97 dB   at most -10 dB
-kick decay (own)                   -202.2       -183.1      at most -20
+kick decay (own)                   -202.1       -183.0      at most -20
                                    dB/ns        dB/ns       dB/ns
 in the chip's allowance (own):
 least mu, 0.1 to 200 GHz           1.090        1.082       above 1
@@ -529,7 +529,8 @@ delivery cell was checked by hand with the kit's decks:
 
 - DRC (the kit's KLayout deck, one thread, main and maximal rules): no
   geometric error; only the global density minimums fail (AFil.g, GFil.g,
-  M1.j to M5.j, TM1.c, TM2.c), as for any unfilled block.
+  M1.j to M5.j, TM1.c, TM2.c), as for any unfilled block. For the spacing
+  beside wide lines, see Layout.
 - LVS (the kit's KLayout deck): fails. It reads the project's subcircuit calls
   of kit devices as empty subcircuits, extracts the reference's n-well tie as
   an ntap1 device and needs npn13G2's le and we. With those converted in a
@@ -561,7 +562,7 @@ power at tt, mW           10.06 (tt)              9.97 (tt)
 mu 0.1-100 GHz            0.898 (fast_cold)       1.092 (fast_cold)
 S22 23-25 GHz, dB         -8.74 (fast_cold)       -10.04 (slow_cold)
 S11 22-26 GHz, dB         -6.83 (slow_hot)        -11.97 (fast_cold)
-kick decay, dB/ns         -199.30 (slow_hot)      -183.12 (slow_hot)
+kick decay, dB/ns         -199.30 (slow_hot)      -183.01 (slow_hot)
 env. mu 0.1-200 GHz       1.124 (slow_cold)       1.082 (fast_cold)
 env. S21, dB              11.46 (slow_hot)        11.16 (slow_hot)
 env. S11, dB              -13.94 (slow_hot)       -9.23 (slow_hot)
@@ -578,7 +579,11 @@ met, and the wiring costs 0.26 dB of noise figure at tt (2.10 against
 0.21 dB and 37 fF at rf_in 0.14 dB, so most of it is the capacitance at the
 input. Both columns come from a whole ``signoff run`` of the same circuit,
 the per-cell one in a copy of the tree with the cells listed instead of the
-macro.
+macro. The per-cell column was run on the cells as drawn at commit 6d13a48
+and not again. Since then three groups of wires in the cells have moved by
+0.02 to 0.03 um, to the spacing beside wide lines (Layout). In the macro's
+column that move changed only the kick decay as printed, from -183.12 to
+-183.01 dB/ns (release runs at 6d13a48 and 0631121).
 
 Noise match
 -----------
@@ -752,6 +757,16 @@ instance is one PCell of the kit's SG13_dev library. Each cell passes the
 kit's DRC and LVS in its own configuration, and so does the macro. The plot
 shows the delivery cell with the inductor keep-outs (dotted no-fill
 outlines) and the ESD cells at rf_in.
+
+The kit's deck, as signoff runs it, is not relied on for the space beside a
+wide line. The rule is 0.22 um on Metal1 beside a line wider than 0.3 um, and
+0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um, wherever the
+parallel run exceeds 1 um (M1.e, M2.e to M5.e). At commit 0631121 a one-off
+KLayout script, not in the repository, applied these rules as the kit's
+rule table words them. It found no such space in the three cells, the macro
+or the delivery cell. On the cells of the commit before, the same script
+found nine such spaces (0.20 to 0.235 um) and their nine copies in the
+macro, so it does detect them.
 
 .. image:: layout.png
 

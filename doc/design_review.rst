@@ -610,6 +610,16 @@ Review of the plan for revision C
        detector; a row on the kick's current after settling
      - startup bench at every corner; a planted fault
      - open: the power-down is not built
+   * - R54
+     - spaces of 0.20 to 0.235 um beside lines wider than 0.3 um (Metal1)
+       and 0.39 um (Metal2 to Metal5) in all three cells, below M1.e and
+       Mn.e; the kit's deck as signoff runs it does not flag them
+     - silicon risk
+     - the wires moved out to 0.22 and 0.24 um
+     - a one-off KLayout script of the rules as the kit's rule table words
+       them, not in the repository
+     - done: none left in the cells, the macro or the delivery cell at
+       0631121; every configuration passes its release run there
 
 
 Review of the plan for the switchable-gain stage

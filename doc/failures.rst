@@ -409,3 +409,13 @@ xmsense across the rail on a fast supply ramp
    xmsense's source and gate sit at vcc while its sink holds sn low, so the
    off thin-oxide device carries the whole rail. The datasheet requires a
    supply ramp of at least 10 us.
+
+Space beside wide lines
+   The cells were drawn to the plain least spaces, 0.18 um on Metal1 and
+   0.21 um on Metal2 to Metal5. The kit asks 0.22 and 0.24 um beside a line
+   wider than 0.3 and 0.39 um over a parallel run of more than 1 um (M1.e,
+   M2.e to M5.e), and the kit's deck as signoff runs it reported none of
+   the nine such spaces. The reference's diode straps beside xqa's emitter
+   Metal1, the mirror's base Metal2 above the replica's emitter strap and
+   the cascode's ground column beside Q1's emitter stacks and the cmims'
+   plates were moved out to those spaces.
