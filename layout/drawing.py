@@ -29,6 +29,11 @@ PIN_TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25
 DENSITY = {METAL1: 1.0, METAL2: 2.0, METAL3: 2.0, METAL4: 2.0, METAL5: 2.0, TOPMETAL1: 15.0}
 CUT_CURRENT = {VIA1: 0.4, VIA2: 0.4, VIA3: 0.4, VIA4: 0.4, TOPVIA1: 1.4}
 MARGIN = 0.8
+
+# SPACE BESIDE A WIDE LINE
+# The kit's M1.e and Mn.e: the least space beside a line wider than 0.3 um (Metal1) or 0.39 um
+# (Metal2 to Metal5) over a parallel run of more than 1 um.
+WIDE_SPACE = {METAL1: 0.22, METAL2: 0.24, METAL3: 0.24, METAL4: 0.24, METAL5: 0.24}
 PORT_MA = 0.01  # a probe port's wire, which carries no bias
 LAYER_NAMES = {METAL1: "Metal1", METAL2: "Metal2", METAL3: "Metal3", METAL4: "Metal4",
                METAL5: "Metal5", TOPMETAL1: "TopMetal1", VIA1: "Via1", VIA2: "Via2",

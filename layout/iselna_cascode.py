@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from drawing import (METAL1, METAL2, METAL3, METAL4, METAL5, PORT_MA, TOPMETAL1, VIA1, VIA2, VIA3,
-                     VIA4, Sheet, cut_array, cut_count, record_stack, stack)
+                     VIA4, WIDE_SPACE, Sheet, cut_array, cut_count, record_stack, stack)
 
 # GEOMETRY
 
@@ -13,7 +13,7 @@ RING_OVERLAP = 0.9     # neighbours share one guard ring: 0.5 um of Activ and it
 SOUTH, NORTH = -11.6, 28.1
 B_TRUNK = (-8.2, -5.2)     # y span of the b trunk to the west edge
 TOP_SPACE = 1.64           # TopMetal1 to TopMetal1
-SPACE = 0.24               # Metal2 to Metal5 beside a line wider than 0.39 um over 1 um (Mn.e)
+SPACE = WIDE_SPACE[METAL5]  # Metal2 to Metal5, where every line here is wide (Mn.e)
 FEED_FLOOR = 3.4           # bottom of the Q2 base plates
 C_BUS_TOP = 10.9
 CMIM_W, CMIM_L = 28.5, 24.1  # one cmim over each Q2 pair, 2.07 pF together

@@ -2,8 +2,8 @@
 
 import klayout.db as db
 
-from drawing import (METAL1, METAL2, METAL3, VIA1, VIA2, Sheet, box_edges, cut_array,
-                     pcell_pins, snap)
+from drawing import (METAL1, METAL2, METAL3, VIA1, VIA2, WIDE_SPACE, Sheet, box_edges,
+                     cut_array, pcell_pins, snap)
 
 # GEOMETRY
 
@@ -159,7 +159,7 @@ def draw_mirror():
     head_cuts(sheet, head(0, True), (VIA1,))
     sheet.box(METAL1, base.left, base.bottom, base.right, base.top + 0.4)
     cut_array(sheet, VIA1, base.left, base.bottom, base.right, base.top + 0.4)
-    floor = emitter.top + 0.24  # 0.24 um from the PCell's 1.5 um wide emitter strap (Mn.e)
+    floor = emitter.top + WIDE_SPACE[METAL2]  # above the PCell's 1.5 um wide emitter strap
     sheet.box(METAL2, base.left, floor, right, base.top + 0.4)
     sheet.box(METAL2, left, floor, right, top)
 

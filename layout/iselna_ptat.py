@@ -1,8 +1,8 @@
 """Draws iselna_ptat, the PTAT current reference with its start-up, from the kit's PCells."""
 
 from drawing import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PORT_MA,
-                     THICK_OXIDE, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, Sheet, cut_array,
-                     cut_count, record_stack, stack)
+                     THICK_OXIDE, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, WIDE_SPACE, Sheet,
+                     cut_array, cut_count, record_stack, stack)
 
 # GEOMETRY
 
@@ -81,9 +81,9 @@ def draw_ptat():
             sheet.place("npn13G2", {"Nx": 1}, x, y)
             sheet.box(METAL1, x - 0.3, y - 2.6, x + 0.3, y - 1.02)
             if (row, column) == (1, 1):
-                # 0.22 um from the PCell's 0.7 um emitter Metal1 (M1.e)
-                sheet.box(METAL1, x - 0.925, y - 1.26, x - 0.57, y + 1.25)
-                sheet.box(METAL1, x + 0.57, y - 1.26, x + 0.925, y + 1.25)
+                inner = 0.35 + WIDE_SPACE[METAL1]  # beside the PCell's 0.7 um emitter Metal1
+                sheet.box(METAL1, x - 0.925, y - 1.26, x - inner, y + 1.25)
+                sheet.box(METAL1, x + inner, y - 1.26, x + 0.925, y + 1.25)
                 continue
             sheet.box(METAL1, x - 0.3, y + 1.01, x + 0.3, y + 2.8)
             if column != 1:
