@@ -255,6 +255,9 @@ def draw_cascode():
                 (column_west, pin_top, column_east, emitter.bottom - SPACE),
                 (spread[0], SOUTH + 0.3, spread[1], pin_top)):
         sheet.box(METAL5, *box)
+    sheet.strap("vss column, narrowest", METAL5,
+                round(min(gap[1] - gap[0], stacks[1] - stacks[0], column_east - column_west), 3),
+                DIVIDER)
     stack(sheet, METAL5, TOPMETAL1, gap[0] + 0.1, plate_floor + 0.32, gap[1] - 0.1,
           plate_floor + 2.62)
     for left, right in ((spread[0], e_west - 0.3), (e_east + 0.3, spread[1])):

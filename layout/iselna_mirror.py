@@ -162,6 +162,9 @@ def draw_mirror():
     floor = emitter.top + WIDE_SPACE[METAL2]  # above the PCell's 1.5 um wide emitter strap
     sheet.box(METAL2, base.left, floor, right, base.top + 0.4)
     sheet.box(METAL2, left, floor, right, top)
+    # the chain's current is within the link's
+    sheet.strap("base chain into the replica base", METAL2,
+                round(min(base.top + 0.4 - floor, right - left), 3), LINK_MA)
 
     # BIAS
     # RB's south head goes down to the south edge on Metal3, over xre and the rail.

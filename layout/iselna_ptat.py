@@ -20,6 +20,9 @@ IREF_TRUNK = EAST - 1.7  # Metal3, along the east edge
 VCC_STRAPS = (ROW_LEFT + 2.0, ROW_LEFT + 17.0, ROW_LEFT + 30.5)  # Metal4, over the rows
 FILTER = {"w": "36u", "l": "36u"}  # xciref, as in circuits/iselna_ptat.sp
 FILTER_FEED = (13.0, 29.0)  # y span of the iref stack on the trunk
+# x span of xqa's diode straps from its centre: beside the PCell's 0.7 um emitter Metal1 (M1.e),
+# inside its collector and base bars
+DIODE_STRAP = (0.35 + WIDE_SPACE[METAL1], 0.925)
 
 # WORST CURRENTS
 # block_ptat at fast_hot (1.65 V, 85 C) on this cell extracted with rc gave iref 0.399 mA and
@@ -81,9 +84,9 @@ def draw_ptat():
             sheet.place("npn13G2", {"Nx": 1}, x, y)
             sheet.box(METAL1, x - 0.3, y - 2.6, x + 0.3, y - 1.02)
             if (row, column) == (1, 1):
-                inner = 0.35 + WIDE_SPACE[METAL1]  # beside the PCell's 0.7 um emitter Metal1
-                sheet.box(METAL1, x - 0.925, y - 1.26, x - inner, y + 1.25)
-                sheet.box(METAL1, x + inner, y - 1.26, x + 0.925, y + 1.25)
+                inner, outer = DIODE_STRAP
+                sheet.box(METAL1, x - outer, y - 1.26, x - inner, y + 1.25)
+                sheet.box(METAL1, x + inner, y - 1.26, x + outer, y + 1.25)
                 continue
             sheet.box(METAL1, x - 0.3, y + 1.01, x + 0.3, y + 2.8)
             if column != 1:
@@ -273,6 +276,8 @@ def draw_ptat():
     sheet.cuts("mirror drain vias", VIA1, 3, leg)
     sheet.strap("pg and na columns", METAL2, 0.8, leg)
     sheet.strap("ne and xqa emitter straps", METAL3, 0.8, leg)
+    sheet.strap("xqa diode strap, one taken alone", METAL1,
+                round(DIODE_STRAP[1] - DIODE_STRAP[0], 3), leg)
     for cut in (VIA1, VIA2):
         sheet.cuts("PTAT resistor head stack", cut,
                    cut_count(sheet, cut, 21.02, 18.43, 22.6, 19.25), leg)
