@@ -74,7 +74,7 @@ The no-fill is drawn as cells of its own (iselna_cascode_nofill, iselna_core_nof
 
 Five planted faults are caught. The cascode's decoupling cmims tied to vcc (tests/faults/vcas_cmim_on_vcc.patch) fail the s21 row; the emitter inductor ten times too large (tests/faults/le_ten_times.patch) fails the s11 row; a replica HBT drawn with Nx = 3 (tests/faults/replica_three_emitters.patch) fails the mirror's LVS; the start-up kick's gate tied to vss (tests/faults/kick_gate_on_vss.patch) fails the reference's startup row; the bias wire from the mirror to Cin left open in the macro (tests/faults/bias_wire_open.patch) fails the macro's LVS.
 
-The release run was made on the design machine at commit 0631121, with the locked files beside the project: `signoff run --release` on signoff/iselna.toml, iselna_core.toml, iselna_cascode.toml, iselna_mirror.toml and iselna_ptat.toml, each ending SIGNOFF PASS with the lock check passed (iselna.toml: spec 21 of 21 items in 355 s, faults 2 of 2). A whole `.ci/run` on a fresh clone of 3a03dfb with HOME unset (without the locked files beside it) took 519 s on an 8-core machine, and all five configurations ended SIGNOFF PASS. After it only this sentence changed.
+The release run was made on the design machine at commit 0631121, with the locked files beside the project: `signoff run --release` on signoff/iselna.toml, iselna_core.toml, iselna_cascode.toml, iselna_mirror.toml and iselna_ptat.toml, each ending SIGNOFF PASS with the lock check passed (iselna.toml: spec 21 of 21 items in 355 s, faults 2 of 2); the later commits change no drawn shape (a layer-by-layer XOR of the GDS files is empty). A whole `.ci/run` on a fresh clone of 4cfc976 with HOME unset (without the locked files beside it) took 460 s on an 8-core machine, and all five configurations ended SIGNOFF PASS. After it only this sentence changed.
 
 ## Use
 
